@@ -1,9 +1,9 @@
 # Build, benches and tests of the VCO-ADC
 
 PDK_ROOT ?= /opt/pdk
-PDK ?= ihp-sg13g2
+PDK := ihp-sg13g2
 export PDK_ROOT PDK
-XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+XSCHEMRC := cells/xschemrc
 PYTHON ?= python3
 CONFIG := signoff/vcoadc.toml
 BENCH ?= system
@@ -12,6 +12,7 @@ CORNER ?= typ
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
+.DELETE_ON_ERROR:
 .PHONY: all netlists bench test signoff clean
 all: netlists
 

@@ -1,0 +1,199 @@
+Architecture
+============
+
+The converter reads a dual-backplate capacitive MEMS microphone straight into
+two voltage-controlled ring oscillators, one for each backplate. Each ring's
+phase is sampled on every clock, the first difference of the phase gives the
+ring frequency over the last period, and the difference of the two channels is
+the output code. The phase quantiser is a free-running integrator, so the
+quantisation error is first-order shaped with no loop and no calibration.
+Linearity comes from the input stage. An sg13_lv NMOS source follower drives
+the ring's supply rail through an rsil resistor, and that local feedback
+straightens the tuning curve.
+
+The same rings serve both modes. In high-resolution mode (HR) the gate level
+is high, each ring runs near 25 MHz and the code is sampled at 5.12 MHz for a
+20 kHz band. In low-power mode (LP) the gate level is low, each ring runs near
+2 MHz on a few microamperes and is sampled at 1.28 MHz for a 10 kHz band. Tap 0
+of each ring, after its level shifter, also feeds the feature extractor.
+
+Block diagram
+-------------
+
+::
+
+            VDDA                                                VDDD
+             |                                                   |
+   INP --+-- pseudores --+-- follower(P) --rsil-- ring(P) --21 lvlshift --+-- 21 samplers --+
+         |               |                                                +-- toggle -------+-- 4 samplers
+     mic |               |                                                                  |  QP[24:0]
+         |               +-- biasgen: IREF -> replica follower and stage, rppd step for HR  +--> vcoadc_f2d:
+         |               |                                                                  |   decode, mod-168
+   INN --+-- pseudores --+-- follower(N) --rsil-- ring(N) --21 lvlshift --+-- 21 samplers --+   first difference,
+                                                                          +-- toggle -------+   channel difference
+                                                                                QN[24:0]        -> CODE[7:0], VALID
+   CLK (5.12 / 1.28 MHz) -> kit buffer -> samplers and logic
+   vcoadc_ctrl -> MODE_A, SETTLE -> kit buffers -> biasgen, pseudores
+
+Blocks
+------
+
+Leaf cells are xschem schematics and the levels above them are hand SPICE.
+Each file holds one block.
+
+============ =========== =========================================================================
+block        kind        contents
+============ =========== =========================================================================
+vco_stage    xschem      ring inverter, NMOS 6.5/0.5 um and PMOS 13/0.5 um (about 10 um2 of gate)
+ring         xschem      21 vco_stage, supply pin VRING, taps T0 to T20
+follower     xschem      NMOS 30/0.5 um, body tied to source, rsil of about 1 kOhm to VRING
+pseudores    xschem      anti-parallel diode-connected PMOS from bias to gate, settle switch
+biasgen      xschem      IREF through a follower replica on a replica stage (LP), rppd step (HR)
+lvlshift     xschem      cross-coupled PMOS latch on VDDD, NMOS inputs from tap k and tap k+1
+toggle       xschem      the ring's phase counter, four flip-flops on VDDD (below)
+sampler      xschem      static master-slave flip-flop on VDDD
+vco_core     SPICE       both followers, their resistors and both rings, the block that is drawn
+vcoadc       SPICE       biasgen, two pseudores, vco_core, 42 shifters, 2 toggles, 50 samplers,
+                         kit buffers for the clock and the logic outputs, estimated wire loads
+vcoadc_f2d   SV          resynchronising register, decode, mod-168 first difference, channel
+                         difference
+vcoadc_ctrl  SV          reset and mode synchronisers, settle and valid sequencing
+============ =========== =========================================================================
+
+Ports
+-----
+
+============== ========= ================================================================
+port           direction description
+============== ========= ================================================================
+VDDA           supply    analog, 1.08 to 1.32 V (bias, followers, rings)
+VDDD           supply    digital, same range (shifters, toggles, samplers, logic)
+VSS            supply    ground
+INP, INN       analog    backplates, DC set by the converter
+IREF           analog    0.5 uA reference current sourced from VDDA (a PMOS mirror output)
+MODE           digital   1 selects HR, asynchronous
+CLK            digital   5.12 MHz in HR, 1.28 MHz in LP
+RST_N          digital   asynchronous reset
+CODE[7:0]      digital   signed code, -84 to 83 LSB, meaningful while VALID is high
+VALID          digital   low during reset and settling
+PH_P, PH_N     digital   ring tap 0 at VDDD levels, for the feature extractor
+============== ========= ================================================================
+
+Phase counting
+--------------
+
+Stage k drives tap k from tap k-1, so an edge runs from tap 0 to tap 20 and
+re-enters tap 0 inverted. A ring has 42 phase states a period. The shifter of
+tap k takes tap k and tap k+1, which are complementary outside a transition,
+so every tap carries two equal shifter inputs.
+
+The toggle cell counts ring periods. R0 toggles on each rising edge of shifted
+tap 0 and R1 toggles on each rising edge of R0, so R1:R0 counts periods mod 4.
+On each falling edge of tap 0, F0 and F1 copy R0 and R1. The copies fix the
+relation between the two edge domains by construction, whatever state the
+flip-flops wake up in, after at most one ring period. Each ring's phase is
+therefore known mod 168 (four periods). The decoder takes the position within
+the period from the 21 taps, then uses the R pair when the sampled phase lies
+near a falling edge of tap 0 and the F pair when it lies near a rising edge,
+so a flip-flop caught mid-transition never decides the count.
+
+The code is (D_P - D_N) mod 168, read as -84 to 83, where D is each ring's
+phase advance over one clock, mod 168. One LSB is fs/42 (122 kHz in HR, 30.5
+kHz in LP). The code is exact while the two rings differ by less than 2 fs.
+The window is twice as wide as the signal alone needs because sound present
+when SETTLE falls becomes a lasting offset. The gate is released at the
+instantaneous signal level, and the pseudo-resistor holds that offset for
+milliseconds, so the code swings between zero and twice the peak.
+
+Decoding folds the 21 taps with their alternating inversions and counts ones.
+That tolerates bubbles and turns a constant shifter skew into a fixed phase
+offset, which the first difference removes.
+
+Operating point and budgets
+---------------------------
+
+============================ ======================= ==========================
+item                         HR                      LP
+============================ ======================= ==========================
+gate level (typical)         about 0.85 V            about 0.5 V
+ring supply VRING            about 0.56 V            about 0.33 V
+ring current, each           about 40 uA             about 2 uA
+rest frequency, each         about 25 MHz            1.7 to 2.3 MHz (typical),
+                                                     at least 1.6 MHz everywhere
+VDDA power                   about 100 uW (350)      about 6 uW (10, stretch 6)
+LSB (fs / 42)                122 kHz                 30.5 kHz
+code window (mod 168)        difference within 2 fs  difference within 2 fs
+============================ ======================= ==========================
+
+The numbers are from one channel at the typical corner (follower, rsil, ring
+and 20 fF a node for shifter and wire). The tuning gain in HR is about 86 MHz/V
+at the gate and nearly constant from 0.8 to 0.95 V. Shorter ring devices are no
+faster at the LP supply because their threshold rises, so 0.5 um is the
+fastest length there.
+
+The LP level comes from a replica vco_stage fed by IREF, so that VRING tracks
+the ring's own thresholds and the slow corner keeps at least 1.6 MHz. The HR
+gate must stay at or below 0.93 V at the slow corner, which is VDDA less the
+IREF mirror's compliance. With the follower's body tied to its source, VGS is
+about 0.25 to 0.3 V.
+
+The bench microphone gives each backplate a 1.5 pF source capacitance, with
+0.3 pF of pad capacitance to ground at each input. About two thirds of the
+source voltage reaches the gate.
+
+Noise and SNDR
+--------------
+
+HR noise at 1 kHz, differential at the microphone, must stay within 60 nV/rtHz.
+The largest term is the follower's gate tunnelling current, whose shot noise
+flows into the 1.5 pF microphone. The follower is designed for the least gate
+current that carries the ring current (body tied to source, low VGS, small
+drain-to-gate voltage). The row needs well under 1 pA of gate current a side,
+which this oxide does not reach at a useful area.
+
+The ring's flicker noise refers to the gate one to one, and more gate area is
+not a lever for HR SNDR. More area raises the node capacitance, and LP power
+grows with it past 10 uW before flicker improves enough. The HR SNDR is closed
+instead by lower distortion at a node of about 200 fF, shown at every corner
+on the model before layout. If that fails, LP gets its own smaller rings.
+
+Modes, start-up and settling
+----------------------------
+
+The gate is held by the pseudo-resistor, whose time constant is far longer
+than a mode change. The settle switch shorts each pseudo-resistor while SETTLE
+is high. SETTLE is high during reset, and for a fixed count of clocks after
+reset release and after each change of the synchronised mode: 128 clocks in HR
+and 32 in LP (25 us at the mode's clock rate). VALID rises 16 clocks after
+SETTLE falls. The bias output must bring both gates (about 5 pF) within 1 mV
+of the new level before SETTLE falls. SETTLE releases both gates on the same
+edge, so its charge injection is common mode. A DC input is applied only after
+VALID rises, because the microphone's capacitance blocks DC.
+
+Logic
+-----
+
+The samplers' outputs are registered again before decoding, so a metastable
+sample has a full period to resolve. In ngspice the logic runs through d_cosim
+with one input vector and one output vector, and each logic output that reaches
+the transistors (SETTLE, MODE_A) passes through a kit buffer.
+
+Verification
+------------
+
+============ ============================================ ============================== ==========
+bench        kind                                         figures                        corners
+============ ============================================ ============================== ==========
+rest         LP transient at zero input                   lp_rest_p_mhz, lp_rest_n_mhz   all
+noise        .noise, HR, gate-current term apart          hr_noise_1k_nv                 all
+power        HR and LP transients                         hr_power_uw, lp_power_uw       typical
+system       whole circuit from the supply ramp, LP       startup_us, lp_step_lsb,       all
+                                                          lp_glitches
+system_hr    whole circuit, HR, settled start             hr_step_lsb, hr_glitches       typical
+modechange   whole circuit, LP to HR                      settle_us, settle_glitches     all
+============ ============================================ ============================== ==========
+
+The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives
+wcs) and fast (ff, 1.32 V, 85 C, passives bcs). There is no feedback amplifier
+and no self-biased block. Start-up of the rings and of the gate bias is shown by
+the system bench from the supply ramp.
