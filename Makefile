@@ -14,7 +14,7 @@ NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
 .DELETE_ON_ERROR:
 .PHONY: all netlists bench test signoff clean
-all: netlists
+all: netlists logic
 
 netlists: $(NETLISTS)
 

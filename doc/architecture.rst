@@ -163,18 +163,24 @@ Modes, start-up and settling
 The gate is held by the pseudo-resistor, whose time constant is far longer
 than a mode change. The settle switch shorts each pseudo-resistor while SETTLE
 is high. SETTLE is high during reset, and for a fixed count of clocks after
-reset release and after each change of the synchronised mode: 128 clocks in HR
-and 32 in LP (25 us at the mode's clock rate). VALID rises 16 clocks after
-SETTLE falls. The bias output must bring both gates (about 5 pF) within 1 mV
-of the new level before SETTLE falls. SETTLE releases both gates on the same
-edge, so its charge injection is common mode. A DC input is applied only after
-VALID rises, because the microphone's capacitance blocks DC.
+reset release and after each change of the synchronised mode, counted in
+clocks of the new mode: 128 clocks in HR (25 us) and 16 in LP (12.5 us).
+MODE_A is registered beside SETTLE, so it changes on the same edge as SETTLE
+rises, three clocks after MODE. MODE_A resets to LP. VALID rises 4 clocks
+after SETTLE falls, which covers the decoder's two clocks of latency and the
+one earlier sample that the first difference needs. The bias output must bring
+both gates (about 5 pF) within 1 mV of the new level before SETTLE falls.
+SETTLE releases both gates on the same edge, so its charge injection is common
+mode. A DC input is applied only after VALID rises, because the microphone's
+capacitance blocks DC.
 
 Logic
 -----
 
 The samplers' outputs are registered again before decoding, so a metastable
-sample has a full period to resolve. In ngspice the logic runs through d_cosim
+sample has a full period to resolve. Because R1 toggles on the rising edge of
+R0, R1:R0 counts down, and the decoder takes its value negated mod 4. The code
+after clock k+2 reflects the samples taken at clocks k and k-1. In ngspice the logic runs through d_cosim
 with one input vector and one output vector, and each logic output that reaches
 the transistors (SETTLE, MODE_A) passes through a kit buffer.
 

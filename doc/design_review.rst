@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by readers who had
+only the requirements and the plan, and again after the changes that the
+second set of cases (S1 to S3) brought. Each row gives the failing case, its
+severity, the fix or the reason for none, the test or run that covers it, and
+where it stands now. Figures named here come from the schematic unless a row
+says otherwise.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DR1
+     - The thin-oxide follower tunnels. Its gate current's shot noise, through
+       the 1.5 pF microphone, sits far above the 60 nV/rtHz noise limit, and a
+       high-ohmic pseudo-resistor cannot supply the current, so the gates droop.
+     - blocker
+     - Follower designed for low gate current (body tied to source, low VGS).
+       Anti-parallel pseudo-resistor that carries either sign of gate current.
+       The noise row stays unmet with its best figure if three attempts miss it.
+     - follower bench (gate current at every corner), noise bench (gate term
+       apart), settle bench (hold drift over 1 ms)
+     - STATUS_DR1
+   * - DR2
+     - The HR SNDR budget left out the ring's flicker noise, which refers to the
+       gate one to one.
+     - blocker
+     - The model turns the stage's flicker into phase noise. See S3 for the
+       levers that remain.
+     - model bench (hr_sndr row)
+     - not built yet, listed as pending
+   * - DR3
+     - A voltage-set LP gate lets the rest frequency fall three to five times at
+       the slow corner, which then needs 15 to 33 uW at typical.
+     - blocker
+     - The LP level comes from a replica stage under a follower replica, fed by
+       IREF, so VRING tracks the ring's thresholds.
+     - rest bench at every corner, power bench, bias bench
+     - STATUS_DR3
+   * - DR4
+     - The code window overflows at the fast corner (25 mVp tone, offset and
+       quantisation pass 21 LSB).
+     - major
+     - Phase counted over several ring periods by a counter on tap 0 (now mod
+       168, see S1 and S2).
+     - logic bench cases next to every counter edge, system bench at the fast
+       corner
+     - STATUS_DR4
+   * - DR5
+     - A 0.9 V HR gate cannot give the planned VRING, and the ladder's top rises
+       above the IREF mirror's compliance at 1.08 V. An ideal bench current
+       source hides the dropout.
+     - major
+     - Body tied to source, rsil of 1 kOhm, HR tap at most 0.93 V at the slow
+       corner. Every bench feeds IREF from a PMOS mirror.
+     - bias bench (both taps and the mirror's drain-source voltage, rows
+       hr_tap_ceiling and iref_compliance)
+     - STATUS_DR5
+   * - DR6
+     - The ladder's output resistance and the two gates' capacitance leave the
+       gates 30 to 130 mV short of the new level when SETTLE falls.
+     - major
+     - Settle window of at least eight time constants, or a buffered bias.
+     - settle bench (row gate_settle), modechange bench (row mode_settle)
+     - STATUS_DR6
+   * - DR7
+     - SETTLE fell with reset, so with RST_N released 2 us after the supply
+       ramp the gates froze near 0.26 V and VALID rose on stopped rings.
+     - major
+     - The settle count runs again after reset release.
+     - system bench from the supply ramp (row startup)
+     - STATUS_DR7
+   * - DR8
+     - A shifter that toggles from the slow corner's LP swing rises in 3 to 5 ns
+       and falls in 0.2 ns, so HR samples carry 2 or 3 stale bits.
+     - major
+     - Decode by counting ones. Shifter rise and fall within 1 ns of each
+       other in HR.
+     - shifter bench (row shifter_skew), logic bench cases with three stale
+       bits, system_hr bench
+     - STATUS_DR8
+   * - DR9
+     - The whole circuit is too slow in ngspice for a 30-minute CI at the
+       plan's assumed rate of 200 time points a second.
+     - major
+     - Short segments and settled starts, and the time-point rate measured on
+       the first whole-circuit deck.
+     - run times in the README
+     - STATUS_DR9
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - S1
+     - Two free-running toggles, one on each edge of tap 0, can wake up in
+       either relation. In the wrong one every change of trusted toggle adds a
+       false 42 LSB, for as long as the part runs, and the fixed start phases
+       of the benches can hide it.
+     - major
+     - The falling-edge flip-flops copy the rising-edge counter instead of
+       toggling on their own, so the relation holds by construction.
+     - logic bench from all 16 counter states at both tap-0 levels
+     - STATUS_S1
+   * - S2
+     - Sound present when SETTLE falls becomes a lasting offset, so the code
+       swings from zero to twice the peak. A full-size HR tone released at its
+       crest reaches -46 LSB and reads as +38, and LP at the fast corner reads
+       -60 as +24.
+     - major
+     - One more period bit a ring: phase mod 168 and CODE[7:0], so the window
+       holds twice the peak plus offset.
+     - logic bench window cases; a mode change released at the crest of a
+       full-size tone
+     - STATUS_S2
+   * - S3
+     - 1.6 times the ring's gate area gains only 2 dB of flicker and breaks the
+       LP power limit. About 3.2 times would be needed for 66 dB, which costs
+       about 19 uW in LP.
+     - major
+     - Gate area is not a lever. HR SNDR closes through lower distortion at a
+       node near 200 fF, shown on the model at every corner before layout, or
+       LP gets its own smaller rings.
+     - model bench (hr_sndr row)
+     - not built yet, listed as pending

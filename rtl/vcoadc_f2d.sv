@@ -1,0 +1,128 @@
+// Frequency-to-digital conversion of the two ring oscillators.
+// Each clock, the sampled tap word and period counters of each ring are decoded
+// into a phase mod 168 (four ring periods of 42 tap delays). The code is the
+// first difference of the P phase minus that of the N phase, read as -84 to 83.
+
+`timescale 1ns / 1ps
+
+module vcoadc_f2d (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [24:0] q_p,
+    input  logic [24:0] q_n,
+    output logic [7:0]  code
+);
+
+  localparam int TAPS = 21;
+  localparam int PERIOD = 2 * TAPS;
+  localparam int PHASES = 4 * PERIOD;
+
+  function automatic logic [4:0] count_ones(input logic [TAPS-1:0] word);
+    logic [4:0] total;
+    total = '0;
+    for (int k = 0; k < TAPS; k++) total = total + 5'(word[k]);
+    return total;
+  endfunction
+
+  // Position within the ring period, 0 to 41, counted in visible tap events.
+  // We count ones in two windows of the 42-event circle, the plain folded
+  // word and one rotated by 11 taps, and use the window whose boundaries lie
+  // far from the travelling edge, so up to five stale bits just behind the
+  // edge only delay the position and never flip the half-period decision.
+  function automatic logic [5:0] tap_position(input logic [TAPS-1:0] taps);
+    logic [TAPS-1:0] folded;
+    logic [4:0] ones_low, ones_high, ones_plain, ones_rotated;
+    logic [5:0] position;
+
+    for (int k = 0; k < TAPS; k++) folded[k] = taps[k] ^ k[0];
+
+    ones_low = count_ones({10'b0, folded[10:0]});
+    ones_high = count_ones({11'b0, folded[20:11]});
+    ones_plain = ones_low + ones_high;
+    ones_rotated = ones_high + 5'd11 - ones_low;
+
+    if (ones_plain >= 5'd6 && ones_plain <= 5'd15)
+      position = folded[0] ? 6'(ones_plain) - 6'd1 : 6'd41 - 6'(ones_plain);
+    else if (folded[11])
+      position = 6'd10 + 6'(ones_rotated);
+    else if (ones_rotated > 5'd10)
+      position = 6'd52 - 6'(ones_rotated);
+    else
+      position = 6'd10 - 6'(ones_rotated);
+    return position;
+  endfunction
+
+  // Ring phase mod 168 from one sampled word.
+  // R1 toggles on the rising edge of R0, so R1:R0 counts down. The period
+  // count is therefore minus the counter value, mod 4.
+  function automatic logic [7:0] ring_phase(input logic [24:0] q);
+    logic [5:0] position;
+    logic [1:0] rising_count, falling_count, periods;
+
+    position = tap_position(q[20:0]);
+    rising_count = 2'd0 - q[22:21];
+    falling_count = 2'd0 - q[24:23];
+
+    // R changes near position 0 and F near 21, so we trust the one farther
+    // away. In the first half period F still holds the count from before the
+    // latest rising edge, so one period is added.
+    if (position >= 6'd11 && position <= 6'd31)
+      periods = rising_count;
+    else if (position <= 6'd10)
+      periods = falling_count + 2'd1;
+    else
+      periods = falling_count;
+
+    return 8'(periods) * 8'(PERIOD) + 8'(position);
+  endfunction
+
+  function automatic logic [7:0] phase_advance(input logic [7:0] latest, input logic [7:0] previous);
+    logic [8:0] advance;
+    advance = {1'b0, latest} - {1'b0, previous};
+    if (advance[8]) advance = advance + 9'(PHASES);
+    return advance[7:0];
+  endfunction
+
+  // Difference of the two advances mod 168, read as -84 to 83
+  function automatic logic [7:0] channel_difference(input logic [7:0] advance_p,
+                                                    input logic [7:0] advance_n);
+    logic signed [8:0] difference;
+    difference = $signed({1'b0, advance_p}) - $signed({1'b0, advance_n});
+    if (difference >= 9'sd84) difference = difference - 9'sd168;
+    else if (difference < -9'sd84) difference = difference + 9'sd168;
+    return difference[7:0];
+  endfunction
+
+  logic [24:0] sample_p, sample_n;
+  logic [7:0] phase_p, phase_n;
+  logic [7:0] next_phase_p, next_phase_n;
+  logic [7:0] next_code;
+
+  // Resynchronising register
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      sample_p <= '0;
+      sample_n <= '0;
+    end else begin
+      sample_p <= q_p;
+      sample_n <= q_n;
+    end
+
+  // First difference and channel difference
+  assign next_phase_p = ring_phase(sample_p);
+  assign next_phase_n = ring_phase(sample_n);
+  assign next_code = channel_difference(phase_advance(next_phase_p, phase_p),
+                                        phase_advance(next_phase_n, phase_n));
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      phase_p <= '0;
+      phase_n <= '0;
+      code <= '0;
+    end else begin
+      phase_p <= next_phase_p;
+      phase_n <= next_phase_n;
+      code <= next_code;
+    end
+
+endmodule

@@ -1,0 +1,53 @@
+// Output bits left unknown while RST_N is held low
+
+`timescale 1ns / 1ps
+
+module tb_reset;
+
+  logic [52:0] din;
+  wire [10:0] dout;
+  int unknown = 0;
+  int seed = 90210;
+
+  vcoadc_logic dut (
+      .din(din),
+      .dout(dout)
+  );
+
+  function automatic logic [52:0] arbitrary(input logic rst_n, input logic clk);
+    logic [52:0] value;
+    value = {$random(seed), $random(seed)};
+    value[52] = rst_n;
+    value[50] = clk;
+    return value;
+  endfunction
+
+  task automatic count_unknown();
+    for (int bit_index = 0; bit_index < 11; bit_index++)
+      if (dout[bit_index] !== 1'b0 && dout[bit_index] !== 1'b1) unknown++;
+  endtask
+
+  // RST_N falls 1 ns in, so that the asynchronous reset sees an edge.
+  // The clock is held low for eight input patterns and high for eight more,
+  // and then runs for sixteen clocks.
+  initial begin
+    din = arbitrary(1'b1, 1'b0);
+    #1 din[52] = 1'b0;
+    #1 count_unknown();
+
+    for (int pattern = 0; pattern < 16; pattern++) begin
+      #10 din = arbitrary(1'b0, pattern >= 8);
+      #1 count_unknown();
+    end
+
+    for (int half = 0; half < 32; half++) begin
+      #10 din = arbitrary(1'b0, half % 2);
+      #1 count_unknown();
+    end
+
+    $display("reset_unknown = %0d", unknown);
+    if (unknown > 0) $fatal(1, "outputs unknown in reset");
+    $finish(0);
+  end
+
+endmodule

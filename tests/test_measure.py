@@ -1,0 +1,135 @@
+import numpy as np
+import pytest
+
+from vcoadc import measure
+
+VDDD = 1.2
+PERIOD = 1 / 1.28e6
+
+
+def record(codes, valid, source, mode=None, ramp=0.0, points=20):
+    """A wrdata-like record: one clock period a code, the code set on the rising edge."""
+    count = len(codes)
+    time = np.linspace(0, count * PERIOD, count * points, endpoint=False)
+    slot = np.minimum((time / PERIOD).astype(int), count - 1)
+    phase = (time / PERIOD) % 1.0
+    waves = {"time": time, "v(clk)": np.where(phase < 0.5, VDDD, 0.0)}
+    word = np.asarray(codes)[slot] % 256
+    for bit in range(8):
+        waves[f"v(code{bit})"] = ((word >> bit) & 1) * VDDD
+    waves["v(valid)"] = np.asarray(valid, dtype=float)[slot] * VDDD
+    waves["v(vmp)"] = np.asarray(source, dtype=float)[slot] / 2
+    waves["v(vmn)"] = -np.asarray(source, dtype=float)[slot] / 2
+    waves["v(vdda)"] = np.clip((time - ramp) / 1e-6, 0, 1) * 1.2
+    if mode is not None:
+        waves["v(mode)"] = np.asarray(mode, dtype=float)[slot] * VDDD
+    return waves
+
+
+def write(path, waves):
+    names = list(waves)
+    data = np.column_stack([waves[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data)
+
+
+def lp_case(low_code, high_code, invalid=5, length=12):
+    codes = [0] * invalid + [low_code] * length + [high_code] * length
+    valid = [False] * invalid + [True] * (2 * length)
+    source = [0.0] * invalid + [-0.01] * length + [0.01] * length
+    return codes, valid, source
+
+
+def test_step_known_answer():
+    codes, valid, source = lp_case(-7, 5)
+    figures = measure.system_figures(record(codes, valid, source), VDDD, "lp")
+    assert figures["lp_step_lsb"] == pytest.approx(12.0)
+    assert figures["lp_glitches"] == 0
+
+
+def test_step_sign_follows_the_input():
+    codes, valid, source = lp_case(5, -7)
+    figures = measure.system_figures(record(codes, valid, source), VDDD, "lp")
+    assert figures["lp_step_lsb"] == pytest.approx(-12.0)
+
+
+def test_negative_codes_decode_as_twos_complement():
+    codes, valid, source = lp_case(-84, 83)
+    figures = measure.system_figures(record(codes, valid, source), VDDD, "hr")
+    assert figures["hr_step_lsb"] == pytest.approx(167.0)
+
+
+def test_startup_counts_from_the_ramp():
+    codes, valid, source = lp_case(0, 4, invalid=8)
+    ramp = 1e-6
+    figures = measure.system_figures(record(codes, valid, source, ramp=ramp), VDDD, "lp")
+    first = 8.5 * PERIOD
+    assert figures["startup_us"] == pytest.approx((first - ramp - 0.1e-6) * 1e6, abs=0.05)
+
+
+def test_glitches_in_either_segment():
+    for segment in (0, 1):
+        codes, valid, source = lp_case(-7, 5)
+        codes[5 + measure.SETTLE_CODES + 3 + 12 * segment] += 9
+        figures = measure.system_figures(record(codes, valid, source), VDDD, "lp")
+        assert figures["lp_glitches"] == 1
+
+
+def test_codes_right_after_a_step_are_not_glitches():
+    codes, valid, source = lp_case(-7, 5)
+    codes[5 + 12] = 40
+    figures = measure.system_figures(record(codes, valid, source), VDDD, "lp")
+    assert figures["lp_glitches"] == 0
+
+
+def test_modechange_settle_and_glitches():
+    codes = [1] * 6 + [0] * 10 + [3] * 14
+    valid = [True] * 6 + [False] * 10 + [True] * 14
+    mode = [0] * 4 + [1] * 26
+    figures = measure.modechange_figures(record(codes, valid, [0.0] * 30, mode=mode), VDDD)
+    assert figures["settle_us"] == pytest.approx((16.5 - 4) * PERIOD * 1e6, rel=0.02)
+    assert figures["settle_glitches"] == 0
+
+
+def test_never_valid_fails():
+    codes, valid, source = lp_case(-7, 5)
+    with pytest.raises(measure.MeasureError):
+        measure.system_figures(record(codes, [False] * len(codes), source), VDDD, "lp")
+
+
+def test_one_level_only_fails():
+    codes, valid, source = lp_case(-7, 5)
+    with pytest.raises(measure.MeasureError):
+        measure.system_figures(record(codes, valid, [0.01] * len(codes)), VDDD, "lp")
+
+
+def test_missing_column_fails():
+    codes, valid, source = lp_case(-7, 5)
+    waves = record(codes, valid, source)
+    del waves["v(code3)"]
+    with pytest.raises(measure.MeasureError):
+        measure.system_figures(waves, VDDD, "lp")
+
+
+def test_garbled_and_missing_files_fail(tmp_path):
+    path = tmp_path / "system.dat"
+    codes, valid, source = lp_case(-7, 5)
+    write(path, record(codes, valid, source))
+    assert measure.main(["lp", str(path), "--vddd", "1.2"]) == 0
+    text = path.read_text().splitlines()
+    text[7] = text[7].replace(text[7].split()[2], "x1.2e")
+    path.write_text("\n".join(text) + "\n")
+    assert measure.main(["lp", str(path), "--vddd", "1.2"]) == 1
+    assert measure.main(["lp", str(tmp_path / "absent.dat"), "--vddd", "1.2"]) == 1
+    assert measure.main(["lp", str(path), "--vddd", "high"]) == 1
+
+
+def test_cli_prints_figures(tmp_path, capsys):
+    path = tmp_path / "lp.dat"
+    codes, valid, source = lp_case(-2, 3)
+    write(path, record(codes, valid, source))
+    assert measure.main(["lp", str(path), "--vddd", "1.2"]) == 0
+    out = capsys.readouterr().out
+    assert "lp_step_lsb = 5" in out
+    assert "lp_glitches = 0" in out
