@@ -6,10 +6,9 @@ system: low-power conversion from the supply ramp
 
 .param period = {1/1.28meg}
 .param release = 3u
-* first valid code expected near 21 us; each level holds 12 clocks
-.param tstep1 = 24u
-.param tstep2 = {tstep1 + 12*period}
-.param tend = {tstep2 + 12*period}
+* first valid code expected near 21 us; each level holds 7 clocks
+.param tstep1 = 23.7u
+.param tstep2 = {tstep1 + 7*period}
 .param vstep = 5m
 
 * supplies from a ramp, reset released 2 us after it
@@ -52,7 +51,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vmp) v(vmn) v(vdda)
-tran 5n 43u
+tran 5n 34.7u
 wrdata lp.dat v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vmp) v(vmn) v(vdda)
 rusage totiter
 .endc

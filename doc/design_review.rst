@@ -143,3 +143,83 @@ Second review of the plan
        LP gets its own smaller rings.
      - model bench (hr_sndr row)
      - not built yet, listed as pending
+
+Review of the changed plan
+--------------------------
+
+A reader who had only the specification and the changed plan worked these
+cases with short ngspice runs of the follower, one ring, a bias replica and the
+shifter devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R1
+     - The follower alone (30/0.5 um, 0.85 V gate, 40 uA, 1.5 pF microphone
+       and 0.3 pF pad) gives 159 nV/rtHz a side at 1 kHz (tt), 270 (ff) and
+       128 (ss), so 225, 382 and 181 nV/rtHz differential against 60. About
+       96 nV is gate-current shot noise and 127 nV flicker. Shot noise grows
+       and flicker falls with area, so the best area reaches about 221 nV.
+     - blocker
+     - None inside this architecture with an sg13_lv follower and a 1.5 pF
+       source. The row keeps the gate term, and stays unmet with its best
+       figure once three attempts are recorded.
+     - noise bench at every corner, follower bench
+     - STATUS_R1
+   * - R2
+     - A self-biased inverter's current grows about as exp(V/2nVT) while the
+       ring's drive grows as exp(V/nVT), so a replica built from one stage
+       over-corrects: 1.23 MHz at ff 85 C and 10.4 MHz (28 uW) at ss -40 C.
+     - major
+     - A replica that follows the ring's own current law, sized at the
+       ring's current density.
+     - rest bench at every corner, bias bench
+     - STATUS_R2
+   * - R3
+     - An HR level stacked on the LP replica level reaches about 1.21 V at
+       ss -40 C, above VDDA. The gate parks at 1.04 V and the IREF mirror
+       delivers 0.29 uA.
+     - major
+     - Set the HR level from its own reference, not on top of the LP level.
+     - bias bench (rows hr_tap_ceiling and iref_compliance)
+     - STATUS_R3
+   * - R4
+     - A 0.35 V rppd step at 0.5 uA is 700 kOhm, so 5 pF of gates settle to
+       1 mV in about 25.4 us, just over the 128-clock HR window.
+     - major
+     - Drive the HR step with more current, or buffer it, and shorten the
+       HR window.
+     - settle bench (row gate_settle)
+     - STATUS_R4
+   * - R5
+     - The LP-to-HR change needs 3 + 128 + 4 HR clocks (26.4 us) of both
+       rings at about 5 time points a nanosecond, so about 2.4 hours a corner
+       at 15 time points a second.
+     - major
+     - Shorten the HR window after R4, run corners in parallel, and keep
+       whatever still does not fit as a make target with recorded results.
+     - run times in the README
+     - STATUS_R5
+   * - R6
+     - The plan's verification table has no bench for the model, the
+       model's agreement with the transistors, or the mismatch run.
+     - major
+     - Add them: model and agree as command benches, mismatch as a seeded
+       deck of 30 samples.
+     - the pending list until they are built
+     - STATUS_R6
+   * - R7
+     - If the mode synchroniser were not reset, MODE held high through reset
+       would never count as a change, and MODE_A would stay in LP.
+     - minor
+     - The logic restarts the count whenever the synchronised mode differs
+       from MODE_A, and the synchroniser is reset.
+     - logic bench (mode held high through reset)
+     - wrong for the logic as built: already handled

@@ -8,18 +8,20 @@ PERIOD = 1 / 1.28e6
 
 
 def record(codes, valid, source, mode=None, ramp=0.0, points=20):
-    """A wrdata-like record: one clock period a code, the code set on the rising edge."""
+    """A wrdata-like record: one clock period a slot, the code set on its rising edge
+    and the input a quarter period later."""
     count = len(codes)
     time = np.linspace(0, count * PERIOD, count * points, endpoint=False)
     slot = np.minimum((time / PERIOD).astype(int), count - 1)
+    input_slot = np.clip(((time - PERIOD / 4) / PERIOD).astype(int), 0, count - 1)
     phase = (time / PERIOD) % 1.0
     waves = {"time": time, "v(clk)": np.where(phase < 0.5, VDDD, 0.0)}
     word = np.asarray(codes)[slot] % 256
     for bit in range(8):
         waves[f"v(code{bit})"] = ((word >> bit) & 1) * VDDD
     waves["v(valid)"] = np.asarray(valid, dtype=float)[slot] * VDDD
-    waves["v(vmp)"] = np.asarray(source, dtype=float)[slot] / 2
-    waves["v(vmn)"] = -np.asarray(source, dtype=float)[slot] / 2
+    waves["v(vmp)"] = np.asarray(source, dtype=float)[input_slot] / 2
+    waves["v(vmn)"] = -np.asarray(source, dtype=float)[input_slot] / 2
     waves["v(vdda)"] = np.clip((time - ramp) / 1e-6, 0, 1) * 1.2
     if mode is not None:
         waves["v(mode)"] = np.asarray(mode, dtype=float)[slot] * VDDD
@@ -35,9 +37,11 @@ def write(path, waves):
 
 
 def lp_case(low_code, high_code, invalid=5, length=12):
-    codes = [0] * invalid + [low_code] * length + [high_code] * length
-    valid = [False] * invalid + [True] * (2 * length)
+    """Codes that follow the input with the decoder's latency, with one code between levels."""
+    lag = measure.LATENCY + 1
     source = [0.0] * invalid + [-0.01] * length + [0.01] * length
+    codes = [0] * (invalid + lag) + [low_code] * length + [(low_code + high_code) // 2] + [high_code] * (length - lag - 1)
+    valid = [False] * invalid + [True] * (2 * length)
     return codes, valid, source
 
 
@@ -71,16 +75,23 @@ def test_startup_counts_from_the_ramp():
 def test_glitches_in_either_segment():
     for segment in (0, 1):
         codes, valid, source = lp_case(-7, 5)
-        codes[5 + measure.SETTLE_CODES + 3 + 12 * segment] += 9
+        codes[5 + measure.LATENCY + 6 + 12 * segment] += 9
         figures = measure.system_figures(record(codes, valid, source), VDDD, "lp")
         assert figures["lp_glitches"] == 1
 
 
-def test_codes_right_after_a_step_are_not_glitches():
+def test_codes_between_levels_are_not_glitches():
     codes, valid, source = lp_case(-7, 5)
-    codes[5 + 12] = 40
+    codes[5 + measure.LATENCY + 1 + 12] = 40
     figures = measure.system_figures(record(codes, valid, source), VDDD, "lp")
     assert figures["lp_glitches"] == 0
+
+
+def test_a_late_code_after_a_step_is_a_glitch():
+    codes, valid, source = lp_case(-7, 5)
+    codes[5 + measure.LATENCY + 1 + 12 + 2] += 9
+    figures = measure.system_figures(record(codes, valid, source), VDDD, "lp")
+    assert figures["lp_glitches"] == 1
 
 
 def test_modechange_settle_and_glitches():

@@ -8,7 +8,8 @@ import numpy as np
 
 CODE_BITS = 8
 GLITCH_LSB = 3
-SETTLE_CODES = 2
+LATENCY = 2
+SETTLE_CODES = 1
 
 
 class MeasureError(Exception):
@@ -60,11 +61,21 @@ def sample(time, wave, instants):
 
 
 def sample_codes(waves, vddd):
-    """Code, VALID and input at each falling clock edge, half a period after the logic updates."""
+    """Code and VALID at each falling clock edge, with the input over the period that each code measures.
+
+    The code registered on rising edge k reflects the phases sampled on edges
+    k - LATENCY and k - LATENCY - 1, so its input is taken at those two edges.
+    A code whose two input samples differ gets NaN as its input level.
+    """
     time = column(waves, "time")
     if np.any(np.diff(time) < 0):
         raise MeasureError("time is not monotonic")
-    instants = crossings(time, column(waves, "v(clk)"), vddd / 2, rising=False)
+    clock = column(waves, "v(clk)")
+    rises = crossings(time, clock, vddd / 2, rising=True)
+    falls = crossings(time, clock, vddd / 2, rising=False)
+    owner = np.searchsorted(rises, falls) - 1
+    keep = owner >= LATENCY + 1
+    instants, owner = falls[keep], owner[keep]
     if len(instants) == 0:
         raise MeasureError("the clock never toggles")
     code = np.zeros(len(instants), dtype=int)
@@ -73,18 +84,22 @@ def sample_codes(waves, vddd):
         code |= level.astype(int) << bit
     code = np.where(code >= 2 ** (CODE_BITS - 1), code - 2 ** CODE_BITS, code)
     valid = sample(time, column(waves, "v(valid)"), instants) > vddd / 2
-    source = sample(time, column(waves, "v(vmp)") - column(waves, "v(vmn)"), instants)
+    differential = column(waves, "v(vmp)") - column(waves, "v(vmn)")
+    late = sample(time, differential, rises[owner - LATENCY])
+    early = sample(time, differential, rises[owner - LATENCY - 1])
+    source = np.where(np.abs(late - early) < 1e-4, late, np.nan)
     return instants, code, valid, source
 
 
 def segments(code, valid, source, tolerance=1e-4):
-    """Runs of valid codes at one input level, less the codes that follow a change."""
+    """Runs of valid codes at one input level, less the first codes of each run."""
     runs = []
     start = 0
     for index in range(1, len(code) + 1):
-        ended = index == len(code) or not valid[index] or abs(source[index] - source[start]) > tolerance
+        ended = (index == len(code) or valid[index] != valid[start]
+                 or not abs(source[index] - source[start]) <= tolerance)
         if ended:
-            if valid[start]:
+            if valid[start] and np.isfinite(source[start]):
                 kept = code[start + SETTLE_CODES:index]
                 if len(kept):
                     runs.append((source[start], kept))
