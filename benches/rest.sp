@@ -3,9 +3,14 @@ rest: low-power rest frequency of both rings at zero input
 .include ../spice/vco_core.sp
 .include ../spice/wireload.sp
 
-* supplies from a ramp, so rings and latches start from real power-up
-vdda vdda 0 pwl(0 0 1u {vdd})
-vddd vddd 0 pwl(0 0 1u {vddd})
+* The operating point holds each gate where its pseudo-resistor carries the
+* follower's gate current, which is the rest state at zero input. The rings
+* leave their balanced operating point by themselves. A second run holds
+* SETTLE high, so the gates sit at the bias level as they do just after
+* SETTLE falls.
+.param held = 0
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
 
 * IREF from a PMOS mirror on VDDA
 xmref pref pref vdda vdda sg13_lv_pmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -18,8 +23,8 @@ cmicn 0 inn 1.5p
 cpadp inp 0 0.3p
 cpadn inn 0 0.3p
 
-* logic levels through a source impedance; clock parked, LP, SETTLE for 20 us
-vsettle settle_s 0 pwl(0 0 1u {vddd} 20u {vddd} 20.01u 0)
+* logic levels through a source impedance, LP, clock parked
+vsettle settle_s 0 {held*vddd}
 rsettle settle_s settle_l 1k
 vmode mode_l 0 0
 vclk clk_s 0 0
@@ -34,8 +39,8 @@ xdut inp inn iref clk settle_l mode_l
 .control
 set num_threads=1
 save v(xdut.tp0) v(xdut.tn0) v(xdut.vrp) v(xdut.vrn)
-tran 5n 28u 20u
-meas tran vrp avg v(xdut.vrp)
+tran 5n 6.5u
+meas tran vrp avg v(xdut.vrp) from=1u to=6.5u
 let half = vrp / 2
 meas tran tp_start when v(xdut.tp0)=half rise=2
 meas tran tp_end when v(xdut.tp0)=half rise=10
@@ -46,5 +51,14 @@ let lp_rest_n_mhz = 8 / (tn_end - tn_start) / 1e6
 echo "lp_rest_p_mhz = $&lp_rest_p_mhz"
 echo "lp_rest_n_mhz = $&lp_rest_n_mhz"
 echo "lp_vring_v = $&vrp"
+alterparam held = 1
+reset
+tran 5n 8.5u
+meas tran vrp_held avg v(xdut.vrp) from=1u to=8.5u
+let half = vrp_held / 2
+meas tran tp_start when v(xdut.tp0)=half rise=1
+meas tran tp_end when v(xdut.tp0)=half rise=3
+let lp_release_mhz = 2 / (tp_end - tp_start) / 1e6
+echo "lp_release_mhz = $&lp_release_mhz"
 .endc
 .end

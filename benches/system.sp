@@ -5,15 +5,15 @@ system: low-power conversion from the supply ramp
 .include logic_glue.sp
 
 .param period = {1/1.28meg}
-.param release = 3u
-* first valid code expected near 21 us; each level holds 7 clocks
-.param tstep1 = 23.7u
+.param release = 4u
+* first valid code expected near 22 us; each level holds 7 clocks
+.param tstep1 = 24.7u
 .param tstep2 = {tstep1 + 7*period}
 .param vstep = 5m
 
-* supplies from a ramp, reset released 2 us after it
-vdda vdda 0 pwl(0 0 1u {vdd})
-vddd vddd 0 pwl(0 0 1u {vddd})
+* supplies from a 2 us ramp, reset released 2 us after it
+vdda vdda 0 pwl(0 0 2u {vdd})
+vddd vddd 0 pwl(0 0 2u {vddd})
 vrst rst_n 0 pwl(0 0 {release} 0 {release+2n} {vddd})
 vmode mode 0 0
 
@@ -51,7 +51,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vmp) v(vmn) v(vdda)
-tran 5n 34.7u
+tran 5n 35.7u
 wrdata lp.dat v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vmp) v(vmn) v(vdda)
 rusage totiter
 .endc
