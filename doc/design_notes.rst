@@ -73,3 +73,55 @@ a time point. Device evaluation takes about 12 us each, so the cost is set by
 the device count and the iterations a point. The samplers, shifters and
 toggles were designed for few devices and clean switching, and every bench
 uses gear integration with reltol = 1e-3.
+
+Bias replica tracking
+---------------------
+
+A single vco_stage held at its switching point, under the follower replica,
+moved the LP level about twice as far as the ring needed across corners (+0.35
+V at slow, -0.30 V at fast, against +0.21 and -0.25 V). A stage at its
+switching point depends on both thresholds. Two stage copies with a 710 kOhm
+rppd shunt across them now take the replica current, and the stage count and
+shunt were chosen from a sweep at all three corners with the pseudo-resistor's
+drop included.
+
+HR level stacked on the LP level
+--------------------------------
+
+An HR step fed by IREF above the LP level could not give 0.85 V at typical and
+stay under 0.93 V at slow, because the LP level itself rises by about 0.2 V at
+slow. The HR tap now comes from an rppd divider from VDDA down to the LP node,
+switched in only in HR. IREF enters at the LP node, which leaves the mirror
+0.36 V of headroom at slow.
+
+Wide single-finger devices
+--------------------------
+
+One 104 um PMOS drew about a hundredth of the current of eight 13 um fingers
+in the kit's PSP model. The bias replica is therefore built from vco_stage
+instances. The follower's 30 um single finger draws 32% more than three 10 um
+fingers at VGS = 0.4 V, and it is still drawn as one finger in this cut, with
+the replica matched to it.
+
+Pseudo-resistor spread
+----------------------
+
+The pseudo-resistor's leakage conductance spreads about 1000 times from typical
+to ss -40 C, while the follower's tunnelling current spreads much less. A pair
+sized for 5 pA (typical LP) and 136 pA (ff LP) leaves a 168 mV drop at slow in
+HR. Each ten times more conductance saves about 55 mV at slow and costs about
+three times the noise, so the real fix is less gate current at the follower.
+This stays open.
+
+Supply ramp of the whole circuit
+--------------------------------
+
+The LP system bench stopped on 'timestep too small' at 0.4 to 0.8 us into a
+1 us supply ramp, with reltol of 1e-3 or 1e-4, and with a larger gmin. A 2 us
+ramp runs through. Reset is still released 2 us after the ramp ends.
+
+Comparisons in ngspice control scripts
+--------------------------------------
+
+ngspice reads '>' inside a let as output redirection, so the worst of two
+figures in the settle bench is taken as (a + b + |a - b|) / 2.
