@@ -31,7 +31,7 @@ First review of the plan
        The noise row stays unmet with its best figure if three attempts miss it.
      - follower bench (gate current at every corner), noise bench (gate term
        apart), settle bench (hold drift over 1 ms)
-     - STATUS_DR1
+     - open. Follower gate current (follower bench): LP -5.0, -0.05, -136 pA and HR +0.9, +0.4, -7.7 pA at typ, slow, fast. HR noise 294, 180, 1879 nV/rtHz (noise bench), with the gate term at 125, 63, 346. Hold drift over 1 ms 0.56, 0.38, 1.66 mV (settle bench). Row hr_noise pending after the first attempt.
    * - DR2
      - The HR SNDR budget left out the ring's flicker noise, which refers to the
        gate one to one.
@@ -47,7 +47,7 @@ First review of the plan
      - The LP level comes from a replica stage under a follower replica, fed by
        IREF, so VRING tracks the ring's thresholds.
      - rest bench at every corner, power bench, bias bench
-     - STATUS_DR3
+     - fixed in the schematic. LP rest 2.05 MHz at typ (rest bench, both rings), one channel 2.07, 1.71, 2.06 MHz at typ, slow, fast (bias bench), a ratio of 1.21 from typ to slow. Rest bench at slow and fast from the CI run.
    * - DR4
      - The code window overflows at the fast corner (25 mVp tone, offset and
        quantisation pass 21 LSB).
@@ -56,7 +56,7 @@ First review of the plan
        168, see S1 and S2).
      - logic bench cases next to every counter edge, system bench at the fast
        corner
-     - STATUS_DR4
+     - fixed in the logic (mod 168). Logic bench: failures = 0.
    * - DR5
      - A 0.9 V HR gate cannot give the planned VRING, and the ladder's top rises
        above the IREF mirror's compliance at 1.08 V. An ideal bench current
@@ -66,21 +66,21 @@ First review of the plan
        corner. Every bench feeds IREF from a PMOS mirror.
      - bias bench (both taps and the mirror's drain-source voltage, rows
        hr_tap_ceiling and iref_compliance)
-     - STATUS_DR5
+     - fixed. HR tap 0.900 V at slow, mirror drain-source voltage 0.355 V at slow (bias bench).
    * - DR6
      - The ladder's output resistance and the two gates' capacitance leave the
        gates 30 to 130 mV short of the new level when SETTLE falls.
      - major
      - Settle window of at least eight time constants, or a buffered bias.
      - settle bench (row gate_settle), modechange bench (row mode_settle)
-     - STATUS_DR6
+     - fixed. Gate error when SETTLE falls 0.004, 0.028, 0.0007 mV at typ, slow, fast (settle bench). The modechange bench is not built yet.
    * - DR7
      - SETTLE fell with reset, so with RST_N released 2 us after the supply
        ramp the gates froze near 0.26 V and VALID rose on stopped rings.
      - major
      - The settle count runs again after reset release.
      - system bench from the supply ramp (row startup)
-     - STATUS_DR7
+     - fixed in the logic. The system bench from the supply ramp does not run through yet (see DR9).
    * - DR8
      - A shifter that toggles from the slow corner's LP swing rises in 3 to 5 ns
        and falls in 0.2 ns, so HR samples carry 2 or 3 stale bits.
@@ -89,7 +89,7 @@ First review of the plan
        other in HR.
      - shifter bench (row shifter_skew), logic bench cases with three stale
        bits, system_hr bench
-     - STATUS_DR8
+     - decoder fixed (logic bench with 1 to 3 stale bits). Shifter delays from the shifter bench in CI.
    * - DR9
      - The whole circuit is too slow in ngspice for a 30-minute CI at the
        plan's assumed rate of 200 time points a second.
@@ -97,7 +97,7 @@ First review of the plan
      - Short segments and settled starts, and the time-point rate measured on
        the first whole-circuit deck.
      - run times in the README
-     - STATUS_DR9
+     - open. The whole circuit has 2,102 PSP devices. HR ran less than 0.3 us in 18 minutes, so system_hr is a long bench outside CI. The LP system bench stopped on 'timestep too small' at 8.5 us.
 
 Second review of the plan
 -------------------------
@@ -121,7 +121,7 @@ Second review of the plan
      - The falling-edge flip-flops copy the rising-edge counter instead of
        toggling on their own, so the relation holds by construction.
      - logic bench from all 16 counter states at both tap-0 levels
-     - STATUS_S1
+     - fixed. Logic bench from all 16 counter states at both tap-0 levels: failures = 0.
    * - S2
      - Sound present when SETTLE falls becomes a lasting offset, so the code
        swings from zero to twice the peak. A full-size HR tone released at its
@@ -132,7 +132,7 @@ Second review of the plan
        holds twice the peak plus offset.
      - logic bench window cases; a mode change released at the crest of a
        full-size tone
-     - STATUS_S2
+     - fixed in the logic (mod 168, CODE[7:0]). The crest-release case belongs to the modechange bench, which is not built yet and is listed as pending.
    * - S3
      - 1.6 times the ring's gate area gains only 2 dB of flicker and breaks the
        LP power limit. About 3.2 times would be needed for 66 dB, which costs
@@ -172,7 +172,7 @@ shifter devices.
        source. The row keeps the gate term, and stays unmet with its best
        figure once three attempts are recorded.
      - noise bench at every corner, follower bench
-     - STATUS_R1
+     - open, as DR1. The full front end gives 294 nV/rtHz at typ.
    * - R2
      - A self-biased inverter's current grows about as exp(V/2nVT) while the
        ring's drive grows as exp(V/nVT), so a replica built from one stage
@@ -181,7 +181,7 @@ shifter devices.
      - A replica that follows the ring's own current law, sized at the
        ring's current density.
      - rest bench at every corner, bias bench
-     - STATUS_R2
+     - fixed. Two stage copies with an rppd shunt, LP rest 2.07, 1.71, 2.06 MHz at typ, slow, fast (bias bench).
    * - R3
      - An HR level stacked on the LP replica level reaches about 1.21 V at
        ss -40 C, above VDDA. The gate parks at 1.04 V and the IREF mirror
@@ -189,7 +189,7 @@ shifter devices.
      - major
      - Set the HR level from its own reference, not on top of the LP level.
      - bias bench (rows hr_tap_ceiling and iref_compliance)
-     - STATUS_R3
+     - fixed. The HR tap comes from a divider from VDDA, 0.900 V at slow.
    * - R4
      - A 0.35 V rppd step at 0.5 uA is 700 kOhm, so 5 pF of gates settle to
        1 mV in about 25.4 us, just over the 128-clock HR window.
@@ -197,7 +197,7 @@ shifter devices.
      - Drive the HR step with more current, or buffer it, and shorten the
        HR window.
      - settle bench (row gate_settle)
-     - STATUS_R4
+     - fixed. The gates reach 1 mV of the HR level 12.7, 15.9 and 11.6 us after the change, inside 25 us (settle bench).
    * - R5
      - The LP-to-HR change needs 3 + 128 + 4 HR clocks (26.4 us) of both
        rings at about 5 time points a nanosecond, so about 2.4 hours a corner
@@ -206,7 +206,7 @@ shifter devices.
      - Shorten the HR window after R4, run corners in parallel, and keep
        whatever still does not fit as a make target with recorded results.
      - run times in the README
-     - STATUS_R5
+     - open, as DR9. The modechange bench is not built.
    * - R6
      - The plan's verification table has no bench for the model, the
        model's agreement with the transistors, or the mismatch run.
@@ -214,7 +214,7 @@ shifter devices.
      - Add them: model and agree as command benches, mismatch as a seeded
        deck of 30 samples.
      - the pending list until they are built
-     - STATUS_R6
+     - open. Listed as pending.
    * - R7
      - If the mode synchroniser were not reset, MODE held high through reset
        would never count as a change, and MODE_A would stay in LP.
