@@ -13,7 +13,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists bench long test signoff clean
+.PHONY: all netlists bench test signoff clean
 all: netlists logic
 
 netlists: $(NETLISTS)
@@ -26,11 +26,8 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 
 include $(wildcard mk/*.mk)
 
+# the long configuration holds every bench, the whole-circuit ones too
 bench: all
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
-
-# benches too long for CI, such as system_hr
-long: all
 	signoff sim benches/long/vcoadc_long.toml $(BENCH) --corner $(CORNER)
 
 test: all

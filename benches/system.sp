@@ -45,7 +45,7 @@ xlogic
 + qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 qn8 qn9 qn10 qn11 qn12 qn13 qn14 qn15 qn16 qn17 qn18 qn19 qn20 qn21 qn22 qn23 qn24
 + clk rst_n mode settle_l mode_l valid code0 code1 code2 code3 code4 code5 code6 code7 vddd vcoadc_digital
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 itl4=100
 .control
 set num_threads=1
 set wr_singlescale
