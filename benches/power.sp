@@ -21,8 +21,10 @@ cmicn 0 inn 1.5p
 cpadp inp 0 0.3p
 cpadn inn 0 0.3p
 
-* The operating point sets bias and gates with SETTLE high. The rings leave
-* their balanced operating point by themselves within 100 ns.
+* The operating point sets bias and gates with SETTLE high, so the gates start
+* at the bias level, as just after SETTLE falls. An operating point with SETTLE
+* low is not used because gmin pulls the high-ohmic gates far off their rest
+* level. The rings leave their balanced operating point by themselves.
 .param hr = 0
 vsettle settle_s 0 pwl(0 {vddd} 0.2u {vddd} 0.21u 0)
 xbset settle settle_s vddd 0 sg13g2_buf_1

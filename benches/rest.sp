@@ -12,10 +12,11 @@ rest: low-power rest frequency of both rings at zero input
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* IREF from a PMOS mirror on VDDA
+* IREF from a PMOS mirror on VDDA, its gate line decoupled to VDDA
 xmref pref pref vdda vdda sg13_lv_pmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmout iref pref vdda vdda sg13_lv_pmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 iref pref 0 0.5u
+cpref pref vdda 1p
 
 * microphone at rest, with its pad capacitance
 cmicp 0 inp 1.5p

@@ -17,10 +17,11 @@ vddd vddd 0 pwl(0 0 2u {vddd})
 vrst rst_n 0 pwl(0 0 {release} 0 {release+2n} {vddd})
 vmode mode 0 0
 
-* IREF from a PMOS mirror on VDDA
+* IREF from a PMOS mirror on VDDA, its gate line decoupled to VDDA
 xmref pref pref vdda vdda sg13_lv_pmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmout iref pref vdda vdda sg13_lv_pmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 iref pref 0 0.5u
+cpref pref vdda 1p
 
 * microphone: -10 mV then +10 mV differential, applied after VALID
 vmp vmp 0 pwl(0 0 {tstep1} 0 {tstep1+20n} {-vstep} {tstep2} {-vstep} {tstep2+20n} {vstep})

@@ -22,10 +22,11 @@ vmode mode 0 {vddd}
 vmodel mode_s 0 {vddd}
 rmodel mode_s mode_l 1k
 
-* IREF from a PMOS mirror on VDDA
+* IREF from a PMOS mirror on VDDA, its gate line decoupled to VDDA
 xmref pref pref vdda vdda sg13_lv_pmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmout iref pref vdda vdda sg13_lv_pmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 iref pref 0 0.5u
+cpref pref vdda 1p
 
 * microphone: -20 mV then +20 mV differential
 vmp vmp 0 pwl(0 0 {tstep1} 0 {tstep1+5n} {-vstep} {tstep2} {-vstep} {tstep2+5n} {vstep})

@@ -49,7 +49,8 @@ ring         xschem      21 vco_stage, supply pin VRING, taps T0 to T20
 follower     xschem      NMOS 30/0.5 um, body tied to source, rsil of about 1 kOhm to VRING
 pseudores    xschem      anti-parallel diode-connected PMOS from bias to gate, settle switch
 biasgen      xschem      IREF through a follower replica on a replica stage (LP), rppd step (HR)
-lvlshift     xschem      cross-coupled PMOS latch on VDDD, NMOS inputs from tap k and tap k+1
+lvlshift     xschem      tap k and tap k+1 into two current-mirror comparators that set and
+                         reset a weak cross-coupled latch on VDDD
 toggle       xschem      the ring's phase counter, four flip-flops on VDDD (below)
 sampler      xschem      static master-slave flip-flop on VDDD
 vco_core     SPICE       both followers, their resistors and both rings, the block that is drawn

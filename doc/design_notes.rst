@@ -125,3 +125,51 @@ Comparisons in ngspice control scripts
 
 ngspice reads '>' inside a let as output redirection, so the worst of two
 figures in the settle bench is taken as (a + b + |a - b|) / 2.
+
+Level shifter at the LP swing
+-----------------------------
+
+A conventional cross-coupled shifter could not toggle from a 0.30 V tap at ss
+-40 C, where the input NMOS gives about 50 nA/um against about 100 uA/um for a
+latch PMOS. The shifter now feeds the tap pair into two current-mirror
+comparators that set and reset a weak cross-coupled latch, so no input ever
+fights a strong device. Short input devices are nearly off at that swing (0.5
+nA/um at L = 0.13 um against 52 nA/um at 0.5 um), so every low-swing input
+uses L = 0.5 um.
+
+Shifter static current
+----------------------
+
+A plain current-mirror shifter draws the tap current through its mirror
+whenever its input is high, about 20 uA a shifter in HR. Each input is steered
+into its mirror only until the latch flips.
+
+Shifter glitches under mismatch
+-------------------------------
+
+With separate input devices for the set and reset comparators, one mismatch
+sample in 20 at LP fast ping-ponged into glitch pulses at the rising edge. The
+two comparators now share one input pair, and the mirrors have a gain of 0.6,
+so only PMOS mismatch acts against a 2.8 times current hysteresis.
+
+Shifter latch deadlock
+----------------------
+
+Two early variants froze with both latch nodes low, one because both mirror
+paths were enabled at once and one because a diode node held the latch input
+on. The steering switches are driven straight from the two latch nodes.
+
+Shifter skew
+------------
+
+The fall is triggered by tap k+1, one stage later than the rise, which built
+in a negative skew. OUT is taken from the latch node that rises second,
+through a weak PMOS (0.15/1 um), which balances rise and fall within 0.35 ns
+at every corner.
+
+Timestep too small in the shifter bench
+---------------------------------------
+
+Some mismatch samples of the shifter bench stopped on 'timestep too small' at
+the tap nodes even at reltol = 1e-4. The shifter bench uses trap integration
+with reltol = 1e-3, abstol = 1e-11, chgtol = 1e-15 and rshunt = 1e12.

@@ -29,7 +29,52 @@ doc/design_notes.rst.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (xschem leaf cells with junction
+areas, hand-SPICE levels with estimated wire loads) and names the bench and
+corner that made it. Corners are typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V,
+-40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
+
+| row | limit | typ | slow | fast | bench | status |
+|---|---|---|---|---|---|---|
+| LP rest frequency, ring P and N | at least 1.6 MHz | REST_TYP | REST_SLOW | REST_FAST | rest | REST_STATUS |
+| HR noise at 1 kHz, differential at the microphone | at most 60 nV/rtHz | 294 | 180 | 1879 | noise | unmet, pending |
+| HR analog supply power | at most 350 uW | POWER_HR | | | power | met |
+| LP analog supply power | at most 10 uW (stretch 6) | POWER_LP | | | power | met |
+| logic self-checking bench, failed checks | 0 | 0 | | | logic | met |
+| logic reset test, unknown output bits | 0 | 0 | | | logic | met |
+| LP function, start-up and glitches | see specification | LONG_LP | | | system (long) | pending |
+| HR function and glitches | see specification | LONG_HR | | | system_hr (long) | pending |
+| HR and LP SNDR, model agreement | 66 dB, 44 dB, 2 % | | | | model, agree | not built, pending |
+| rest-frequency and gain mismatch | 6 LSB, 8 LSB, 3 % | | | | mismatch | not built, pending |
+| mode change to valid codes | at most 100 us | | | | modechange | not built, pending |
+| logic flow: routing and slack | 0, 0 ns | | | | flow | not built, pending |
+
+Rows of this design beside the specification's:
+
+| row | limit | typ | slow | fast | bench | status |
+|---|---|---|---|---|---|---|
+| LP rest just after SETTLE falls | at least 1.6 MHz | RELEASE_TYP | RELEASE_SLOW | RELEASE_FAST | rest | RELEASE_STATUS |
+| HR bias tap | at most 0.93 V at slow | 0.864 | 0.900 | 0.807 | bias | met |
+| IREF mirror drain-source voltage, HR | at least 0.1 V | 0.665 | 0.355 | 1.014 | bias | met |
+| pseudo-resistor drop, LP | within 50 mV | -41 | -70 | -25 | follower | unmet at slow, pending |
+| pseudo-resistor drop, HR | within 50 mV | +17 | +168 | -2 | follower | unmet at slow, pending |
+| gate error when SETTLE falls, LP to HR | at most 1 mV | 0.004 | 0.028 | 0.0007 | settle | met |
+| shifter rise minus fall delay, HR | within 1 ns | 0.19 | 0.33 | 0.15 | shifter | met |
+| shifter follows an LP-swing tap | 1 | 1 | 1 | 1 | shifter | met |
+| sampler and phase counter errors | 0 | 0 | 0 | 0 | sampler | met |
+
+Further figures from the same runs: follower gate current (follower bench) LP
+-5.0, -0.05, -136 pA and HR +0.9, +0.4, -7.7 pA at typ, slow and fast; the HR
+noise terms at typ (noise bench) of 125 nV/rtHz from gate-current shot noise,
+181 from the follower's channel, 195 from the pseudo-resistors and 7.4 from
+rsil; the LP rest frequency of one channel (bias bench) of 2.07, 1.71 and 2.06
+MHz, a ratio of 1.21 between typ and slow; gate drift over 1 ms after SETTLE
+falls (settle bench) of 0.56, 0.38 and 1.66 mV; sampler clock-to-Q (sampler
+bench) of 0.17, 0.28 and 0.11 ns.
+
+Not yet built: the Python model and the agree bench, the mismatch bench, the
+modechange bench, the logic's OpenROAD flow, the drawn core and three of the
+four planted faults. They stand on the pending list, which CI prints.
 
 ## Set-up and use
 
