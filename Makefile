@@ -13,7 +13,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists bench test signoff clean
+.PHONY: all netlists deps bench test tuning-plot signoff clean
 all: netlists logic
 
 netlists: $(NETLISTS)
@@ -26,12 +26,20 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 
 include $(wildcard mk/*.mk)
 
+# Python packages the measurements and plots import
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+
 # the long configuration holds every bench, the whole-circuit ones too
-bench: all
+bench: all deps
 	signoff sim benches/long/vcoadc_long.toml $(BENCH) --corner $(CORNER)
 
-test: all
+test: all deps
 	$(PYTHON) -m pytest -q tests
+
+# datasheet plot of the tuning curve, a generated file
+tuning-plot: netlists deps
+	$(PYTHON) -m vcoadc.tuning --jobs 2
 
 signoff: all
 	signoff run $(CONFIG)

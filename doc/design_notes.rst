@@ -173,3 +173,29 @@ Timestep too small in the shifter bench
 Some mismatch samples of the shifter bench stopped on 'timestep too small' at
 the tap nodes even at reltol = 1e-4. The shifter bench uses trap integration
 with reltol = 1e-3, abstol = 1e-11, chgtol = 1e-15 and rshunt = 1e12.
+
+Operating point of the high-ohmic gates
+---------------------------------------
+
+A power bench whose operating point was taken with SETTLE low gave 0.66 uW in
+LP and 5.6 uW in HR, with the gates at 0.09 and 0.48 V instead of about 0.47
+and 0.85 V, so the rings never started. The gates hang on the pseudo-resistors
+alone, and the operating point's gmin pulls them far from their rest level.
+The power bench takes its operating point with SETTLE high, so it measures with
+the gates at the bias level, as just after SETTLE falls.
+
+IREF mirror node in the whole-circuit runs
+------------------------------------------
+
+The rest bench stopped on 'timestep too small' at the IREF mirror's gate node
+once the final shifter was in. That node hangs on a 0.5 uA reference. The
+bench mirror's gate line is now decoupled to VDDA with 1 pF, as a bias line on
+a test board would be.
+
+Whole-circuit LP run
+--------------------
+
+The system bench stops on 'timestep too small' at 8.5 us, with no node named,
+both with the default iteration limit and with itl4 = 100. That run was made
+before the IREF mirror's gate line was decoupled. It is not known yet whether
+the decoupling cures it, because one run takes about 90 minutes.

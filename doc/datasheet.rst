@@ -1,0 +1,70 @@
+Datasheet
+=========
+
+The converter turns the two backplate voltages of a dual-backplate MEMS
+microphone into an 8-bit code at the clock rate. Each backplate drives a source
+follower that supplies a 21-stage ring oscillator, so the ring frequency follows
+the backplate voltage. The code is the difference of the two rings' phase
+advance over one clock, in units of one forty-second of a clock period. It
+carries first-order shaped quantisation noise, and a decimation filter after
+the converter gives the audio samples.
+
+Pins
+----
+
+============== ========= ================================================================
+pin            direction description
+============== ========= ================================================================
+VDDA           supply    analog supply, 1.08 to 1.32 V
+VDDD           supply    digital supply, 1.08 to 1.32 V
+VSS            supply    ground
+INP, INN       analog    backplates of the microphone, DC set by the converter
+IREF           analog    0.5 uA reference current sourced from VDDA (PMOS mirror output)
+MODE           digital   1 selects high resolution (HR), 0 low power (LP), asynchronous
+CLK            digital   5.12 MHz in HR, 1.28 MHz in LP
+RST_N          digital   asynchronous reset, active low
+CODE[7:0]      digital   two's complement code, -84 to 83 LSB
+VALID          digital   high while CODE is valid
+PH_P, PH_N     digital   tap 0 of each ring at VDDD levels, for the feature extractor
+============== ========= ================================================================
+
+Operating modes
+---------------
+
+========================= ==================== ====================
+item                      HR                   LP
+========================= ==================== ====================
+clock                     5.12 MHz             1.28 MHz
+signal band               20 kHz               10 kHz
+LSB (clock / 42)          122 kHz              30.5 kHz
+ring rest frequency       about 25 MHz         about 2 MHz
+code window               rings within 2 clock periods of each other
+========================= ==================== ====================
+
+The code is (D_P - D_N) mod 168, read as -84 to 83, where D is each ring's
+phase advance over one clock in forty-seconds of a ring period. For example, in
+LP a ring that runs 61 kHz faster than the other adds 2 LSB to the code.
+
+Timing
+------
+
+SETTLE is internal. It is high during reset, then for 16 clocks after reset
+release in LP (128 clocks in HR), and again for the new mode's count after
+every change of MODE. VALID rises 4 clocks after SETTLE falls. A change of MODE
+takes effect three clocks after it is synchronised, and the clock should change
+rate with it. The code registered on clock k reflects the phases sampled on
+clocks k-2 and k-3.
+
+The microphone's capacitance blocks DC, so a DC test input must be applied
+after SETTLE falls. Sound present when SETTLE falls stays in the code as an
+offset of up to the signal's peak, which the 168-state window holds.
+
+Performance
+-----------
+
+The measured figures, each with the bench and corner that made it, are in the
+Results section of the README. All of them come from the schematic. The known
+shortfalls of this first cut are the HR noise at 1 kHz (294 nV/rtHz at typ
+against 60), the pseudo-resistor's drop at the slow corner, the LP rest
+frequency just after SETTLE falls (1.38 MHz at typ, recovering over about 16
+ms), and whole-circuit benches too long for CI.

@@ -87,16 +87,25 @@ make bench
 make test
 ```
 
-`make bench BENCH=name CORNER=slow` runs any other bench at one corner.
-`make signoff` runs the whole sign-off.
+`make bench BENCH=name CORNER=slow` runs any other bench at one corner, and
+`make signoff` runs the whole sign-off as CI does. The main bench takes about
+90 minutes (see Run times).
 
 The project needs these tools on the path: `signoff` (the sign-off command),
-ngspice 45 with its d_cosim and Icarus link, xschem, Icarus Verilog, GNU make,
-and Python 3 with numpy and pytest (`requirements.txt`). The IHP SG13G2 kit is
+ngspice 45 with its d_cosim and Icarus link, xschem, Icarus Verilog, GNU make
+and Python 3. Both commands install the Python packages of requirements.txt
+(numpy, scipy, pytest, matplotlib) with pip. The IHP SG13G2 kit is
 expected under `$PDK_ROOT` (default /opt/pdk). Only a `signoff run` whose last
 line reads `SIGNOFF PASS` counts as signed off. A run that ends in `SIGNOFF
 OPEN` has failures, and every one of them is on the pending list
 (signoff/pending), which CI prints.
+
+## Plots
+
+doc/plots/tuning_typ.png is the tuning curve of one channel (follower, rsil and
+ring with 20 fF a tap) at the typical corner, from the schematic. It is a
+generated file: `make tuning-plot` runs vcoadc/tuning.py, which remakes it from
+one ngspice run a gate level.
 
 ## Files
 
@@ -113,4 +122,31 @@ OPEN` has failures, and every one of them is on the pending list
 
 ## Run times
 
-RUN_TIMES
+Each ngspice run uses one thread. Run times at the typical corner on this
+machine:
+
+| bench | run time | notes |
+|---|---|---|
+| logic (Icarus benches) | about 25 s | one corner |
+| bias, follower, noise, settle | 5 to 25 s each | |
+| shifter | 15 to 20 s | |
+| sampler | 90 to 100 s | |
+| power | about 5 min | typ only |
+| rest | about 10 min, about 20 min at slow | whole converter, two transients |
+| system (long bench) | stopped after 22 min at 8.5 us | 'timestep too small', see below |
+| system_hr (long bench) | less than 0.3 us of HR in 18 min | |
+
+The whole converter holds 2,102 PSP devices, most of them in the 42 level
+shifters (924) and the 50 samplers (900). One Newton iteration of the whole
+circuit takes about 27 ms, since each device evaluation takes about 12 us. In
+LP the system bench ran at about 6.5 accepted time points a second during the
+supply ramp and about 2.6 minutes per microsecond after it, so its 36 us take
+about 90 minutes. It also stopped on 'timestep too small' at 8.5 us with gear
+integration at reltol 1e-3, with or without a larger iteration limit. In HR the
+two rings need about five time points a nanosecond. The whole-circuit benches
+are therefore kept out of CI in benches/long/vcoadc_long.toml, and `make bench`
+runs them from there (`make bench BENCH=system_hr`). The target of 15 minutes
+for every run and 30 minutes for CI is not met by these two benches, and their
+rows stay pending.
+
+CI_WALL
