@@ -59,6 +59,17 @@ The microphone's capacitance blocks DC, so a DC test input must be applied
 after SETTLE falls. Sound present when SETTLE falls stays in the code as an
 offset of up to the signal's peak, which the 168-state window holds.
 
+Tuning curve
+------------
+
+.. image:: plots/tuning_typ.png
+
+One channel (follower, rsil and ring, with 20 fF a tap for the shifter inputs
+and wire) at the typical corner, from the schematic, by vcoadc/tuning.py. In
+HR the tuning gain is 81.6 MHz/V at the gate between 0.80 and 0.90 V (21.2 to
+29.4 MHz, 31 to 49 uA), and it changes by less than 3% over 0.75 to 0.95 V. In
+LP the curve is exponential, from 1.46 MHz at 0.44 V to 4.80 MHz at 0.55 V.
+
 Performance
 -----------
 
