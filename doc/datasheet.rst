@@ -66,8 +66,8 @@ Tuning curve
 
 One channel (follower, rsil and ring, with 20 fF a tap for the shifter inputs
 and wire) at the typical corner, from the schematic, by vcoadc/tuning.py. In
-HR the tuning gain is 81.6 MHz/V at the gate between 0.80 and 0.90 V (21.2 to
-29.4 MHz, 31 to 49 uA), and it changes by less than 3% over 0.75 to 0.95 V. In
+HR the tuning gain is 81.7 MHz/V at the gate between 0.80 and 0.90 V (21.2 to
+29.4 MHz, 31 to 49 uA), and it runs from 78 to 84 MHz/V over 0.75 to 0.95 V. In
 LP the curve is exponential, from 1.46 MHz at 0.44 V to 4.80 MHz at 0.55 V.
 
 Performance
