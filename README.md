@@ -36,14 +36,14 @@ corner that made it. Corners are typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V,
 
 | row | limit | typ | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| LP rest frequency, ring P and N | at least 1.6 MHz | REST_TYP | REST_SLOW | REST_FAST | rest | REST_STATUS |
+| LP rest frequency, ring P and N | at least 1.6 MHz | no value (1) | no value (1) | 2.02, 2.02 | rest | pending |
 | HR noise at 1 kHz, differential at the microphone | at most 60 nV/rtHz | 294 | 180 | 1879 | noise | unmet, pending |
-| HR analog supply power | at most 350 uW | POWER_HR | | | power | met |
-| LP analog supply power | at most 10 uW (stretch 6) | POWER_LP | | | power | met |
+| HR analog supply power | at most 350 uW | 97.5 (2) | | | power | met |
+| LP analog supply power | at most 10 uW (stretch 6) | 2.47 (2) | | | power | met |
 | logic self-checking bench, failed checks | 0 | 0 | | | logic | met |
 | logic reset test, unknown output bits | 0 | 0 | | | logic | met |
-| LP function, start-up and glitches | see specification | LONG_LP | | | system (long) | pending |
-| HR function and glitches | see specification | LONG_HR | | | system_hr (long) | pending |
+| LP function, start-up and glitches | see specification | no value (3) | | | system (long) | pending |
+| HR function and glitches | see specification | no value (3) | | | system_hr (long) | pending |
 | HR and LP SNDR, model agreement | 66 dB, 44 dB, 2 % | | | | model, agree | not built, pending |
 | rest-frequency and gain mismatch | 6 LSB, 8 LSB, 3 % | | | | mismatch | not built, pending |
 | mode change to valid codes | at most 100 us | | | | modechange | not built, pending |
@@ -53,7 +53,7 @@ Rows of this design beside the specification's:
 
 | row | limit | typ | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| LP rest just after SETTLE falls | at least 1.6 MHz | RELEASE_TYP | RELEASE_SLOW | RELEASE_FAST | rest | RELEASE_STATUS |
+| LP rest just after SETTLE falls | at least 1.6 MHz | no value (1) | no value (1) | 1.55 | rest | unmet, pending |
 | HR bias tap | at most 0.93 V at slow | 0.864 | 0.900 | 0.807 | bias | met |
 | IREF mirror drain-source voltage, HR | at least 0.1 V | 0.665 | 0.355 | 1.014 | bias | met |
 | pseudo-resistor drop, LP | within 50 mV | -41 | -70 | -25 | follower | unmet at slow, pending |
@@ -62,6 +62,15 @@ Rows of this design beside the specification's:
 | shifter rise minus fall delay, HR | within 1 ns | 0.19 | 0.33 | 0.15 | shifter | met |
 | shifter follows an LP-swing tap | 1 | 1 | 1 | 1 | shifter | met |
 | sampler and phase counter errors | 0 | 0 | 0 | 0 | sampler | met |
+
+(1) The whole-converter rest bench does not run through at typ and slow:
+ngspice stops on 'timestep too small' at typ and its operating point fails at
+slow. An earlier run at typ, with the previous version of the level shifter,
+gave 2.05 MHz for both rings and 1.38 MHz just after SETTLE falls.
+(2) Measured with the gates at the bias level, as just after SETTLE falls. At
+the gates' rest level one channel draws 1.53 uA at 2.07 MHz (bias bench), which
+puts LP power near 4.3 uW.
+(3) The whole-circuit benches are too long for CI (see Run times).
 
 Further figures from the same runs: follower gate current (follower bench) LP
 -5.0, -0.05, -136 pA and HR +0.9, +0.4, -7.7 pA at typ, slow and fast; the HR
@@ -149,4 +158,5 @@ runs them from there (`make bench BENCH=system_hr`). The target of 15 minutes
 for every run and 30 minutes for CI is not met by these two benches, and their
 rows stay pending.
 
-CI_WALL
+One CI run on this machine (8 cores) took 1,619 s, most of it in the rest
+bench at the slow corner.
