@@ -47,7 +47,7 @@ First review of the plan
      - The LP level comes from a replica stage under a follower replica, fed by
        IREF, so VRING tracks the ring's thresholds.
      - rest bench at every corner, power bench, bias bench
-     - fixed in the schematic. LP rest 2.05 MHz at typ (rest bench, both rings), one channel 2.07, 1.71, 2.06 MHz at typ, slow, fast (bias bench), a ratio of 1.21 from typ to slow. Rest bench at slow and fast from the CI run.
+     - fixed in the schematic for one channel: 2.07, 1.71, 2.06 MHz at typ, slow, fast (bias bench), a ratio of 1.21 from typ to slow. The whole-converter rest bench gives 2.02 MHz at fast and does not run through at typ and slow ('timestep too small'), so rows lp_rest_p and lp_rest_n stay pending.
    * - DR4
      - The code window overflows at the fast corner (25 mVp tone, offset and
        quantisation pass 21 LSB).

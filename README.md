@@ -67,7 +67,8 @@ Rows of this design beside the specification's:
 ngspice stops on 'timestep too small' at typ and its operating point fails at
 slow. An earlier run at typ, with the previous version of the level shifter,
 gave 2.05 MHz for both rings and 1.38 MHz just after SETTLE falls.
-(2) Measured with the gates at the bias level, as just after SETTLE falls. At
+(2) Measured with the gates at the bias level, as just after SETTLE falls, from
+an operating point that ngspice reached only through its transient fallback. At
 the gates' rest level one channel draws 1.53 uA at 2.07 MHz (bias bench), which
 puts LP power near 4.3 uW.
 (3) The whole-circuit benches are too long for CI (see Run times).
