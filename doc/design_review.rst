@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by readers who had
-only the requirements and the plan, and again after the changes that the
-second set of cases (S1 to S3) brought. Each row gives the failing case, its
+The plan was reviewed before any circuit was designed, from the requirements
+and the plan alone, and again after the changes that the second set of cases
+(S1 to S3) brought. Each row gives the failing case, its
 severity, the fix or the reason for none, the test or run that covers it, and
 where it stands now. Figures named here come from the schematic unless a row
 says otherwise.
@@ -147,8 +147,8 @@ Second review of the plan
 Review of the changed plan
 --------------------------
 
-A reader who had only the specification and the changed plan worked these
-cases with short ngspice runs of the follower, one ring, a bias replica and the
+These cases were worked from the specification and the changed plan alone,
+with short ngspice runs of the follower, one ring, a bias replica and the
 shifter devices.
 
 .. list-table::
