@@ -23,9 +23,9 @@ temperature range -40 to 85 C.
  CLK --> kit buffer --> samplers, logic          ctrl --> MODE_A, SETTLE --> kit buffers
 ```
 
-The design is described in doc/architecture.rst, its review in
-doc/design_review.rst, and the failures met while building it in
-doc/design_notes.rst.
+The design is described in the Architecture document, its review in Design
+review, the failures met while building it in Design notes, and its pins and
+modes in the Datasheet, all in doc/.
 
 ## Results
 
