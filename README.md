@@ -159,5 +159,5 @@ runs them from there (`make bench BENCH=system_hr`). The target of 15 minutes
 for every run and 30 minutes for CI is not met by these two benches, and their
 rows stay pending.
 
-One CI run on this machine (8 cores) took 1,619 s, most of it in the rest
+One CI run on this machine (8 cores) took 1,546 s, most of it in the rest
 bench at the slow corner.
