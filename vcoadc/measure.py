@@ -10,6 +10,7 @@ CODE_BITS = 8
 GLITCH_LSB = 3
 LATENCY = 2
 SETTLE_CODES = 1
+LEVEL_TOLERANCE = 1e-4
 
 
 class MeasureError(Exception):
@@ -87,11 +88,11 @@ def sample_codes(waves, vddd):
     differential = column(waves, "v(vmp)") - column(waves, "v(vmn)")
     late = sample(time, differential, rises[owner - LATENCY])
     early = sample(time, differential, rises[owner - LATENCY - 1])
-    source = np.where(np.abs(late - early) < 1e-4, late, np.nan)
+    source = np.where(np.abs(late - early) < LEVEL_TOLERANCE, late, np.nan)
     return instants, code, valid, source
 
 
-def segments(code, valid, source, tolerance=1e-4):
+def segments(code, valid, source, tolerance=LEVEL_TOLERANCE):
     """Runs of valid codes at one input level, less the first codes of each run."""
     runs = []
     start = 0
