@@ -55,14 +55,20 @@ def subcircuits():
     return "\n".join(text)
 
 
-def run_point(vgate, folder):
-    body = (ROOT / "benches" / "tuning" / "channel.sp").read_text()
-    title, rest = body.split("\n", 1)
+def deck_parts():
+    """Title, models and cells, and the bench body, read once for every gate level."""
+    title, rest = (ROOT / "benches" / "tuning" / "channel.sp").read_text().split("\n", 1)
+    prelude = HEADER.format(models=KIT / "libs.tech/ngspice/models") + subcircuits()
+    return title, prelude, rest
+
+
+def run_point(vgate, folder, parts):
+    title, prelude, rest = parts
     step, stop = ("5n", "8u") if vgate < 0.65 else ("0.2n", "0.8u")
     rest = rest.replace(".param vgate = 0.5", f".param vgate = {vgate}")
     rest = rest.replace("tran TSTEP TSTOP", f"tran {step} {stop}")
     deck = folder / f"gate_{vgate:.3f}.sp"
-    deck.write_text("\n".join([title, HEADER.format(models=KIT / "libs.tech/ngspice/models"), subcircuits(), rest]))
+    deck.write_text("\n".join([title, prelude, rest]))
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                          env=environment, timeout=1800)
@@ -82,7 +88,8 @@ def main(argv=None):
     (folder / ".spiceinit").write_text((KIT / "libs.tech/ngspice/.spiceinit").read_text())
     gates = LP_GATES + HR_GATES
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        points = list(pool.map(lambda vgate: run_point(vgate, folder), gates))
+        parts = deck_parts()
+        points = list(pool.map(lambda vgate: run_point(vgate, folder, parts), gates))
 
     import matplotlib
     matplotlib.use("Agg")
