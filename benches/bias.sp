@@ -1,4 +1,4 @@
-Bias taps, IREF mirror headroom and the LP rest frequency of one channel
+Bias taps, IREF mirror headroom, HR ladder current and the LP rest frequency of one channel
 .param cnode=20f
 
 * supplies and the IREF mirror
@@ -9,14 +9,16 @@ XMR nref nref vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.6
 XML iref_lp nref vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMH iref_hr nref vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* HR tap, unloaded
+* HR tap, unloaded, with the ladder's VDDA draw apart
 Vmode_hr mode_hr 0 {vddd}
-xbias_hr iref_hr mode_hr bias_hr vdda vddd 0 biasgen
+Vladder_hr vdda vdda_hr 0
+xbias_hr iref_hr mode_hr bias_hr vdda_hr vddd 0 biasgen
 
 * one LP channel, settled
 Vmode_lp mode_lp 0 0
 Vsettle settle 0 0
-xbias_lp iref_lp mode_lp bias_lp vdda vddd 0 biasgen
+Vladder_lp vdda vdda_lp 0
+xbias_lp iref_lp mode_lp bias_lp vdda_lp vddd 0 biasgen
 xres bias_lp gate settle vddd 0 pseudores
 Vmic mic 0 0
 Cmic mic gate 1.5p
@@ -58,7 +60,10 @@ op
 let lp_bias_v = v(bias_lp)
 let hr_bias_v = v(bias_hr)
 let mirror_vds_v = v(vdda) - v(iref_hr)
-print lp_bias_v hr_bias_v mirror_vds_v
+let hr_ladder_ua = i(Vladder_hr) * 1e6
+let hr_ladder_uw = hr_ladder_ua * v(vdda)
+let lp_ladder_na = i(Vladder_lp) * 1e9
+print lp_bias_v hr_bias_v mirror_vds_v hr_ladder_ua hr_ladder_uw lp_ladder_na
 tran 5n 8u
 let phase = v(t0) - v(t1)
 meas tran t_first when phase=0 rise=3

@@ -7,8 +7,9 @@ E {}
 T {The LP level is the gate of a follower replica stacked on ring-stage replicas, fed by IREF alone.} -600 -620 0 0 0.3 0.3 {}
 T {The stage replica alone would move nearly twice as far as the ring's thresholds, so the rppd shunt takes most of IREF} -600 -590 0 0 0.3 0.3 {}
 T {at the typical and slow corners and leaves the stages to pull the level down at the fast corner.} -600 -560 0 0 0.3 0.3 {}
-T {The HR step is fed from VDDA in HR mode, so it shrinks with the headroom at low supply and keeps the HR tap} -600 -530 0 0 0.3 0.3 {}
-T {under 0.93 V at the slow corner, where a step fed by IREF would reach 1.1 V.} -600 -500 0 0 0.3 0.3 {}
+T {The HR level is a ladder from VDDA onto a fourfold copy of the LP replica, both switched on in HR only, so it draws} -600 -530 0 0 0.3 0.3 {}
+T {nothing in LP and still tracks the thresholds. Its 30 to 50 kOhm source settles both gates in 3 us, and IREF no longer} -600 -500 0 0 0.3 0.3 {}
+T {carries ladder current, so the LP node and the mirror's headroom stay as in LP.} -600 -470 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -600 -400 0 0 {name=p1 lab=IREF}
 C {devices/ipin.sym} -600 -370 0 0 {name=p2 lab=MODE}
 C {devices/opin.sym} -600 -340 0 0 {name=p3 lab=BIAS}
@@ -42,22 +43,22 @@ C {sg13g2_pr/rppd.sym} 20 140 0 0 {name=R2 w=0.5e-6 l=1381.5e-6 model=rppd body=
 C {devices/lab_pin.sym} 20 110 0 1 {name=l15 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {710 kOhm shunt} 90 130 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -380 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -380 0 0 {name=M2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 680 -380 0 0 {name=l17 sig_type=std_logic lab=MODE_B}
 C {devices/lab_pin.sym} 720 -410 0 1 {name=l18 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 720 -380 0 1 {name=l19 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 720 -350 0 1 {name=l20 sig_type=std_logic lab=TOP}
-T {HR-only switch, small beside the ladder} 770 -390 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 720 -280 0 0 {name=R3 w=0.5e-6 l=1965.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {HR-only switch, about 2 kOhm beside the ladder. L = 0.3 um cuts its LP leakage to 2 nA at ff 85 C} 770 -390 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 720 -280 0 0 {name=R3 w=0.5e-6 l=114e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 -310 0 1 {name=l21 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 720 -250 0 1 {name=l22 sig_type=std_logic lab=HR}
-T {1010 kOhm upper ladder, which sets the HR tap near 0.86 V at typical} 790 -290 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 720 -180 0 0 {name=R4 w=0.5e-6 l=1926.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {59 kOhm upper ladder. With the lower one it sets the HR tap near 0.87 V at typical and 0.90 V at slow} 790 -290 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 720 -180 0 0 {name=R4 w=0.5e-6 l=86e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 -210 0 1 {name=l23 sig_type=std_logic lab=HR}
-C {devices/lab_pin.sym} 720 -150 0 1 {name=l24 sig_type=std_logic lab=IREF}
-T {990 kOhm HR step. Half a megohm at the tap settles both gates to 1 mV within 16 us} 790 -190 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 720 -150 0 1 {name=l24 sig_type=std_logic lab=HN}
+T {45 kOhm lower ladder onto the HR replica} 790 -190 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -90,19 +91,45 @@ C {devices/lab_pin.sym} 1220 -310 0 1 {name=l38 sig_type=std_logic lab=BIAS}
 C {devices/lab_pin.sym} 1220 -280 0 1 {name=l39 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1220 -250 0 1 {name=l40 sig_type=std_logic lab=IREF}
 T {LP tap switch. The PMOS passes the 0.6 V slow-corner level} 1270 -290 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -140 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -40 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 1180 -140 0 0 {name=l41 sig_type=std_logic lab=MODE}
-C {devices/lab_pin.sym} 1220 -170 0 1 {name=l42 sig_type=std_logic lab=HR}
-C {devices/lab_pin.sym} 1220 -140 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1220 -110 0 1 {name=l44 sig_type=std_logic lab=BIAS}
-T {HR tap switch} 1270 -150 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -40 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 1180 -40 0 0 {name=l45 sig_type=std_logic lab=MODE_B}
 C {devices/lab_pin.sym} 1220 -70 0 1 {name=l46 sig_type=std_logic lab=BIAS}
 C {devices/lab_pin.sym} 1220 -40 0 1 {name=l47 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1220 -10 0 1 {name=l48 sig_type=std_logic lab=HR}
-T {HR tap switch. The PMOS carries it near VDDA} 1270 -50 0 0 0.25 0.25 {}
+T {HR tap switch, a few kOhm in series with the ladder. An NMOS beside it is left out because it would leak} 1270 -50 0 0 0.25 0.25 {}
+T {the LP level into the idle ladder, which sits near 0 V in LP} 1270 -30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -380 0 0 {name=M9 l=0.5u w=30u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=10.2p ad=10.2p ps=60.68u pd=60.68u}
+C {devices/lab_pin.sym} 1680 -380 0 0 {name=l49 sig_type=std_logic lab=HN}
+C {devices/lab_pin.sym} 1720 -410 0 1 {name=l50 sig_type=std_logic lab=HN}
+C {devices/lab_pin.sym} 1720 -380 0 1 {name=l51 sig_type=std_logic lab=HS}
+C {devices/lab_pin.sym} 1720 -350 0 1 {name=l52 sig_type=std_logic lab=HS}
+T {HR replica, four copies of the LP replica in parallel. The ladder gives it 3 to 10 uA, near the LP replica's density} 1640 -480 0 0 0.25 0.25 {}
+T {in HR, so the HR tap tracks the thresholds as the LP level does} 1640 -460 0 0 0.25 0.25 {}
+T {four follower replicas} 1770 -390 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 1720 -280 0 0 {name=R5 w=0.5e-6 l=72e-6 model=rsil body=VSS spiceprefix=X b=0 m=4}
+C {devices/lab_pin.sym} 1720 -310 0 1 {name=l53 sig_type=std_logic lab=HS}
+C {devices/lab_pin.sym} 1720 -250 0 1 {name=l54 sig_type=std_logic lab=HV}
+T {four follower rsil} 1790 -290 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -180 0 0 {name=M10 l=0.5u w=13u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.42p ad=4.42p ps=26.68u pd=26.68u}
+C {devices/lab_pin.sym} 1680 -180 0 0 {name=l55 sig_type=std_logic lab=HT}
+C {devices/lab_pin.sym} 1720 -210 0 1 {name=l56 sig_type=std_logic lab=HV}
+C {devices/lab_pin.sym} 1720 -180 0 1 {name=l57 sig_type=std_logic lab=HV}
+C {devices/lab_pin.sym} 1720 -150 0 1 {name=l58 sig_type=std_logic lab=HT}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -80 0 0 {name=M11 l=0.5u w=6.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.21p ad=2.21p ps=13.68u pd=13.68u}
+C {devices/lab_pin.sym} 1680 -80 0 0 {name=l59 sig_type=std_logic lab=HT}
+C {devices/lab_pin.sym} 1720 -110 0 1 {name=l60 sig_type=std_logic lab=HT}
+C {devices/lab_pin.sym} 1720 -80 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 -50 0 1 {name=l62 sig_type=std_logic lab=VSS}
+T {eight ring stages with input tied to output, drawn as two devices with m = 8 to keep simulation cheap} 1770 -130 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1720 40 0 0 {name=R6 w=0.5e-6 l=345.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1720 10 0 1 {name=l63 sig_type=std_logic lab=HV}
+C {devices/lab_pin.sym} 1720 70 0 1 {name=l64 sig_type=std_logic lab=VSS}
+T {180 kOhm shunt, a quarter of the LP one} 1790 30 0 0 0.25 0.25 {}
