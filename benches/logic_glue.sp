@@ -1,24 +1,26 @@
 * The converter logic in ngspice through d_cosim, with its bridges
 * The deck defines the model logic, which names the compiled build.
 .subckt vcoadc_digital
-+ QP0 QP1 QP2 QP3 QP4 QP5 QP6 QP7 QP8 QP9 QP10 QP11 QP12 QP13 QP14 QP15 QP16 QP17 QP18 QP19 QP20 QP21 QP22 QP23 QP24
-+ QN0 QN1 QN2 QN3 QN4 QN5 QN6 QN7 QN8 QN9 QN10 QN11 QN12 QN13 QN14 QN15 QN16 QN17 QN18 QN19 QN20 QN21 QN22 QN23 QN24
++ SP0 SP1 SP2 SP3 SP4 SP5 SP6 SP7 SP8 SP9 SP10 SP11 SP12 SP13 SP14 SP15 SP16 SP17 SP18 SP19 SP20
++ SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7 SN8 SN9 SN10 SN11 SN12 SN13 SN14 SN15 SN16 SN17 SN18 SN19 SN20
 + CLK RST_N MODE SETTLE_L MODE_L VALID CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 VDDD
 
-.model to_digital adc_bridge in_low={0.3*vddd} in_high={0.7*vddd}
-.model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n
+* The bridges default to 1 ns, as long as an HR tap delay. We set them far
+* below it, so the logic sees each tap and CLK when they cross the threshold.
+.model to_digital adc_bridge in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=10p fall_delay=10p
+.model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=50p t_fall=50p
 
-abridge [QP0 QP1 QP2 QP3 QP4 QP5 QP6 QP7 QP8 QP9 QP10 QP11 QP12 QP13 QP14 QP15 QP16 QP17 QP18 QP19 QP20 QP21 QP22 QP23 QP24
-+ QN0 QN1 QN2 QN3 QN4 QN5 QN6 QN7 QN8 QN9 QN10 QN11 QN12 QN13 QN14 QN15 QN16 QN17 QN18 QN19 QN20 QN21 QN22 QN23 QN24
+abridge [SP0 SP1 SP2 SP3 SP4 SP5 SP6 SP7 SP8 SP9 SP10 SP11 SP12 SP13 SP14 SP15 SP16 SP17 SP18 SP19 SP20
++ SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7 SN8 SN9 SN10 SN11 SN12 SN13 SN14 SN15 SN16 SN17 SN18 SN19 SN20
 + CLK RST_N MODE]
-+ [QP0_D QP1_D QP2_D QP3_D QP4_D QP5_D QP6_D QP7_D QP8_D QP9_D QP10_D QP11_D QP12_D QP13_D QP14_D QP15_D QP16_D QP17_D QP18_D QP19_D QP20_D QP21_D QP22_D QP23_D QP24_D
-+ QN0_D QN1_D QN2_D QN3_D QN4_D QN5_D QN6_D QN7_D QN8_D QN9_D QN10_D QN11_D QN12_D QN13_D QN14_D QN15_D QN16_D QN17_D QN18_D QN19_D QN20_D QN21_D QN22_D QN23_D QN24_D
++ [SP0_D SP1_D SP2_D SP3_D SP4_D SP5_D SP6_D SP7_D SP8_D SP9_D SP10_D SP11_D SP12_D SP13_D SP14_D SP15_D SP16_D SP17_D SP18_D SP19_D SP20_D
++ SN0_D SN1_D SN2_D SN3_D SN4_D SN5_D SN6_D SN7_D SN8_D SN9_D SN10_D SN11_D SN12_D SN13_D SN14_D SN15_D SN16_D SN17_D SN18_D SN19_D SN20_D
 + CLK_D RST_N_D MODE_D] to_digital
 
-* din[52:0] and dout[10:0], most significant bit first
+* din[44:0] and dout[10:0], most significant bit first
 alogic [RST_N_D MODE_D CLK_D
-+ QN24_D QN23_D QN22_D QN21_D QN20_D QN19_D QN18_D QN17_D QN16_D QN15_D QN14_D QN13_D QN12_D QN11_D QN10_D QN9_D QN8_D QN7_D QN6_D QN5_D QN4_D QN3_D QN2_D QN1_D QN0_D
-+ QP24_D QP23_D QP22_D QP21_D QP20_D QP19_D QP18_D QP17_D QP16_D QP15_D QP14_D QP13_D QP12_D QP11_D QP10_D QP9_D QP8_D QP7_D QP6_D QP5_D QP4_D QP3_D QP2_D QP1_D QP0_D]
++ SN20_D SN19_D SN18_D SN17_D SN16_D SN15_D SN14_D SN13_D SN12_D SN11_D SN10_D SN9_D SN8_D SN7_D SN6_D SN5_D SN4_D SN3_D SN2_D SN1_D SN0_D
++ SP20_D SP19_D SP18_D SP17_D SP16_D SP15_D SP14_D SP13_D SP12_D SP11_D SP10_D SP9_D SP8_D SP7_D SP6_D SP5_D SP4_D SP3_D SP2_D SP1_D SP0_D]
 + [MODE_A_D SETTLE_D VALID_D CODE7_D CODE6_D CODE5_D CODE4_D CODE3_D CODE2_D CODE1_D CODE0_D] logic
 
 aout [MODE_A_D SETTLE_D VALID_D CODE7_D CODE6_D CODE5_D CODE4_D CODE3_D CODE2_D CODE1_D CODE0_D]

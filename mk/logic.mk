@@ -46,7 +46,7 @@ logic-bench: $(LOGIC_BUILD)/tb_logic.vvp $(LOGIC_BUILD)/tb_reset.vvp
 	$(VVP) -n $(LOGIC_BUILD)/tb_reset.vvp || status=1; \
 	exit $$status
 
-logic-smoke: logic tests/logic/cosim_smoke.sp
+logic-smoke: logic tests/logic/cosim_smoke.sp benches/logic_glue.sp
 	cd $(LOGIC_BUILD) && $(NGSPICE) -b ../../tests/logic/cosim_smoke.sp > cosim_smoke.log 2>&1; \
 	status=$$?; grep '^smoke_' cosim_smoke.log; \
 	test $$status -eq 0 && grep -q '^smoke_pass = 1' cosim_smoke.log

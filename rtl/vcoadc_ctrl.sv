@@ -7,7 +7,7 @@
 `timescale 1ns / 1ps
 
 module vcoadc_ctrl #(
-    parameter int SETTLE_HR_CLOCKS = 128,
+    parameter int SETTLE_HR_CLOCKS = 16,
     parameter int SETTLE_LP_CLOCKS = 16,
     parameter int VALID_DELAY_CLOCKS = 4
 ) (

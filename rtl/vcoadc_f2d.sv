@@ -1,15 +1,37 @@
 // Frequency-to-digital conversion of the two ring oscillators.
-// Each clock, the sampled tap word and period counters of each ring are decoded
-// into a phase mod 168 (four ring periods of 42 tap delays). The code is the
-// first difference of the P phase minus that of the N phase, read as -84 to 83.
+// Each ring's shifted taps are sampled on CLK together with two period
+// counters clocked by its PH, and every sampled bit is registered once more
+// before use. The word is decoded into a phase mod 168 (four ring periods of
+// 42 tap delays), and the code is the first difference of the P phase minus
+// that of the N phase, read as -84 to 83.
 
 `timescale 1ns / 1ps
+
+// Ring periods mod 4, counted on the rising edge of PH. The falling-edge copy
+// takes the rising count half a period after it changed, so the two can only
+// differ by the one rising edge between them.
+module vcoadc_period_count (
+    input  logic       ph,
+    input  logic       rst_n,
+    output logic [1:0] rising,
+    output logic [1:0] falling
+);
+
+  always_ff @(posedge ph or negedge rst_n)
+    if (!rst_n) rising <= '0;
+    else rising <= rising + 2'd1;
+
+  always_ff @(negedge ph or negedge rst_n)
+    if (!rst_n) falling <= '0;
+    else falling <= rising;
+
+endmodule
 
 module vcoadc_f2d (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic [24:0] q_p,
-    input  logic [24:0] q_n,
+    input  logic [20:0] sp,
+    input  logic [20:0] sn,
     output logic [7:0]  code
 );
 
@@ -27,8 +49,9 @@ module vcoadc_f2d (
   // Position within the ring period, 0 to 41, counted in visible tap events.
   // We count ones in two windows of the 42-event circle, the plain folded
   // word and one rotated by 11 taps, and use the window whose boundaries lie
-  // far from the travelling edge, so up to five stale bits just behind the
-  // edge only delay the position and never flip the half-period decision.
+  // far from the travelling edge, so stale bits within four events of the
+  // latest one seen only delay the position and never flip the half-period
+  // decision.
   function automatic logic [5:0] tap_position(input logic [TAPS-1:0] taps);
     logic [TAPS-1:0] folded;
     logic [4:0] ones_low, ones_high, ones_plain, ones_rotated;
@@ -52,20 +75,19 @@ module vcoadc_f2d (
     return position;
   endfunction
 
-  // Ring phase mod 168 from one sampled word.
-  // R1 toggles on the rising edge of R0, so R1:R0 counts down. The period
-  // count is therefore minus the counter value, mod 4.
-  function automatic logic [7:0] ring_phase(input logic [24:0] q);
+  // Ring phase mod 168 from one resolved word {falling, rising, taps}.
+  // The rising count changes at position 0 and the falling copy at 21, so we
+  // trust the one whose edge lies farther from the sampled position. In the
+  // first half period the falling copy still holds the count from before the
+  // latest rising edge, so one period is added to it there.
+  function automatic logic [7:0] ring_phase(input logic [24:0] word);
     logic [5:0] position;
     logic [1:0] rising_count, falling_count, periods;
 
-    position = tap_position(q[20:0]);
-    rising_count = 2'd0 - q[22:21];
-    falling_count = 2'd0 - q[24:23];
+    position = tap_position(word[20:0]);
+    rising_count = word[22:21];
+    falling_count = word[24:23];
 
-    // R changes near position 0 and F near 21, so we trust the one farther
-    // away. In the first half period F still holds the count from before the
-    // latest rising edge, so one period is added.
     if (position >= 6'd11 && position <= 6'd31)
       periods = rising_count;
     else if (position <= 6'd10)
@@ -93,24 +115,45 @@ module vcoadc_f2d (
     return difference[7:0];
   endfunction
 
-  logic [24:0] sample_p, sample_n;
+  logic [1:0] rising_p, falling_p, rising_n, falling_n;
+  logic [24:0] sample_p, sample_n, resolved_p, resolved_n;
   logic [7:0] phase_p, phase_n;
   logic [7:0] next_phase_p, next_phase_n;
   logic [7:0] next_code;
 
-  // Resynchronising register
+  // Period counters on PH_P and PH_N
+  vcoadc_period_count u_count_p (
+      .ph(sp[0]),
+      .rst_n(rst_n),
+      .rising(rising_p),
+      .falling(falling_p)
+  );
+
+  vcoadc_period_count u_count_n (
+      .ph(sn[0]),
+      .rst_n(rst_n),
+      .rising(rising_n),
+      .falling(falling_n)
+  );
+
+  // Sampling register. Its inputs are asynchronous to CLK, so a sample may
+  // be metastable, and the second register gives it a full period to resolve.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       sample_p <= '0;
       sample_n <= '0;
+      resolved_p <= '0;
+      resolved_n <= '0;
     end else begin
-      sample_p <= q_p;
-      sample_n <= q_n;
+      sample_p <= {falling_p, rising_p, sp};
+      sample_n <= {falling_n, rising_n, sn};
+      resolved_p <= sample_p;
+      resolved_n <= sample_n;
     end
 
   // First difference and channel difference
-  assign next_phase_p = ring_phase(sample_p);
-  assign next_phase_n = ring_phase(sample_n);
+  assign next_phase_p = ring_phase(resolved_p);
+  assign next_phase_n = ring_phase(resolved_n);
   assign next_code = channel_difference(phase_advance(next_phase_p, phase_p),
                                         phase_advance(next_phase_n, phase_n));
 

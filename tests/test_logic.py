@@ -12,20 +12,34 @@ def make(target):
 
 
 def figure(output, name):
-    found = re.findall(rf"^{name} = (-?\d+)$", output, re.MULTILINE)
+    found = re.findall(rf"^{name} = (.*)$", output, re.MULTILINE)
     assert len(found) == 1, f"{name} printed {len(found)} times:\n{output}"
-    return int(found[0])
+    return [float(value) for value in found[0].split()]
 
 
 def test_logic_bench():
     run = make("logic-bench")
-    assert figure(run.stdout, "failures") == 0, run.stdout
-    assert figure(run.stdout, "reset_unknown") == 0, run.stdout
+    assert figure(run.stdout, "failures") == [0], run.stdout
+    assert figure(run.stdout, "reset_unknown") == [0], run.stdout
     assert run.returncode == 0, run.stdout + run.stderr
 
 
 def test_cosim_smoke():
     run = make("logic-smoke")
     assert run.returncode == 0, run.stdout + run.stderr
-    assert "smoke_code = 42" in run.stdout
-    assert "smoke_pass = 1" in run.stdout
+    mode_clocks, settle_clocks, valid_clocks = figure(run.stdout, "smoke_clocks")
+    assert abs(mode_clocks - 5) < 0.5 and abs(settle_clocks - 13) < 0.5 and abs(valid_clocks - 17) < 0.5
+    assert figure(run.stdout, "smoke_taps_passed") == [42]
+    assert figure(run.stdout, "smoke_walk_errors") == [0]
+    assert figure(run.stdout, "smoke_control_errors") == [0]
+    assert figure(run.stdout, "smoke_pass") == [1]
+
+
+def test_figure_reads_one_line_only():
+    assert figure("smoke_clocks = 5.125 13 17\nsmoke_pass = 1\n", "smoke_clocks") == [5.125, 13, 17]
+    for garbled in ("", "smoke_pass = 1\nsmoke_pass = 1\n", "smoke_pass =1\n"):
+        try:
+            figure(garbled, "smoke_pass")
+        except AssertionError:
+            continue
+        raise AssertionError(f"figure accepted {garbled!r}")

@@ -1,6 +1,6 @@
-// Self-checking bench of the converter logic around a model of both rings
+// Self-checking bench of the converter logic around an event model of both rings
 
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 
 module tb_logic;
 
@@ -12,11 +12,13 @@ module tb_logic;
   localparam real HR_SWEEP_N = 204.07;
   localparam real LP_SWEEP_P = 65.78;
   localparam real LP_SWEEP_N = 64.21;
-  localparam int HR_SETTLE = 128;
+  localparam int HR_SETTLE = 16;
   localparam int LP_SETTLE = 16;
   localparam int VALID_DELAY = 4;
   localparam int PIPELINE = 2;
+  localparam int FIRST_CODE = 5;
   localparam int SLOTS = 8;
+  localparam int EVENTS = 1024;
   localparam int REPORT_LIMIT = 60;
 
   // Stimulus and device
@@ -24,12 +26,12 @@ module tb_logic;
   logic clk = 1'b0;
   logic mode = 1'b0;
   logic rst_n = 1'b0;
-  logic [24:0] q_p = '0, q_n = '0;
+  logic [20:0] sp = '0, sn = '0;
   wire [10:0] dout;
   real clock_period = LP_PERIOD;
 
   vcoadc_logic dut (
-      .din({rst_n, mode, clk, q_n, q_p}),
+      .din({rst_n, mode, clk, sn, sp}),
       .dout(dout)
   );
 
@@ -38,6 +40,8 @@ module tb_logic;
   wire settle = dout[9];
   wire mode_a = dout[10];
 
+  // The half period is read at each edge, so a mode change made just after a
+  // falling edge takes effect from the next rising edge.
   always #(clock_period / 2.0) clk = ~clk;
 
   int failures = 0;
@@ -48,156 +52,11 @@ module tb_logic;
     if (failures <= REPORT_LIMIT) $display("FAIL at %0.3f us: %s", $realtime / 1000.0, what);
   endtask
 
-  // Ring model
-  //
-  // Phase is counted in tap delays from a cumulative origin, so tap event j
-  // happens at phase j on tap j mod 21. Even events are rising tap edges and
-  // reach the shifter output rise_delay later, odd events fall_delay later.
-  // Counter bits follow the table of the sampled word, with their clock-to-q
-  // delay and a window around each change in which the sampled bit is random.
-
-  real phase[2];
-  real step[2];
-  real start_phase[2];
-  real rise_delay[2];
-  real fall_delay[2];
-  real tap_window = 0.0;
-  real counter_window = 0.5;
-  real ff_delay = 0.4;
-  int stale_mask[2];
-  bit [3:0] start_counters[2];
-
-  real tone_amplitude = 0.0;
-  real tone_clocks = 37.0;
-  int steer_ring = -1;
-  real steer_offsets[16] = '{-2.5, -1.5, -1.0, -0.7, -0.5, -0.3, -0.1, -0.02,
-                             0.02, 0.1, 0.3, 0.5, 0.7, 1.0, 1.5, 2.5};
-
-  function automatic int floor_int(input real x);
-    return $rtoi($floor(x));
-  endfunction
-
   function automatic int modulo(input int value, input int base);
     int result;
     result = value % base;
     return result < 0 ? result + base : result;
   endfunction
-
-  function automatic int crossings(input real from, input real to, input real offset);
-    return floor_int((to - offset) / 42.0) - floor_int((from - offset) / 42.0);
-  endfunction
-
-  function automatic bit [1:0] rising_counter(input int ring, input real x);
-    int toggles, settled, rises;
-    bit r0, r1;
-    toggles = crossings(start_phase[ring], x, rise_delay[ring] + ff_delay);
-    settled = crossings(start_phase[ring], x, rise_delay[ring] + 2.0 * ff_delay);
-    r0 = start_counters[ring][2] ^ toggles[0];
-    rises = start_counters[ring][2] ? settled / 2 : (settled + 1) / 2;
-    r1 = start_counters[ring][3] ^ rises[0];
-    return {r1, r0};
-  endfunction
-
-  function automatic bit [1:0] falling_counter(input int ring, input real x);
-    real offset, copy_time;
-    offset = 21.0 + fall_delay[ring] + ff_delay;
-    if (crossings(start_phase[ring], x, offset) == 0) return start_counters[ring][1:0];
-    copy_time = 42.0 * $floor((x - offset) / 42.0) + offset;
-    return rising_counter(ring, copy_time);
-  endfunction
-
-  function automatic bit [3:0] counters_at(input int ring, input real x);
-    return {rising_counter(ring, x), falling_counter(ring, x)};
-  endfunction
-
-  function automatic bit metastable(input bit leading, input bit trailing, input bit settled);
-    if (leading == trailing) return settled;
-    return $random(seed) & 1;
-  endfunction
-
-  // Sampled word and the phase that its visible events give
-  task automatic sample_ring(input int ring, output logic [24:0] word, output int visible);
-    int latest[21];
-    int top, event_index, last, tap;
-    real x, seen_at;
-    bit [3:0] early, late, settled;
-
-    x = phase[ring];
-    for (tap = 0; tap < 21; tap++) begin
-      top = tap + 21 * floor_int((x + tap_window - tap) / 21.0);
-      latest[tap] = top - 42;
-      for (event_index = top; event_index > top - 42; event_index -= 21) begin
-        seen_at = event_index + (event_index % 2 == 0 ? rise_delay[ring] : fall_delay[ring]);
-        if (x >= seen_at + tap_window || (x >= seen_at - tap_window && ($random(seed) & 1))) begin
-          latest[tap] = event_index;
-          break;
-        end
-      end
-    end
-
-    last = latest[0];
-    for (tap = 1; tap < 21; tap++) if (latest[tap] > last) last = latest[tap];
-    for (int back = 0; back < 5; back++)
-      if (stale_mask[ring][back] && latest[modulo(last - back, 21)] == last - back)
-        latest[modulo(last - back, 21)] -= 21;
-
-    last = latest[0];
-    for (tap = 1; tap < 21; tap++) if (latest[tap] > last) last = latest[tap];
-    visible = last;
-    for (tap = 0; tap < 21; tap++) begin
-      visible -= (last - latest[tap]) / 21;
-      word[tap] = (modulo(latest[tap], 42) < 21) ^ tap[0];
-    end
-
-    early = counters_at(ring, x - counter_window);
-    late = counters_at(ring, x + counter_window);
-    settled = counters_at(ring, x);
-    word[22] = metastable(early[3], late[3], settled[3]);
-    word[21] = metastable(early[2], late[2], settled[2]);
-    word[24] = metastable(early[1], late[1], settled[1]);
-    word[23] = metastable(early[0], late[0], settled[0]);
-  endtask
-
-  task automatic start_rings(input real step_p, input real step_n, input bit [3:0] counters_p,
-                             input bit [3:0] counters_n, input real offset_p, input real offset_n);
-    step[0] = step_p;
-    step[1] = step_n;
-    start_phase[0] = 4200.0 + offset_p;
-    start_phase[1] = 8400.0 + offset_n;
-    phase[0] = start_phase[0];
-    phase[1] = start_phase[1];
-    start_counters[0] = counters_p;
-    start_counters[1] = counters_n;
-  endtask
-
-  // Nearest landing at the offset in force from one of the eight counter edges
-  function automatic real steered(input real landing, input int edge_number);
-    int edge_position;
-    real target, offset;
-    edge_position = edge_number % 8;
-    offset = steer_offsets[(edge_number / 8) % 16];
-    target = 21.0 * edge_position + offset + ff_delay
-           + (edge_position % 2 == 0 ? rise_delay[steer_ring] : fall_delay[steer_ring]);
-    return landing + (target - landing) - 168.0 * $floor((target - landing) / 168.0 + 0.5);
-  endfunction
-
-  // Sample records, with the checking rules in force when each was taken
-
-  int edges = 0;
-  int visible_phase[2][SLOTS];
-  real true_phase[2][SLOTS];
-  int tolerance[SLOTS];
-  bit early_ok[SLOTS];
-  int true_skip = 0;
-  int current_tolerance = 2;
-  real early_after[2];
-  bit early_checks = 1'b0;
-  int release_edge = 0;
-  int checked_codes = 0;
-  int early_codes = 0;
-
-  bit phase_seen[336];
-  bit edge_seen[8][2];
 
   function automatic int wrapped(input int value);
     int result;
@@ -205,66 +64,281 @@ module tb_logic;
     return result >= 84 ? result - 168 : result;
   endfunction
 
+  function automatic bit coin();
+    return $random(seed) & 1;
+  endfunction
+
+  // Ring model
+  //
+  // Tap event j of a ring happens at its own time on tap j mod 21, and sets
+  // that tap to (j mod 42 < 21) xor its parity, so event 0 is the rising edge
+  // of PH. The shifter output follows a delay later, counted in tap delays:
+  // rise_delay or fall_delay, plus stale_delay on a random half of the events
+  // when stale_delay is set. An output that would change within tap_window
+  // of a clock edge is moved to one side of it at random, which is how a
+  // metastable sample resolves. Events are laid out one clock ahead, at the
+  // tap delay set for that clock.
+
+  int generated[2];
+  real next_event_time[2];
+  real tap_delay[2];
+  real event_time[2][EVENTS];
+  real output_time[2][EVENTS];
+  int metastable_samples = 0;
+
+  real rise_delay[2];
+  real fall_delay[2];
+  real stale_delay = 0.0;
+  real longest_lag = 0.0;
+  real tap_window = 0.05;
+  real counter_delay = 0.3;
+  real step[2];
+  real tone_amplitude = 0.0;
+  real tone_clocks = 37.0;
+  int steer_ring = -1;
+  real steer_offsets[16] = '{-2.5, -1.5, -1.0, -0.7, -0.5, -0.3, -0.1, -0.02,
+                             0.02, 0.1, 0.3, 0.5, 0.7, 1.0, 1.5, 2.5};
+
+  function automatic real ring_phase(input int ring, input real now);
+    return generated[ring] - (next_event_time[ring] - now) / tap_delay[ring];
+  endfunction
+
+  task automatic start_rings(input real phase_p, input real phase_n);
+    real phases[2];
+    phases = '{phase_p, phase_n};
+    for (int ring = 0; ring < 2; ring++) begin
+      generated[ring] = $rtoi($ceil(phases[ring]));
+      // The rings stand still until the first clock edge sets their rates.
+      tap_delay[ring] = 1.0e9;
+      next_event_time[ring] = $realtime + (generated[ring] - phases[ring]) * tap_delay[ring];
+      for (int index = 0; index < EVENTS; index++) begin
+        event_time[ring][index] = -1.0e9;
+        output_time[ring][index] = -1.0e9;
+      end
+      for (int tap = 0; tap < 21; tap++) begin
+        int latest;
+        latest = generated[ring] - 1 - modulo(generated[ring] - 1 - tap, 21);
+        if (ring == 0) sp[tap] = (modulo(latest, 42) < 21) ^ tap[0];
+        else sn[tap] = (modulo(latest, 42) < 21) ^ tap[0];
+      end
+    end
+  endtask
+
+  // New tap delay from this edge on, keeping the phase continuous
+  task automatic set_rate(input int ring, input real now, input real advance, input real period);
+    real phase;
+    phase = ring_phase(ring, now);
+    if (phase > generated[ring] + 1.0e-6)
+      fail($sformatf("ring %0d model fell behind the clock", ring));
+    tap_delay[ring] = period / advance;
+    next_event_time[ring] = now + (generated[ring] - phase) * tap_delay[ring];
+  endtask
+
+  task automatic lay_out_events(input int ring, input real now, input real next_edge);
+    int j, tap;
+    bit value;
+    real delay, seen;
+    while (next_event_time[ring] < next_edge) begin
+      j = generated[ring];
+      tap = j % 21;
+      value = (j % 42 < 21) ^ tap[0];
+      delay = value ? rise_delay[ring] : fall_delay[ring];
+      if (stale_delay > 0.0 && coin()) delay += stale_delay;
+      seen = next_event_time[ring] + delay * tap_delay[ring];
+      if (seen < now + tap_window) seen = now + tap_window;
+      if (seen > next_edge - tap_window && seen < next_edge + tap_window) begin
+        seen = next_edge + (coin() ? 1.5 : -1.5) * tap_window;
+        metastable_samples++;
+      end
+      if (ring == 0) sp[tap] <= #(seen - now) value;
+      else sn[tap] <= #(seen - now) value;
+      if (seen - next_event_time[ring] > longest_lag) longest_lag = seen - next_event_time[ring];
+      event_time[ring][j % EVENTS] = next_event_time[ring];
+      output_time[ring][j % EVENTS] = seen;
+      generated[ring]++;
+      next_event_time[ring] += tap_delay[ring];
+    end
+  endtask
+
+  // Events seen at the shifter outputs by this edge, and stale bits: events
+  // still hidden behind a later one that is already seen
+  task automatic observe_ring(input int ring, input real now, output int visible, output int stale);
+    int hidden, newest_seen;
+    hidden = 0;
+    stale = 0;
+    newest_seen = -1;
+    for (int j = generated[ring] - 1; j >= 0 && j > generated[ring] - EVENTS; j--) begin
+      if (event_time[ring][j % EVENTS] < now - longest_lag) break;
+      if (output_time[ring][j % EVENTS] >= now) begin
+        hidden++;
+        if (j < newest_seen) stale++;
+      end else if (newest_seen < 0) begin
+        newest_seen = j;
+      end
+    end
+    visible = generated[ring] - hidden;
+  endtask
+
+  // Period counters
+  //
+  // A counter output changes counter_delay after its PH edge. A sample taken
+  // within counter_delay plus tap_window of the change takes each changing
+  // bit from before or after it at random. We force that into the sampling
+  // register just after the edge, and it stays until the next edge.
+
+  logic [1:0] rising_before[2], rising_now[2], falling_before[2], falling_now[2];
+  real rising_changed[2] = '{-1.0e9, -1.0e9};
+  real falling_changed[2] = '{-1.0e9, -1.0e9};
+  int counter_upsets = 0;
+  logic [24:0] upset_word;
+
+  always @(dut.u_f2d.rising_p) begin
+    rising_before[0] = rising_now[0];
+    rising_now[0] = dut.u_f2d.rising_p;
+    rising_changed[0] = $realtime;
+  end
+  always @(dut.u_f2d.falling_p) begin
+    falling_before[0] = falling_now[0];
+    falling_now[0] = dut.u_f2d.falling_p;
+    falling_changed[0] = $realtime;
+  end
+  always @(dut.u_f2d.rising_n) begin
+    rising_before[1] = rising_now[1];
+    rising_now[1] = dut.u_f2d.rising_n;
+    rising_changed[1] = $realtime;
+  end
+  always @(dut.u_f2d.falling_n) begin
+    falling_before[1] = falling_now[1];
+    falling_now[1] = dut.u_f2d.falling_n;
+    falling_changed[1] = $realtime;
+  end
+
+  function automatic logic [1:0] either(input logic [1:0] earlier, input logic [1:0] later);
+    logic [1:0] pick;
+    pick = 2'($random(seed));
+    return (earlier & pick) | (later & ~pick);
+  endfunction
+
+  task automatic upset_counters(input real edge_time);
+    logic [24:0] word;
+    real reach;
+    reach = counter_delay + tap_window;
+    if (dut.u_f2d.rst_n !== 1'b1) return;
+    for (int ring = 0; ring < 2; ring++) begin
+      word = ring == 0 ? dut.u_f2d.sample_p : dut.u_f2d.sample_n;
+      if (edge_time - rising_changed[ring] < reach)
+        word[22:21] = either(rising_before[ring], word[22:21]);
+      if (edge_time - falling_changed[ring] < reach)
+        word[24:23] = either(falling_before[ring], word[24:23]);
+      if (word == (ring == 0 ? dut.u_f2d.sample_p : dut.u_f2d.sample_n)) continue;
+      counter_upsets++;
+      upset_word = word;
+      if (ring == 0) begin
+        force dut.u_f2d.sample_p = upset_word;
+        #0.0001 release dut.u_f2d.sample_p;
+      end else begin
+        force dut.u_f2d.sample_n = upset_word;
+        #0.0001 release dut.u_f2d.sample_n;
+      end
+    end
+  endtask
+
+  // Steering: the next sample lands at the offset in force from one of the
+  // eight PH edges of the 168-event circle, seen at the shifter output.
+  function automatic real steered(input int ring, input real landing, input int edge_number);
+    int edge_position;
+    real target, offset;
+    edge_position = edge_number % 8;
+    offset = steer_offsets[(edge_number / 8) % 16];
+    target = 21.0 * edge_position + offset
+           + (edge_position % 2 == 0 ? rise_delay[ring] : fall_delay[ring]);
+    return landing + (target - landing) - 168.0 * $floor((target - landing) / 168.0 + 0.5);
+  endfunction
+
+  // Sample records, with the checks in force when each was taken
+
+  int edges = 0;
+  int check_from = 1 << 30;
+  int visible_phase[2][SLOTS];
+  int stale_bits[2][SLOTS];
+  real true_phase[2][SLOTS];
+  int tolerance[SLOTS];
+  int steer_edge[SLOTS];
+  real current_tolerance = 3.0;
+  int checked_codes = 0;
+  int early_codes = 0;
+  int wrapped_high = 0, wrapped_low = 0;
+  int stale_three = 0, stale_four = 0;
+
+  bit phase_seen[2][168];
+  bit edge_seen[8][2];
+
   always @(posedge clk) begin : model
-    logic [24:0] word[2];
-    int slot, seen;
-    real tone;
+    real now, tone, advance;
+    int slot, seen, stale;
 
+    now = $realtime;
     edges++;
-    tone = tone_amplitude / 2.0 * $sin(6.283185307179586 * edges / tone_clocks);
-    phase[0] += step[0] + tone;
-    phase[1] += step[1] - tone;
-    if (steer_ring >= 0) phase[steer_ring] = steered(phase[steer_ring], edges);
-
     slot = edges % SLOTS;
     for (int ring = 0; ring < 2; ring++) begin
-      sample_ring(ring, word[ring], seen);
+      observe_ring(ring, now, seen, stale);
       visible_phase[ring][slot] = seen;
-      true_phase[ring][slot] = phase[ring];
+      stale_bits[ring][slot] = stale;
+      true_phase[ring][slot] = ring_phase(ring, now);
     end
-    tolerance[slot] = true_skip > 0 ? -1 : current_tolerance;
-    if (true_skip > 0) true_skip--;
-    early_ok[slot] = phase[0] > early_after[0] && phase[1] > early_after[1];
+    tolerance[slot] = $rtoi($ceil(current_tolerance));
+    steer_edge[slot] = steer_ring >= 0 ? edges : -1;
 
-    #1;
-    q_p = word[0];
-    q_n = word[1];
-    #1;
+    tone = tone_amplitude / 2.0 * $sin(6.283185307179586 * edges / tone_clocks);
+    for (int ring = 0; ring < 2; ring++) begin
+      advance = step[ring] + (ring == 0 ? tone : -tone);
+      if (ring == steer_ring)
+        advance = steered(ring, true_phase[ring][slot] + advance, edges) - true_phase[ring][slot];
+      set_rate(ring, now, advance, clock_period);
+      lay_out_events(ring, now, now + clock_period);
+    end
+
+    #0.001;
+    upset_counters(now);
+    #2;
     check_code();
   end
 
   task automatic check_code();
-    int current, prior, expected, limit, edge_position, bin;
+    int current, prior, raw, expected, limit, side;
     real advance;
-    bit early;
 
-    if (edges <= PIPELINE + 1) return;
+    if (edges < check_from || rst_n !== 1'b1) return;
     current = (edges - PIPELINE) % SLOTS;
     prior = (edges - PIPELINE - 1) % SLOTS;
-    early = early_checks && edges >= release_edge + 4 && early_ok[prior] && rst_n;
-    if (!valid && !early) return;
 
     checked_codes++;
     if (!valid) early_codes++;
-    expected = wrapped((visible_phase[0][current] - visible_phase[0][prior])
-                     - (visible_phase[1][current] - visible_phase[1][prior]));
+    raw = (visible_phase[0][current] - visible_phase[0][prior])
+        - (visible_phase[1][current] - visible_phase[1][prior]);
+    expected = wrapped(raw);
     if (code !== expected)
       fail($sformatf("code %0d, expected %0d from the visible phases", code, expected));
+    if (raw >= 84) wrapped_high++;
+    if (raw < -84) wrapped_low++;
 
+    // The visible phase lags the true one by up to the largest output delay,
+    // so a code may miss the true advance by twice that and one quantum.
     advance = (true_phase[0][current] - true_phase[0][prior])
             - (true_phase[1][current] - true_phase[1][prior]);
-    limit = tolerance[current] < tolerance[prior] ? tolerance[current] : tolerance[prior];
-    if (limit > 0 && advance >= limit - 85 && advance <= 84 - limit
-        && (code - advance >= limit || advance - code >= limit))
-      fail($sformatf("code %0d, phase advance %0.2f LSB", code, advance));
+    limit = tolerance[current] > tolerance[prior] ? tolerance[current] : tolerance[prior];
+    if (advance >= limit - 84 && advance <= 83 - limit
+        && (code - advance > limit || advance - code > limit))
+      fail($sformatf("code %0d, true phase advance %0.2f LSB", code, advance));
 
     for (int ring = 0; ring < 2; ring++) begin
-      bin = 168 * ring + modulo(visible_phase[ring][current], 168);
-      phase_seen[bin] = 1'b1;
+      phase_seen[ring][modulo(visible_phase[ring][current], 168)] = 1'b1;
+      if (stale_bits[ring][current] == 3) stale_three++;
+      if (stale_bits[ring][current] == 4) stale_four++;
     end
-    if (steer_ring >= 0) begin
-      edge_position = (edges - PIPELINE) % 8;
-      edge_seen[edge_position][steer_offsets[((edges - PIPELINE) / 8) % 16] > 0.0] = 1'b1;
+    if (steer_edge[current] >= 0) begin
+      side = steer_offsets[(steer_edge[current] / 8) % 16] > 0.0;
+      edge_seen[steer_edge[current] % 8][side] = 1'b1;
     end
   endtask
 
@@ -285,7 +359,7 @@ module tb_logic;
     last = restart + settle_clocks + VALID_DELAY + 2;
     for (int clock = 1; clock <= last; clock++) begin
       @(posedge clk);
-      #2;
+      #3;
       if (clock < restart)
         expect_outputs(clock, old_mode, settle_before, valid_before);
       else if (clock < restart + settle_clocks)
@@ -298,39 +372,47 @@ module tb_logic;
   endtask
 
   task automatic set_mode(input bit hr);
+    @(negedge clk);
+    #1;
     mode = hr;
     clock_period = hr ? HR_PERIOD : LP_PERIOD;
   endtask
 
-  task automatic reset_pulse(input int clocks);
-    @(posedge clk);
-    #(clock_period * 0.3);
-    rst_n = 1'b0;
-    #0.1;
-    if (settle !== 1'b1 || valid !== 1'b0 || mode_a !== 1'b0 || code !== 8'sd0)
-      fail($sformatf("reset not applied at once: MODE_A %b SETTLE %b VALID %b CODE %0d",
-                     mode_a, settle, valid, code));
-    repeat (clocks) begin
-      @(posedge clk);
-      #2;
-      expect_outputs(0, 1'b0, 1'b1, 1'b0);
-    end
+  // RST_N rises just after a falling edge. Two clocks of reset synchroniser,
+  // then the count in LP clocks. With MODE high, MODE_A changes three clocks
+  // later and the count restarts in HR clocks. The first code from two
+  // samples taken after the release comes FIRST_CODE clocks after it.
+  task automatic release_reset();
     @(negedge clk);
+    #1;
     rst_n = 1'b1;
-    release_edge = edges + 1;
-    // Two clocks of reset synchroniser, then the count in LP clocks. In HR
-    // MODE_A changes three clocks later and the count restarts in HR clocks.
+    check_from = edges + 1 + FIRST_CODE;
     if (mode)
       follow_settle(5, HR_SETTLE, 1'b0, 1'b1, 1'b1, 1'b0);
     else
       follow_settle(2, LP_SETTLE, 1'b0, 1'b0, 1'b1, 1'b0);
   endtask
 
+  task automatic reset_pulse(input int clocks);
+    @(posedge clk);
+    #(clock_period * 0.3);
+    rst_n = 1'b0;
+    check_from = 1 << 30;
+    #0.1;
+    if (settle !== 1'b1 || valid !== 1'b0 || mode_a !== 1'b0 || code !== 8'sd0)
+      fail($sformatf("reset not applied at once: MODE_A %b SETTLE %b VALID %b CODE %0d",
+                     mode_a, settle, valid, code));
+    repeat (clocks) begin
+      @(posedge clk);
+      #3;
+      expect_outputs(0, 1'b0, 1'b1, 1'b0);
+    end
+    release_reset();
+  endtask
+
   task automatic mode_change(input bit hr);
     bit old_mode;
-    @(negedge clk);
     old_mode = mode;
-    #(clock_period * 0.2);
     set_mode(hr);
     follow_settle(3, hr ? HR_SETTLE : LP_SETTLE, old_mode, hr, 1'b0, 1'b1);
   endtask
@@ -340,161 +422,182 @@ module tb_logic;
   endtask
 
   task automatic model_defaults();
-    rise_delay = '{0.0, 0.0};
-    fall_delay = '{0.0, 0.0};
-    tap_window = 0.0;
-    stale_mask = '{0, 0};
+    rise_delay = '{0.2, 0.3};
+    fall_delay = '{0.1, 0.25};
+    stale_delay = 0.0;
+    tap_window = 0.05;
+    counter_delay = 0.3;
     tone_amplitude = 0.0;
     steer_ring = -1;
-    current_tolerance = 2;
-    true_skip = PIPELINE + 2;
+    current_tolerance = 3.0;
+  endtask
+
+  // Largest output delay in tap delays, doubled, with one quantum
+  task automatic allow_delays();
+    real largest;
+    largest = rise_delay[0];
+    foreach (rise_delay[ring]) begin
+      if (rise_delay[ring] > largest) largest = rise_delay[ring];
+      if (fall_delay[ring] > largest) largest = fall_delay[ring];
+    end
+    current_tolerance = 2.0 * (largest + stale_delay) + 2.0;
   endtask
 
   // Cases
 
-  // The sweep steps were picked to visit all 168 phases within 200 clocks
-  // from any start, at four fractions of a tap delay.
+  // The sweep steps visit all 168 phases of each ring at several fractions
+  // of a tap delay.
   task automatic all_phases(input real step_p, input real step_n);
     model_defaults();
-    step[0] = step_p;
-    step[1] = step_n;
+    allow_delays();
+    step = '{step_p, step_n};
     for (int ring = 0; ring < 2; ring++)
-      for (int bin = 0; bin < 168; bin++) phase_seen[168 * ring + bin] = 1'b0;
-    run(340);
+      for (int bin = 0; bin < 168; bin++) phase_seen[ring][bin] = 1'b0;
+    run(500);
     for (int ring = 0; ring < 2; ring++)
       for (int bin = 0; bin < 168; bin++)
-        if (!phase_seen[168 * ring + bin]) fail($sformatf("ring %0d never sampled at phase %0d", ring, bin));
+        if (!phase_seen[ring][bin]) fail($sformatf("ring %0d never sampled at phase %0d", ring, bin));
   endtask
 
-  task automatic skewed_words();
+  // Rise and fall of the shifter outputs apart by one to three tap delays,
+  // the second ring's the other way round
+  task automatic skewed_outputs();
     real skew[4] = '{1.0, 2.0, 3.0, 2.5};
     for (int index = 0; index < 4; index++) begin
       model_defaults();
-      rise_delay = '{skew[index], skew[3 - index]};
-      fall_delay = '{0.0, 0.2};
-      tap_window = index == 3 ? 0.45 : 0.0;
-      current_tolerance = 2 + $rtoi($ceil(skew[index] > skew[3 - index] ? skew[index] : skew[3 - index]))
-                        + (index == 3);
-      step[0] = HR_SWEEP_P;
-      step[1] = HR_SWEEP_N;
-      run(340);
+      rise_delay = '{skew[index], 0.2};
+      fall_delay = '{0.1, skew[3 - index]};
+      tap_window = index == 3 ? 0.4 : 0.05;
+      allow_delays();
+      step = '{HR_SWEEP_P, HR_SWEEP_N};
+      run(200);
     end
   endtask
 
-  // One to three of the three latest events hidden, then one to five of the
-  // five latest with the pattern changing every clock.
+  // A random half of the outputs late by 3.5 tap delays, so up to three
+  // stale bits lie behind the latest event seen, then by 4.5 for up to four.
+  // The decoder reads any word whose stale bits lie within four events of
+  // the latest one seen.
   task automatic stale_words();
-    for (int mask = 1; mask < 8; mask++) begin
-      model_defaults();
-      stale_mask = '{mask, 8 - mask};
-      current_tolerance = 2 + 3;
-      step[0] = HR_SWEEP_P;
-      step[1] = HR_SWEEP_N;
-      run(340);
-    end
+    int three_before, four_before;
+    three_before = stale_three;
+    four_before = stale_four;
     model_defaults();
-    current_tolerance = 2 + 5;
-    for (int clock = 0; clock < 340; clock++) begin
-      @(negedge clk);
-      stale_mask = '{clock % 31 + 1, (clock * 7) % 31 + 1};
-    end
+    stale_delay = 3.5;
+    allow_delays();
+    step = '{HR_SWEEP_P, HR_SWEEP_N};
+    run(400);
+    if (stale_three - three_before < 20)
+      fail($sformatf("only %0d words with three stale bits", stale_three - three_before));
+    stale_delay = 4.5;
+    allow_delays();
+    run(680);
+    if (stale_four - four_before < 10)
+      fail($sformatf("only %0d words with four stale bits", stale_four - four_before));
   endtask
 
-  task automatic counter_edges(input real skew, input real window);
+  // Samples steered to either side of each PH edge of the 168-event circle,
+  // with the counter outputs late by counter_delay
+  task automatic counter_edges(input real skew, input real window, input real late);
     for (int ring = 0; ring < 2; ring++) begin
       model_defaults();
       rise_delay = '{skew, skew};
       fall_delay = '{0.1, 0.1};
       tap_window = window;
-      current_tolerance = 2 + $rtoi($ceil(skew)) + (window > 0.0);
-      step[0] = HR_STEP;
-      step[1] = HR_STEP - 3.3;
+      counter_delay = late;
+      allow_delays();
+      step = '{HR_STEP, HR_STEP - 3.3};
       for (int position = 0; position < 8; position++)
         for (int side = 0; side < 2; side++) edge_seen[position][side] = 1'b0;
       steer_ring = ring;
       run(8 * 16 * 2);
       steer_ring = -1;
+      run(PIPELINE + 1);
       for (int position = 0; position < 8; position++)
         if (!edge_seen[position][0] || !edge_seen[position][1])
-          fail($sformatf("ring %0d: edge %0d not sampled on both sides", ring, position));
+          fail($sformatf("ring %0d: PH edge %0d not sampled on both sides", ring, position));
     end
   endtask
 
+  // Differences up to the edge of the code window, and past it, where the
+  // code wraps mod 168
   task automatic frequency_differences(input real base);
-    real differences[14] = '{0.0, 0.37, -0.61, 5.2, -12.9, 23.3, -41.7, 55.1, -66.4, 75.8, -80.3,
-                             81.2, 81.97, -82.93};
+    real differences[20] = '{0.0, 0.37, -0.61, 5.2, -12.9, 23.3, -41.7, 55.1, -66.4, 75.8,
+                             -80.3, 81.2, 81.97, -82.93, 83.6, -84.4, 86.3, -87.1, 101.5, -119.8};
     foreach (differences[index]) begin
       model_defaults();
-      step[0] = base + differences[index] / 2.0;
-      step[1] = base - differences[index] / 2.0;
-      run(60);
+      allow_delays();
+      step = '{base + differences[index] / 2.0, base - differences[index] / 2.0};
+      run(40);
     end
     model_defaults();
+    allow_delays();
     tone_amplitude = 80.0;
     tone_clocks = 37.3;
-    step[0] = base;
-    step[1] = base;
+    step = '{base, base};
     run(300);
     model_defaults();
   endtask
 
-  task automatic start_states();
-    for (int counters = 0; counters < 16; counters++)
-      for (int tap0_high = 0; tap0_high < 2; tap0_high++) begin
-        model_defaults();
-        set_mode(1'b0);
-        early_after = '{1.0e12, 1.0e12};
-        @(negedge clk);
-        rst_n = 1'b0;
-        // Start away from counter edges, with tap 0 high in the first half period.
-        start_rings(LP_STEP + 0.4, LP_STEP - 0.3, counters[3:0], 4'(15 - counters),
-                    (tap0_high ? 6.5 : 27.5) + 0.61 * counters, (tap0_high ? 30.5 : 9.5));
-        early_after[0] = start_phase[0] + 42.0 + ff_delay + counter_window + 0.5;
-        early_after[1] = start_phase[1] + 42.0 + ff_delay + counter_window + 0.5;
-        repeat (2) @(posedge clk);
-        @(negedge clk);
-        rst_n = 1'b1;
-        release_edge = edges + 1;
-        early_checks = 1'b1;
-        follow_settle(2, LP_SETTLE, 1'b0, 1'b0, 1'b1, 1'b0);
-        early_checks = 1'b0;
-        run(20);
-      end
-    early_after = '{0.0, 0.0};
+  // Reset released at sixteen phases of each ring, with codes checked from
+  // the first two samples after the release
+  task automatic release_phases();
+    for (int start = 0; start < 16; start++) begin
+      model_defaults();
+      allow_delays();
+      @(posedge clk);
+      #(clock_period * 0.3);
+      rst_n = 1'b0;
+      check_from = 1 << 30;
+      step = '{LP_STEP + 2.63 * start, LP_STEP - 1.71 * start};
+      repeat (2) @(posedge clk);
+      release_reset();
+      run(20);
+    end
   endtask
 
   initial begin
+    int codes_before;
+
     model_defaults();
-    early_after = '{0.0, 0.0};
-    start_rings(LP_STEP, LP_STEP, 4'b0000, 4'b1111, 10.3, 31.3);
-    set_mode(1'b0);
+    allow_delays();
+    step = '{LP_STEP, LP_STEP};
+    start_rings(4210.3, 8431.3);
     #(LP_PERIOD * 2.3);
-    rst_n = 1'b1;
-    follow_settle(2, LP_SETTLE, 1'b0, 1'b0, 1'b1, 1'b0);
+    release_reset();
 
     all_phases(LP_SWEEP_P, LP_SWEEP_N);
     frequency_differences(LP_STEP);
 
     mode_change(1'b1);
     all_phases(HR_SWEEP_P, HR_SWEEP_N);
-    skewed_words();
+    skewed_outputs();
     stale_words();
-    counter_edges(0.0, 0.3);
-    counter_edges(2.5, 0.45);
+    counter_edges(0.0, 0.3, 0.3);
+    counter_edges(2.5, 0.45, 2.0);
     frequency_differences(HR_STEP);
 
     reset_pulse(3);
-    frequency_differences(HR_STEP);
+    step = '{HR_STEP + 7.3, HR_STEP - 7.3};
+    run(100);
 
     mode_change(1'b0);
     frequency_differences(LP_STEP);
     reset_pulse(2);
     run(40);
 
-    start_states();
+    codes_before = early_codes;
+    release_phases();
 
-    if (checked_codes < 10000) fail($sformatf("only %0d codes checked", checked_codes));
-    if (early_codes < 32 * (LP_SETTLE + VALID_DELAY - 4)) fail($sformatf("only %0d codes checked before VALID", early_codes));
+    if (checked_codes < 7000) fail($sformatf("only %0d codes checked", checked_codes));
+    if (early_codes - codes_before < 16 * (LP_SETTLE + VALID_DELAY + 1 - FIRST_CODE))
+      fail($sformatf("only %0d codes checked before VALID", early_codes - codes_before));
+    if (wrapped_high < 20 || wrapped_low < 20)
+      fail($sformatf("codes wrapped %0d times high and %0d low", wrapped_high, wrapped_low));
+    if (counter_upsets < 100) fail($sformatf("only %0d counter samples upset", counter_upsets));
+    $display("codes_checked = %0d", checked_codes);
+    $display("metastable_taps = %0d", metastable_samples);
+    $display("counter_upsets = %0d", counter_upsets);
     $display("failures = %0d", failures);
     if (failures > 0) $fatal(1);
     $finish(0);

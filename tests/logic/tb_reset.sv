@@ -1,10 +1,10 @@
-// Output bits left unknown while RST_N is held low
+// Output bits left unknown while RST_N is held low and after its release
 
 `timescale 1ns / 1ps
 
 module tb_reset;
 
-  logic [52:0] din;
+  logic [44:0] din;
   wire [10:0] dout;
   int unknown = 0;
   int seed = 90210;
@@ -14,11 +14,11 @@ module tb_reset;
       .dout(dout)
   );
 
-  function automatic logic [52:0] arbitrary(input logic rst_n, input logic clk);
-    logic [52:0] value;
-    value = {$random(seed), $random(seed)};
-    value[52] = rst_n;
-    value[50] = clk;
+  function automatic logic [44:0] arbitrary(input logic rst_n, input logic clk);
+    logic [44:0] value;
+    value = 45'({$random(seed), $random(seed)});
+    value[44] = rst_n;
+    value[42] = clk;
     return value;
   endfunction
 
@@ -29,10 +29,12 @@ module tb_reset;
 
   // RST_N falls 1 ns in, so that the asynchronous reset sees an edge.
   // The clock is held low for eight input patterns and high for eight more,
-  // and then runs for sixteen clocks.
+  // and then runs for sixteen clocks. After the release the taps hold still
+  // for sixteen clocks, so the period counters see no PH edge, and then
+  // change at random for sixteen more.
   initial begin
     din = arbitrary(1'b1, 1'b0);
-    #1 din[52] = 1'b0;
+    #1 din[44] = 1'b0;
     #1 count_unknown();
 
     for (int pattern = 0; pattern < 16; pattern++) begin
@@ -45,8 +47,18 @@ module tb_reset;
       #1 count_unknown();
     end
 
+    din[44] = 1'b1;
+    for (int half = 0; half < 32; half++) begin
+      #10 din[42] = half % 2;
+      #1 count_unknown();
+    end
+    for (int half = 0; half < 32; half++) begin
+      #10 din = arbitrary(1'b1, half % 2);
+      #1 count_unknown();
+    end
+
     $display("reset_unknown = %0d", unknown);
-    if (unknown > 0) $fatal(1, "outputs unknown in reset");
+    if (unknown > 0) $fatal(1, "outputs unknown in or after reset");
     $finish(0);
   end
 
