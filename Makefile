@@ -30,9 +30,9 @@ include $(wildcard mk/*.mk)
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
-# the long configuration holds every bench, the whole-circuit ones too
+# one bench at one corner, by default the whole converter in LP at typ
 bench: all deps
-	signoff sim benches/long/vcoadc_long.toml $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: all deps
 	$(PYTHON) -m pytest -q tests

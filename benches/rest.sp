@@ -1,13 +1,15 @@
 rest: low-power rest frequency of both rings at zero input
 .include ../spice/vcoadc.sp
 .include ../spice/vco_core.sp
+.include ../spice/flop_load.sp
 .include ../spice/wireload.sp
 
 * The operating point holds each gate where its pseudo-resistor carries the
-* follower's gate current, which is the rest state at zero input. The rings
-* leave their balanced operating point by themselves. A second run holds
-* SETTLE high, so the gates sit at the bias level as they do just after
-* SETTLE falls.
+* follower's gate current, which is the rest state at zero input. Tap 0 of each
+* ring is held low in the operating point, so every stage and every shifter
+* starts decided, and the rings start when the hold is released.
+* A second run holds SETTLE high, so the gates sit at the bias level as they
+* do just after SETTLE falls.
 .param held = 0
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -27,39 +29,44 @@ cpadn inn 0 0.3p
 * logic levels through a source impedance, LP, clock parked
 vsettle settle_s 0 {held*vddd}
 rsettle settle_s settle_l 1k
-vmode mode_l 0 0
+vmode mode_s 0 0
+rmode mode_s mode_l 1k
 vclk clk_s 0 0
 rclk clk_s clk 1k
 
-xdut inp inn iref clk settle_l mode_l
-+ qp0 qp1 qp2 qp3 qp4 qp5 qp6 qp7 qp8 qp9 qp10 qp11 qp12 qp13 qp14 qp15 qp16 qp17 qp18 qp19 qp20 qp21 qp22 qp23 qp24
-+ qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 qn8 qn9 qn10 qn11 qn12 qn13 qn14 qn15 qn16 qn17 qn18 qn19 qn20 qn21 qn22 qn23 qn24
-+ php phn vdda vddd 0 vcoadc
+xdut inp inn iref clk clkb settle_l mode_l
++ ph_p sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12 sp13 sp14 sp15 sp16 sp17 sp18 sp19 sp20
++ ph_n sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15 sn16 sn17 sn18 sn19 sn20
++ vdda vddd 0 vcoadc
+
+.ic v(xdut.tp0)=0 v(xdut.tn0)=0
 
 .option method=gear reltol=1e-3
 .control
 set num_threads=1
 save v(xdut.tp0) v(xdut.tn0) v(xdut.vrp) v(xdut.vrn)
-tran 5n 6.5u
-meas tran vrp avg v(xdut.vrp) from=1u to=6.5u
-let half = vrp / 2
-meas tran tp_start when v(xdut.tp0)=half rise=2
-meas tran tp_end when v(xdut.tp0)=half rise=10
-meas tran tn_start when v(xdut.tn0)=half rise=2
-meas tran tn_end when v(xdut.tn0)=half rise=10
-let lp_rest_p_mhz = 8 / (tp_end - tp_start) / 1e6
-let lp_rest_n_mhz = 8 / (tn_end - tn_start) / 1e6
+tran 5n 5u
+meas tran vrp avg v(xdut.vrp) from=1u to=5u
+meas tran vrn avg v(xdut.vrn) from=1u to=5u
+let half_p = vrp / 2
+let half_n = vrn / 2
+meas tran tp_start when v(xdut.tp0)=half_p rise=2
+meas tran tp_end when v(xdut.tp0)=half_p rise=7
+meas tran tn_start when v(xdut.tn0)=half_n rise=2
+meas tran tn_end when v(xdut.tn0)=half_n rise=7
+let lp_rest_p_mhz = 5 / (tp_end - tp_start) / 1e6
+let lp_rest_n_mhz = 5 / (tn_end - tn_start) / 1e6
 echo "lp_rest_p_mhz = $&lp_rest_p_mhz"
 echo "lp_rest_n_mhz = $&lp_rest_n_mhz"
 echo "lp_vring_v = $&vrp"
 alterparam held = 1
 reset
-tran 5n 8.5u
-meas tran vrp_held avg v(xdut.vrp) from=1u to=8.5u
-let half = vrp_held / 2
-meas tran tp_start when v(xdut.tp0)=half rise=1
-meas tran tp_end when v(xdut.tp0)=half rise=3
-let lp_release_mhz = 2 / (tp_end - tp_start) / 1e6
+tran 5n 5u
+meas tran vrp_held avg v(xdut.vrp) from=1u to=5u
+let half_p = vrp_held / 2
+meas tran tp_start when v(xdut.tp0)=half_p rise=2
+meas tran tp_end when v(xdut.tp0)=half_p rise=3
+let lp_release_mhz = 1 / (tp_end - tp_start) / 1e6
 echo "lp_release_mhz = $&lp_release_mhz"
 .endc
 .end

@@ -1,19 +1,23 @@
 system: low-power conversion from the supply ramp
 .include ../spice/vcoadc.sp
 .include ../spice/vco_core.sp
+.include ../spice/flop_load.sp
 .include ../spice/wireload.sp
 .include logic_glue.sp
 
+* Reset is released 2 us after the 1 us supply ramp. SETTLE then holds the
+* gates at the bias for 16 clocks and VALID follows 4 clocks later, near
+* 20 us. The first level is applied once SETTLE has fallen, which the released
+* gates carry as they would after VALID, so both levels fit in the window.
 .param period = {1/1.28meg}
-.param release = 4u
-* first valid code expected near 22 us; each level holds 7 clocks
-.param tstep1 = 24.7u
-.param tstep2 = {tstep1 + 7*period}
-.param vstep = 5m
+.param release = 3u
+.param tstep1 = 17.4u
+.param tstep2 = 21.0u
+.param vstep = 10m
 
-* supplies from a 2 us ramp, reset released 2 us after it
-vdda vdda 0 pwl(0 0 2u {vdd})
-vddd vddd 0 pwl(0 0 2u {vddd})
+* supplies from a 1 us ramp, reset released 2 us after it
+vdda vdda 0 pwl(0 0 1u {vdd})
+vddd vddd 0 pwl(0 0 1u {vddd})
 vrst rst_n 0 pwl(0 0 {release} 0 {release+2n} {vddd})
 vmode mode 0 0
 
@@ -23,7 +27,7 @@ xmout iref pref vdda vdda sg13_lv_pmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4
 iref pref 0 0.5u
 cpref pref vdda 1p
 
-* microphone: -10 mV then +10 mV differential, applied after VALID
+* microphone: -10 mV then +10 mV differential
 vmp vmp 0 pwl(0 0 {tstep1} 0 {tstep1+20n} {-vstep} {tstep2} {-vstep} {tstep2+20n} {vstep})
 vmn vmn 0 pwl(0 0 {tstep1} 0 {tstep1+20n} {vstep} {tstep2} {vstep} {tstep2+20n} {-vstep})
 cmicp vmp inp 1.5p
@@ -35,25 +39,25 @@ cpadn inn 0 0.3p
 vclk clk_s 0 pulse(0 {vddd} {period/2} 1n 1n {period/2-1n} {period})
 rclk clk_s clk 1k
 
-xdut inp inn iref clk settle_l mode_l
-+ qp0 qp1 qp2 qp3 qp4 qp5 qp6 qp7 qp8 qp9 qp10 qp11 qp12 qp13 qp14 qp15 qp16 qp17 qp18 qp19 qp20 qp21 qp22 qp23 qp24
-+ qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 qn8 qn9 qn10 qn11 qn12 qn13 qn14 qn15 qn16 qn17 qn18 qn19 qn20 qn21 qn22 qn23 qn24
-+ php phn vdda vddd 0 vcoadc
+xdut inp inn iref clk clkb settle_l mode_l
++ ph_p sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12 sp13 sp14 sp15 sp16 sp17 sp18 sp19 sp20
++ ph_n sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15 sn16 sn17 sn18 sn19 sn20
++ vdda vddd 0 vcoadc
 
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/vcoadc_logic.vvp"]
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/vcoadc_logic.vvp"] delay=10p
 xlogic
-+ qp0 qp1 qp2 qp3 qp4 qp5 qp6 qp7 qp8 qp9 qp10 qp11 qp12 qp13 qp14 qp15 qp16 qp17 qp18 qp19 qp20 qp21 qp22 qp23 qp24
-+ qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 qn8 qn9 qn10 qn11 qn12 qn13 qn14 qn15 qn16 qn17 qn18 qn19 qn20 qn21 qn22 qn23 qn24
-+ clk rst_n mode settle_l mode_l valid code0 code1 code2 code3 code4 code5 code6 code7 vddd vcoadc_digital
++ ph_p sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12 sp13 sp14 sp15 sp16 sp17 sp18 sp19 sp20
++ ph_n sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15 sn16 sn17 sn18 sn19 sn20
++ clkb rst_n mode settle_l mode_l valid code0 code1 code2 code3 code4 code5 code6 code7 vddd vcoadc_digital
 
-.option method=gear reltol=1e-3 itl4=100
+.option method=gear reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vmp) v(vmn) v(vdda)
-tran 5n 35.7u
+tran 5n 25.6u
 wrdata lp.dat v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vmp) v(vmn) v(vdda)
-rusage totiter
+rusage all
 .endc
 .end

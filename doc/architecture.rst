@@ -24,16 +24,15 @@ Block diagram
 
             VDDA                                                VDDD
              |                                                   |
-   INP --+-- pseudores --+-- follower(P) --rsil-- ring(P) --21 lvlshift --+-- 21 samplers --+
-         |               |                                                +-- toggle -------+-- 4 samplers
-     mic |               |                                                                  |  QP[24:0]
-         |               +-- biasgen: IREF -> replica follower and stage, rppd step for HR  +--> vcoadc_f2d:
-         |               |                                                                  |   decode, mod-168
-   INN --+-- pseudores --+-- follower(N) --rsil-- ring(N) --21 lvlshift --+-- 21 samplers --+   first difference,
-                                                                          +-- toggle -------+   channel difference
-                                                                                QN[24:0]        -> CODE[7:0], VALID
-   CLK (5.12 / 1.28 MHz) -> kit buffer -> samplers and logic
-   vcoadc_ctrl -> MODE_A, SETTLE -> kit buffers -> biasgen, pseudores
+   INP --+-- pseudores --+-- follower(P) --rsil-- ring(P) --21 lvlshift --+  SP[20:0], PH_P
+         |               |                                                |
+     mic |               +-- biasgen: IREF -> LP replica,                 +--> vcoadc_f2d (logic):
+         |               |   HR ladder on its own replica (HR only)       |    sampling register and
+         |               |                                                |    second register, period
+   INN --+-- pseudores --+-- follower(N) --rsil-- ring(N) --21 lvlshift --+    counters on PH, decode,
+                                                                               mod-168 first difference,
+   CLK (5.12 / 1.28 MHz) -> kit buffer -> vcoadc_f2d, vcoadc_ctrl             channel difference
+   vcoadc_ctrl -> MODE_A, SETTLE -> kit buffers -> biasgen, pseudores         -> CODE[7:0], VALID
 
 Blocks
 ------
@@ -48,18 +47,33 @@ vco_stage    xschem      ring inverter, NMOS 6.5/0.5 um and PMOS 13/0.5 um (abou
 ring         xschem      21 vco_stage, supply pin VRING, taps T0 to T20
 follower     xschem      NMOS 30/0.5 um, body tied to source, rsil of about 1 kOhm to VRING
 pseudores    xschem      anti-parallel diode-connected PMOS from bias to gate, settle switch
-biasgen      xschem      IREF through a follower replica on a replica stage (LP), rppd step (HR)
-lvlshift     xschem      tap k and tap k+1 into two current-mirror comparators that set and
-                         reset a weak cross-coupled latch on VDDD
-toggle       xschem      the ring's phase counter, four flip-flops on VDDD (below)
-sampler      xschem      static master-slave flip-flop on VDDD
+biasgen      xschem      IREF through a follower replica on two stage replicas (LP level), and
+                         an HR-only ladder from VDDA onto an HR replica of four follower copies
+lvlshift     xschem      six devices: tap k pulls a node down, tap k+1 pulls it up through an
+                         8:1 PMOS mirror, and an inverter drives VDDD levels
 vco_core     SPICE       both followers, their resistors and both rings, the block that is drawn
-vcoadc       SPICE       biasgen, two pseudores, vco_core, 42 shifters, 2 toggles, 50 samplers,
-                         kit buffers for the clock and the logic outputs, estimated wire loads
-vcoadc_f2d   SV          resynchronising register, decode, mod-168 first difference, channel
-                         difference
+vcoadc       SPICE       biasgen, two pseudores, vco_core, 42 shifters, kit buffers for the clock
+                         and the logic outputs, the sampling flip-flops' input capacitance and
+                         estimated wire loads (about 380 PSP devices)
+vcoadc_f2d   SV          period counters on PH_P and PH_N, sampling register and second
+                         register on every shifted tap and counter bit, decode, mod-168 first
+                         difference, channel difference
 vcoadc_ctrl  SV          reset and mode synchronisers, settle and valid sequencing
 ============ =========== =========================================================================
+
+The sampling flip-flops and period counters are kit cells placed by the flow
+with the rest of the logic. Their inputs are the shifter outputs, asynchronous
+to the clock, and the second register gives a metastable sample a full period
+to resolve. In ngspice the logic runs inside d_cosim, and each shifter output
+carries the D-pin capacitance of a kit flip-flop (1.55 fF). Tap 0 of each ring
+also clocks the two counter flip-flops and the inverter of the falling-edge
+copy, about 10 fF in all.
+
+The shifter has no latch, so it has no metastable state at power-up, and both
+edges of its internal node come from input devices, so its HR rise and fall
+delays match without ratioing. Its price is a static current in the mirror's
+diode branch while tap k+1 is high (about 0.14 uA at typical and 0.41 uA at
+fast in LP).
 
 Ports
 -----
@@ -68,7 +82,7 @@ Ports
 port           direction description
 ============== ========= ================================================================
 VDDA           supply    analog, 1.08 to 1.32 V (bias, followers, rings)
-VDDD           supply    digital, same range (shifters, toggles, samplers, logic)
+VDDD           supply    digital, same range (shifters, logic)
 VSS            supply    ground
 INP, INN       analog    backplates, DC set by the converter
 IREF           analog    0.5 uA reference current sourced from VDDA (a PMOS mirror output)
@@ -88,15 +102,13 @@ re-enters tap 0 inverted. A ring has 42 phase states a period. The shifter of
 tap k takes tap k and tap k+1, which are complementary outside a transition,
 so every tap carries two equal shifter inputs.
 
-The toggle cell counts ring periods. R0 toggles on each rising edge of shifted
-tap 0 and R1 toggles on each rising edge of R0, so R1:R0 counts periods mod 4.
-On each falling edge of tap 0, F0 and F1 copy R0 and R1. The copies fix the
-relation between the two edge domains by construction, whatever state the
-flip-flops wake up in, after at most one ring period. Each ring's phase is
-therefore known mod 168 (four periods). The decoder takes the position within
-the period from the 21 taps, then uses the R pair when the sampled phase lies
-near a falling edge of tap 0 and the F pair when it lies near a rising edge,
-so a flip-flop caught mid-transition never decides the count.
+The period counter of each ring is a 2-bit counter on the rising edge of its
+shifted tap 0 (PH), and a falling-edge copy of it, so the relation between the
+two edge domains holds by construction. Each ring's phase is therefore known
+mod 168 (four periods). The decoder takes the position within the period from
+the 21 taps, then uses the rising-edge count when the sampled phase lies near
+a falling edge of tap 0 and the copy when it lies near a rising edge, so a
+flip-flop caught mid-transition never decides the count.
 
 The code is (D_P - D_N) mod 168, read as -84 to 83, where D is each ring's
 phase advance over one clock, mod 168. One LSB is fs/42 (122 kHz in HR, 30.5
@@ -165,12 +177,15 @@ The gate is held by the pseudo-resistor, whose time constant is far longer
 than a mode change. The settle switch shorts each pseudo-resistor while SETTLE
 is high. SETTLE is high during reset, and for a fixed count of clocks after
 reset release and after each change of the synchronised mode, counted in
-clocks of the new mode: 128 clocks in HR (25 us) and 16 in LP (12.5 us).
+clocks of the new mode: 16 clocks in HR (3.1 us) and 16 in LP (12.5 us).
 MODE_A is registered beside SETTLE, so it changes on the same edge as SETTLE
 rises, three clocks after MODE. MODE_A resets to LP. VALID rises 4 clocks
 after SETTLE falls, which covers the decoder's two clocks of latency and the
 one earlier sample that the first difference needs. The bias output must bring
-both gates (about 5 pF) within 1 mV of the new level before SETTLE falls.
+both gates (about 4 pF) within 1 mV of the new level before SETTLE falls. The
+HR ladder is on only in HR, where its 3 to 10 uA are cheap, and its source
+resistance of 29 to 50 kOhm settles the gates within 1 mV in about 1.2 us at
+the slow corner.
 SETTLE releases both gates on the same edge, so its charge injection is common
 mode. A DC input is applied only after VALID rises, because the microphone's
 capacitance blocks DC.
@@ -178,12 +193,26 @@ capacitance blocks DC.
 Logic
 -----
 
-The samplers' outputs are registered again before decoding, so a metastable
-sample has a full period to resolve. Because R1 toggles on the rising edge of
-R0, R1:R0 counts down, and the decoder takes its value negated mod 4. The code
-after clock k+2 reflects the samples taken at clocks k and k-1. In ngspice the logic runs through d_cosim
-with one input vector and one output vector, and each logic output that reaches
-the transistors (SETTLE, MODE_A) passes through a kit buffer.
+The sampling register takes every shifted tap and the counter bits on the
+clock, and the second register holds them for a full period before decoding.
+The code after clock k+2 reflects the samples taken at clocks k and k-1. In
+ngspice the logic runs through d_cosim with one input vector of 45 bits, split
+into ports of at most 32 bits (high part first) because the Icarus link keeps
+each port in one 32-bit word, and one output vector. The bridges' delays are
+10 ps, well below a tap delay, since they default to 1 ns. The logic's time
+precision is 10 ps. Each logic output that reaches the transistors (SETTLE,
+MODE_A) passes through a kit buffer.
+
+Simulation budget
+-----------------
+
+One PSP evaluation costs about 12 us, so a run's cost is set by its devices and
+its time points. The whole converter holds about 380 PSP devices. Each bridge
+output event is a breakpoint for the analog solver, and the 42 bridges about
+double the time points in LP. Every whole-circuit bench starts from the supply
+ramp or from an operating point with tap 0 of each ring held low, so rings and
+shifters start decided, and every bench uses gear integration at reltol 1e-3.
+The measured rates are in the README.
 
 Verification
 ------------
@@ -191,13 +220,17 @@ Verification
 ============ ============================================ ============================== ==========
 bench        kind                                         figures                        corners
 ============ ============================================ ============================== ==========
-rest         LP transient at zero input                   lp_rest_p_mhz, lp_rest_n_mhz   all
+rest         bias, pseudores, core, shifters, LP at rest  lp_rest_p_mhz, lp_rest_n_mhz,  all
+                                                          lp_release_mhz
 noise        .noise, HR, gate-current term apart          hr_noise_1k_nv                 all
 power        HR and LP transients                         hr_power_uw, lp_power_uw       typical
 system       whole circuit from the supply ramp, LP       startup_us, lp_step_lsb,       all
                                                           lp_glitches
 system_hr    whole circuit, HR, settled start             hr_step_lsb, hr_glitches       typical
 modechange   whole circuit, LP to HR                      settle_us, settle_glitches     all
+mismatch     bias and core, 30 seeded samples             offsets, gain mismatch         typical
+shifter      one ring with a shifter on every tap         hr_skew_ns, lp_toggles         all
+settle       LP to HR change, both gates                  settle_error_mv                all
 ============ ============================================ ============================== ==========
 
 The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives

@@ -43,8 +43,11 @@ Half-period decision with stale bits
 
 Counting ones and reading tap 0 for the half period misdecoded when stale bits
 straddled the boundary between tap 20 and tap 0. A second window rotated by 11
-taps fixed it. An exhaustive check showed that the decoder then tolerates up to
-five stale bits.
+taps fixed it. An exhaustive check of every stale pattern shows that the
+decoder is exact for stale bits within four tap events of the newest one seen.
+Twelve patterns at a distance of five fail (for example the five events just
+before the rising edge of tap 0 all hidden), so the logic bench tests three
+and four stale bits.
 
 Mode synchroniser
 -----------------
@@ -126,8 +129,8 @@ Comparisons in ngspice control scripts
 ngspice reads '>' inside a let as output redirection, so the worst of two
 figures in the settle bench is taken as (a + b + |a - b|) / 2.
 
-Level shifter at the LP swing
------------------------------
+Level shifter at the LP swing, first cut
+----------------------------------------
 
 A conventional cross-coupled shifter could not toggle from a 0.30 V tap at ss
 -40 C, where the input NMOS gives about 50 nA/um against about 100 uA/um for a
@@ -199,3 +202,118 @@ The system bench stops on 'timestep too small' at 8.5 us, with no node named,
 both with the default iteration limit and with itl4 = 100. That run was made
 before the IREF mirror's gate line was decoupled. It is not known yet whether
 the decoupling cures it, because one run takes about 90 minutes.
+
+Shifter of six devices
+----------------------
+
+The first cut's 22-device shifter made the whole circuit about 100 times slower
+than the core, and its weak latches started metastable. A plain cross-coupled
+pair (1/0.13 um inputs, 0.15/2 um latch PMOS) did not toggle at the fast corner
+from its 0.21 V LP tap level. A current-mirror comparator with an output
+inverter was kept: tap k pulls node x down through a 0.3/1 um NMOS, tap k+1
+pulls it up through a 0.15/4 um NMOS and an 8:1 PMOS mirror, so both edges of x
+come from input devices and rise and fall match without ratioing. It has no
+latch, so no metastable state. A plain 1:1 mirror comparator gave -1.1 ns of HR
+skew. The chosen cell gives +0.21, +0.65 and +0.06 ns at typ, slow and fast
+(shifter bench).
+
+Shifter static current
+----------------------
+
+The mirror's diode branch carries current for the whole half period while tap
+k+1 is high, because LP taps sit near threshold. One shifter draws 139 nA from
+VDDD at typ and 413 nA at fast (shifter bench), so the 42 shifters take about
+7 uW at typ and 23 uW at fast from VDDD in LP. That is not part of the analog
+supply rows, which count VDDA, but it is more than the LP converter's whole
+VDDA budget. A seven-device Wilson-mirror shifter that cuts its own current cut
+the average about 50 times (0.2 to 1.1 nA held, about 30 nA average at typ with
+the load's own CV2f), but node x cannot rise above VDDD less a diode drop while
+the mirror conducts, so at slow its OUT fall took 9.8 ns against 2.4 ns rise
+(-7.4 ns skew). Five sizing changes moved the typical skew from -1.58 to
+-0.79 ns and no further. The six-device cell stays, and its VDDD current is an
+open item. A next try is a plain mirror PMOS with the diode branch cut by a
+series device gated from the output side. Note that long-channel inputs leak
+more at zero gate voltage in this kit than 0.13 um ones (reverse short-channel
+effect), and shoot-through in the output inverter on a slowly slewing x is
+about 60% of the fast corner's average.
+
+Time points of the adc_bridges
+------------------------------
+
+The core with 42 shifters ran 1 us of LP in 17.6 s (1,036 time points) without
+bridges and in 42 s (2,456 points) with them. Each bridge output event becomes
+a breakpoint of the analog solver, which restarts with a small step. The
+bridges' delay (10 ps, 100 ps, 1 ns) and a single threshold changed nothing.
+No setting was found that removes the cost, so the rates stand as measured
+(see the README). The bridges also move the LP ring frequency by 0.5%.
+
+Looser reltol
+-------------
+
+A core-alone run at reltol 3e-3 and 1e-2 moved the ring frequency by -0.45% in
+LP and -1.5% and -2.7% in HR against reltol 1e-3, against the 0.1% allowed, so
+every whole-circuit bench stays at reltol 1e-3.
+
+Time reversal in the Icarus link
+--------------------------------
+
+The first LP system run printed 'Error: time reversal' eleven times from the
+Icarus shim of d_cosim, and the run was voided. When the analog solver rejects
+a step after the logic has already advanced, the logic cannot go back, and the
+shim reports any lead larger than its time precision, then 1 ps. Every lead
+seen was under 7 ps, because the bridges' 10 ps delays set the steps around an
+event. The logic's time precision is now 10 ps, which a logic clocked at
+5.12 MHz does not notice.
+
+HR ladder
+---------
+
+The HR level had to settle both gates within 3 us instead of 25 us. Scaling
+more ladder current onto the LP replica node raised that node to 0.72 to
+0.95 V and left the IREF mirror 0.13 V of headroom at slow. A ladder to VSS did
+not track the thresholds and moved the wrong way across corners (0.77 V at
+slow, 0.94 V at fast). An HR replica at a tenth of the LP current density
+tracked too weakly. The ladder now feeds its own HR replica of four follower
+copies at the LP replica's current density, switched on in HR only, with a
+source resistance of 29 to 50 kOhm. An NMOS half of the HR tap switch leaked
+the LP level down by 1.2 mV at fast, and a 2/0.13 um top switch leaked 7.5 nA
+in LP at 85 C, so the tap switch is a PMOS alone and the top switch is
+4/0.3 um (1.7 nA).
+
+Ring load in the settle bench
+-----------------------------
+
+Two oscillating three-stage rings as the followers' loads took 97 s for 4.3 us
+of the settle bench. Each ring is now one stage PMOS held on, which draws
+within 15% of the real ring's current in HR at every corner and in LP at typ
+and slow (2.4 times too little at the fast LP supply of 0.21 V).
+
+HR to LP settling at slow
+-------------------------
+
+After an HR-to-LP change, the 16 LP clocks leave the gates 5.4 mV off the LP
+level at slow and 2.9 mV at ss with 1.32 V (settle bench), because the LP
+replica's output is about 0.75 MOhm at -40 C, a time constant near 3 us with
+4 pF. Closing it needs about 30 LP clocks when cold, or a lower-impedance LP
+source. It is recorded as a figure and not yet mended.
+
+Rings locked through the time grid
+----------------------------------
+
+In the mismatch bench the two rings locked to one frequency in some samples,
+although no circuit path joined them, so the HR offset read zero. Both rings
+share one time grid, and at reltol 1e-3 the step control alone pulls close
+frequencies together. trtol = 1 narrowed the lock but did not remove it. One
+microphone source for both channels behind 1 kOhm also coupled the gates and
+locked the rings. The bench now gives each microphone its own source and
+measures with the rings kept apart by a differential step.
+
+Control-script pitfalls
+-----------------------
+
+In the shifter and mismatch benches, `reset` reloads the deck's .option line
+and undid an `option reltol` set in the loop. `let` vectors do not survive into
+the next transient's plot, so loop state is kept in `set` variables. A
+threshold written as vddd/2 took the first point of the ramped supply (0 V),
+so thresholds are taken from vecmax of the supply. A subcircuit parameter named
+ln collides with ngspice's ln() function.

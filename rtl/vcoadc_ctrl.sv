@@ -4,7 +4,7 @@
 // the new mode. VALID rises a few clocks after SETTLE falls, once the decoder
 // holds two samples taken after the release.
 
-`timescale 1ns / 1ps
+`timescale 1ns / 10ps
 
 module vcoadc_ctrl #(
     parameter int SETTLE_HR_CLOCKS = 16,

@@ -5,7 +5,7 @@
 // 42 tap delays), and the code is the first difference of the P phase minus
 // that of the N phase, read as -84 to 83.
 
-`timescale 1ns / 1ps
+`timescale 1ns / 10ps
 
 // Ring periods mod 4, counted on the rising edge of PH. The falling-edge copy
 // takes the rising count half a period after it changed, so the two can only

@@ -1,7 +1,7 @@
 // Converter logic with one input and one output vector, so that the node order
 // of its d_cosim instance in ngspice is fixed
 
-`timescale 1ns / 1ps
+`timescale 1ns / 10ps
 
 module vcoadc_logic #(
     parameter int SETTLE_HR_CLOCKS = 16,

@@ -1,6 +1,6 @@
 // Top of the d_cosim build of the converter logic, for simulation only
 
-`timescale 1ns / 1ps
+`timescale 1ns / 10ps
 
 // The Icarus link of d_cosim keeps each port in one 32-bit word and reads
 // bits 32 and up of a wider port wrongly. We split din into two ports,

@@ -1,8 +1,8 @@
-* vcoadc: the converter's transistors, from the backplates to the sampled phase words
-.subckt vcoadc INP INN IREF CLK SETTLE_L MODE_L
-+ QP0 QP1 QP2 QP3 QP4 QP5 QP6 QP7 QP8 QP9 QP10 QP11 QP12 QP13 QP14 QP15 QP16 QP17 QP18 QP19 QP20 QP21 QP22 QP23 QP24
-+ QN0 QN1 QN2 QN3 QN4 QN5 QN6 QN7 QN8 QN9 QN10 QN11 QN12 QN13 QN14 QN15 QN16 QN17 QN18 QN19 QN20 QN21 QN22 QN23 QN24
-+ PH_P PH_N VDDA VDDD VSS
+* vcoadc: the converter's transistors, from the backplates to the shifted taps
+.subckt vcoadc INP INN IREF CLK CLKB SETTLE_L MODE_L
++ PH_P SP1 SP2 SP3 SP4 SP5 SP6 SP7 SP8 SP9 SP10 SP11 SP12 SP13 SP14 SP15 SP16 SP17 SP18 SP19 SP20
++ PH_N SN1 SN2 SN3 SN4 SN5 SN6 SN7 SN8 SN9 SN10 SN11 SN12 SN13 SN14 SN15 SN16 SN17 SN18 SN19 SN20
++ VDDA VDDD VSS
 
 * clock and logic outputs through kit buffers
 xbclk CLKB CLK VDDD VSS sg13g2_buf_8
@@ -43,34 +43,6 @@ xlsP18 TP18 TP19 SP18 VDDD VSS lvlshift
 xlsP19 TP19 TP20 SP19 VDDD VSS lvlshift
 xlsP20 TP20 TP0 SP20 VDDD VSS lvlshift
 
-* channel P phase counter and samplers
-xtgP PH_P RP0 RP1 FP0 FP1 VDDD VSS toggle
-xsmP0 PH_P CLKB QP0 VDDD VSS sampler
-xsmP1 SP1 CLKB QP1 VDDD VSS sampler
-xsmP2 SP2 CLKB QP2 VDDD VSS sampler
-xsmP3 SP3 CLKB QP3 VDDD VSS sampler
-xsmP4 SP4 CLKB QP4 VDDD VSS sampler
-xsmP5 SP5 CLKB QP5 VDDD VSS sampler
-xsmP6 SP6 CLKB QP6 VDDD VSS sampler
-xsmP7 SP7 CLKB QP7 VDDD VSS sampler
-xsmP8 SP8 CLKB QP8 VDDD VSS sampler
-xsmP9 SP9 CLKB QP9 VDDD VSS sampler
-xsmP10 SP10 CLKB QP10 VDDD VSS sampler
-xsmP11 SP11 CLKB QP11 VDDD VSS sampler
-xsmP12 SP12 CLKB QP12 VDDD VSS sampler
-xsmP13 SP13 CLKB QP13 VDDD VSS sampler
-xsmP14 SP14 CLKB QP14 VDDD VSS sampler
-xsmP15 SP15 CLKB QP15 VDDD VSS sampler
-xsmP16 SP16 CLKB QP16 VDDD VSS sampler
-xsmP17 SP17 CLKB QP17 VDDD VSS sampler
-xsmP18 SP18 CLKB QP18 VDDD VSS sampler
-xsmP19 SP19 CLKB QP19 VDDD VSS sampler
-xsmP20 SP20 CLKB QP20 VDDD VSS sampler
-xsmP21 RP0 CLKB QP21 VDDD VSS sampler
-xsmP22 RP1 CLKB QP22 VDDD VSS sampler
-xsmP23 FP0 CLKB QP23 VDDD VSS sampler
-xsmP24 FP1 CLKB QP24 VDDD VSS sampler
-
 * channel N shifters
 xlsN0 TN0 TN1 PH_N VDDD VSS lvlshift
 xlsN1 TN1 TN2 SN1 VDDD VSS lvlshift
@@ -94,33 +66,11 @@ xlsN18 TN18 TN19 SN18 VDDD VSS lvlshift
 xlsN19 TN19 TN20 SN19 VDDD VSS lvlshift
 xlsN20 TN20 TN0 SN20 VDDD VSS lvlshift
 
-* channel N phase counter and samplers
-xtgN PH_N RN0 RN1 FN0 FN1 VDDD VSS toggle
-xsmN0 PH_N CLKB QN0 VDDD VSS sampler
-xsmN1 SN1 CLKB QN1 VDDD VSS sampler
-xsmN2 SN2 CLKB QN2 VDDD VSS sampler
-xsmN3 SN3 CLKB QN3 VDDD VSS sampler
-xsmN4 SN4 CLKB QN4 VDDD VSS sampler
-xsmN5 SN5 CLKB QN5 VDDD VSS sampler
-xsmN6 SN6 CLKB QN6 VDDD VSS sampler
-xsmN7 SN7 CLKB QN7 VDDD VSS sampler
-xsmN8 SN8 CLKB QN8 VDDD VSS sampler
-xsmN9 SN9 CLKB QN9 VDDD VSS sampler
-xsmN10 SN10 CLKB QN10 VDDD VSS sampler
-xsmN11 SN11 CLKB QN11 VDDD VSS sampler
-xsmN12 SN12 CLKB QN12 VDDD VSS sampler
-xsmN13 SN13 CLKB QN13 VDDD VSS sampler
-xsmN14 SN14 CLKB QN14 VDDD VSS sampler
-xsmN15 SN15 CLKB QN15 VDDD VSS sampler
-xsmN16 SN16 CLKB QN16 VDDD VSS sampler
-xsmN17 SN17 CLKB QN17 VDDD VSS sampler
-xsmN18 SN18 CLKB QN18 VDDD VSS sampler
-xsmN19 SN19 CLKB QN19 VDDD VSS sampler
-xsmN20 SN20 CLKB QN20 VDDD VSS sampler
-xsmN21 RN0 CLKB QN21 VDDD VSS sampler
-xsmN22 RN1 CLKB QN22 VDDD VSS sampler
-xsmN23 FN0 CLKB QN23 VDDD VSS sampler
-xsmN24 FN1 CLKB QN24 VDDD VSS sampler
+* sampling flip-flop inputs
+xflops
++ PH_P SP1 SP2 SP3 SP4 SP5 SP6 SP7 SP8 SP9 SP10 SP11 SP12 SP13 SP14 SP15 SP16 SP17 SP18 SP19 SP20
++ PH_N SN1 SN2 SN3 SN4 SN5 SN6 SN7 SN8 SN9 SN10 SN11 SN12 SN13 SN14 SN15 SN16 SN17 SN18 SN19 SN20
++ VSS vcoadc_flop_load
 
 * estimated wire loads, removed once the core is drawn
 xwires INP INN VRP VRN CLKB

@@ -12,7 +12,7 @@ cgn GN VSS 20f
 cvrp VRP VSS 50f
 cvrn VRN VSS 50f
 
-* sampler clock spine, 50 loads
+* clock spine to the sampling register, 42 flip-flops and the counters
 cclk CLKB VSS 150f
 
 * channel P taps to two shifters each, about 30 um
@@ -38,7 +38,7 @@ ctP18 TP18 VSS 10f
 ctP19 TP19 VSS 10f
 ctP20 TP20 VSS 10f
 
-* channel P shifter outputs to samplers
+* channel P shifter outputs to the sampling register
 csP0 PH_P VSS 5f
 csP1 SP1 VSS 5f
 csP2 SP2 VSS 5f
@@ -84,7 +84,7 @@ ctN18 TN18 VSS 10f
 ctN19 TN19 VSS 10f
 ctN20 TN20 VSS 10f
 
-* channel N shifter outputs to samplers
+* channel N shifter outputs to the sampling register
 csN0 PH_N VSS 5f
 csN1 SN1 VSS 5f
 csN2 SN2 VSS 5f
