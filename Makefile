@@ -13,7 +13,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists deps bench test tuning-plot signoff clean
+.PHONY: all netlists deps bench test tuning-plot signoff rate clean
 all: netlists logic
 
 netlists: $(NETLISTS)
@@ -46,3 +46,7 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# time-point rate of the core with and without the shifters and bridges
+rate: netlists
+	sh benches/rate/run.sh $(CORNER)

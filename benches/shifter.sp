@@ -1,114 +1,182 @@
-shifter: tap-to-VDDD level shifter at the HR and LP swings
+shifter: tap-to-VDDD level shifter on a running ring at the LP and HR levels
 
-* ring supply and tap rate, HR first, then LP after alterparam
-.param vring_hr=0.55 vring_lp=0.30
-.param f_hr=30e6 f_lp=2e6 f_clk=5.12e6
-.param mode_lp=0
-.param vring='mode_lp ? vring_lp : vring_hr'
-.param f_tap='mode_lp ? f_lp : f_hr'
-.param t_stage='1/(42*f_tap)'
-.param t_first='0.25/f_tap'
-.csparam f_hr={f_hr}
-.csparam f_lp={f_lp}
+* mode and start state, changed by alterparam between runs
+.param mode_hr=1 start_high=0
+.param t_release=100n
+.csparam t_release={t_release}
+.csparam t_settled={t_release+20n}
 
-* The tap stages are driven 0.3 V past both rails of VRING. A 0.30 V ring
-* cannot run at the slow corner, and the overdrive keeps the tap edges
-* ring-like there while the taps themselves still swing from 0 to VRING.
-.param overdrive=0.3
-.param low='-overdrive'
-.param high='vring+overdrive'
+* The bias and the ring settle in the operating point with one tap held low,
+* so every stage is decided there. The shifters' VDDD ramps from zero, so they
+* start from a real power-up, and the ring starts when the hold is released.
+vdda vdda 0 {vdd}
+vddd_bias vddd_bias 0 {vddd}
+vddd vddd 0 pwl(0 0 50n {vddd})
+vddd_dut vddd_dut 0 pwl(0 0 50n {vddd})
 
-* VDDD from a ramp, so the latches start from a real power-up
-vddd vddd 0 pwl(0 0 5n {vddd})
-vring vring 0 {vring}
+* IREF from a PMOS mirror on VDDA
+xmref pref pref vdda vdda sg13_lv_pmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmout iref pref vdda vdda sg13_lv_pmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+iref pref 0 0.5u
+cpref pref vdda 1p
 
-* four ring taps k-1 .. k+2, one stage apart, from ring stages on VRING
-vdrp drive_prev 0 pulse({low} {high} {t_first-t_stage} {t_stage} {t_stage} {0.5/f_tap-t_stage} {1/f_tap})
-vdrk drive 0 pulse({high} {low} {t_first} {t_stage} {t_stage} {0.5/f_tap-t_stage} {1/f_tap})
-vdrn drive_next 0 pulse({low} {high} {t_first+t_stage} {t_stage} {t_stage} {0.5/f_tap-t_stage} {1/f_tap})
-vdra drive_after 0 pulse({high} {low} {t_first+2*t_stage} {t_stage} {t_stage} {0.5/f_tap-t_stage} {1/f_tap})
-xsp drive_prev tap_prev vring 0 vco_stage
-xsk drive tap vring 0 vco_stage
-xsn drive_next tap_next vring 0 vco_stage
-xsa drive_after tap_after vring 0 vco_stage
+* ring supply from the bias generator and a follower, as the rings get it
+vmode mode_s 0 {mode_hr*vddd}
+rmode mode_s mode 1k
+xbias iref mode gate vdda vddd_bias 0 biasgen
+xfol vdda gate vring 0 follower
+xring t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 vring 0 ring
 
-* next ring stages and tap wires as loads
-xlk tap load vring 0 vco_stage
-xln tap_next load_next vring 0 vco_stage
-cwk tap 0 10f
-cwn tap_next 0 10f
-cwl load 0 10f
-cwm load_next 0 10f
+* tap wires
+cw0 t0 0 10f
+cw1 t1 0 10f
+cw2 t2 0 10f
+cw3 t3 0 10f
+cw4 t4 0 10f
+cw5 t5 0 10f
+cw6 t6 0 10f
+cw7 t7 0 10f
+cw8 t8 0 10f
+cw9 t9 0 10f
+cw10 t10 0 10f
+cw11 t11 0 10f
+cw12 t12 0 10f
+cw13 t13 0 10f
+cw14 t14 0 10f
+cw15 t15 0 10f
+cw16 t16 0 10f
+cw17 t17 0 10f
+cw18 t18 0 10f
+cw19 t19 0 10f
+cw20 t20 0 10f
 
-* shifter under test with its neighbours, so each tap carries two inputs
-xdut tap tap_next out vddd 0 lvlshift
-xprev tap_prev tap out_prev vddd 0 lvlshift
-xnext tap_next tap_after out_next vddd 0 lvlshift
+* one shifter a tap, as in the converter, shifter 10 under test on its own supply
+xs0 t0 t1 o0 vddd 0 lvlshift
+xs1 t1 t2 o1 vddd 0 lvlshift
+xs2 t2 t3 o2 vddd 0 lvlshift
+xs3 t3 t4 o3 vddd 0 lvlshift
+xs4 t4 t5 o4 vddd 0 lvlshift
+xs5 t5 t6 o5 vddd 0 lvlshift
+xs6 t6 t7 o6 vddd 0 lvlshift
+xs7 t7 t8 o7 vddd 0 lvlshift
+xs8 t8 t9 o8 vddd 0 lvlshift
+xs9 t9 t10 o9 vddd 0 lvlshift
+xs10 t10 t11 out vddd_dut 0 lvlshift
+xs11 t11 t12 o11 vddd 0 lvlshift
+xs12 t12 t13 o12 vddd 0 lvlshift
+xs13 t13 t14 o13 vddd 0 lvlshift
+xs14 t14 t15 o14 vddd 0 lvlshift
+xs15 t15 t16 o15 vddd 0 lvlshift
+xs16 t16 t17 o16 vddd 0 lvlshift
+xs17 t17 t18 o17 vddd 0 lvlshift
+xs18 t18 t19 o18 vddd 0 lvlshift
+xs19 t19 t20 o19 vddd 0 lvlshift
+xs20 t20 t0 o20 vddd 0 lvlshift
 
-* output load: one sampler clocked through a kit buffer, and wire
-vclk clk_src 0 pulse(0 {vddd} 20n 0.2n 0.2n {0.5/f_clk-0.2n} {1/f_clk})
-xbclk clk clk_src vddd 0 sg13g2_buf_1
-xsmp out clk sample vddd 0 sampler
-cwo out 0 5f
+* Each output carries a kit flip-flop's D pin (1.55 fF in the typical Liberty
+* file of sg13g2_dfrbp_1) and 5 fF of wire.
+.param cload=6.55f
+co0 o0 0 {cload}
+co1 o1 0 {cload}
+co2 o2 0 {cload}
+co3 o3 0 {cload}
+co4 o4 0 {cload}
+co5 o5 0 {cload}
+co6 o6 0 {cload}
+co7 o7 0 {cload}
+co8 o8 0 {cload}
+co9 o9 0 {cload}
+cout out 0 {cload}
+co11 o11 0 {cload}
+co12 o12 0 {cload}
+co13 o13 0 {cload}
+co14 o14 0 {cload}
+co15 o15 0 {cload}
+co16 o16 0 {cload}
+co17 o17 0 {cload}
+co18 o18 0 {cload}
+co19 o19 0 {cload}
+co20 o20 0 {cload}
 
-.option method=trap reltol=1e-3 abstol=1e-11 chgtol=1e-15 rshunt=1e12
+* tap hold, released with a real edge
+* Holding tap 9 low starts tap 10 high and tap 11 low, so OUT starts high.
+* Holding tap 10 low starts it low.
+vhold_high hold_high 0 pwl(0 {start_high*vdd} {t_release} {start_high*vdd} {t_release+5n} 0)
+vhold_low hold_low 0 pwl(0 {(1-start_high)*vdd} {t_release} {(1-start_high)*vdd} {t_release+5n} 0)
+xhold_high t9 hold_high 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhold_low t10 hold_low 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+.option method=gear reltol=1e-3
 .control
 set num_threads=1
-save v(tap) v(tap_next) v(out) v(vring) v(vddd)
+save v(t10) v(t11) v(out) v(vring) v(vddd) i(vddd_dut)
 
-* HR swing, edges of the third period
-let t_stop = 4/f_hr
-let t_step = 1/(500*f_hr)
-let t_skip = 2/f_hr
-tran $&t_step $&t_stop
-let th_tap = vecmax(v(vring))/2
+* HR swing, second tap period after release
+tran 0.5n 350n
+meas tran hr_vring_v avg v(vring) from=$&t_release to=350n
+let th_tap = hr_vring_v/2
 let th_out = vecmax(v(vddd))/2
-meas tran hr_tap_rise when v(tap)=$&th_tap rise=1 td=$&t_skip
+meas tran hr_tap_rise when v(t10)=$&th_tap rise=2 td=$&t_release
+meas tran hr_tap_next when v(t10)=$&th_tap rise=3 td=$&t_release
+meas tran hr_tap_fall when v(t10)=$&th_tap fall=1 td=$&hr_tap_rise
 meas tran hr_out_rise when v(out)=$&th_out rise=1 td=$&hr_tap_rise
-meas tran hr_tap_fall when v(tap)=$&th_tap fall=1 td=$&t_skip
 meas tran hr_out_fall when v(out)=$&th_out fall=1 td=$&hr_tap_fall
+let hr_tap_mhz = 1e-6/(hr_tap_next - hr_tap_rise)
 let hr_rise_ns = (hr_out_rise - hr_tap_rise)*1e9
 let hr_fall_ns = (hr_out_fall - hr_tap_fall)*1e9
 let hr_skew_ns = hr_rise_ns - hr_fall_ns
+echo "hr_vring_v = $&hr_vring_v"
+echo "hr_tap_mhz = $&hr_tap_mhz"
 echo "hr_rise_ns = $&hr_rise_ns"
 echo "hr_fall_ns = $&hr_fall_ns"
 echo "hr_skew_ns = $&hr_skew_ns"
 
-* LP swing, edges of the second period and the output level before the next edge
-alterparam mode_lp=1
-reset
-let t_stop = 2.6/f_lp
-let t_step = 1/(500*f_lp)
-let t_skip = 1/f_lp
-tran $&t_step $&t_stop
-let th_tap = vecmax(v(vring))/2
-let th_out = vecmax(v(vddd))/2
-meas tran lp_tap_rise when v(tap)=$&th_tap rise=1 td=$&t_skip
-meas tran lp_out_rise when v(out)=$&th_out rise=1 td=$&lp_tap_rise
-meas tran lp_tap_fall when v(tap)=$&th_tap fall=1 td=$&t_skip
-meas tran lp_out_fall when v(out)=$&th_out fall=1 td=$&lp_tap_fall
-let t_high = lp_tap_rise + 0.45/f_lp
-let t_low = lp_tap_fall + 0.45/f_lp
-meas tran lp_out_high find v(out) at=$&t_high
-meas tran lp_out_low find v(out) at=$&t_low
-let lp_rise_ns = (lp_out_rise - lp_tap_rise)*1e9
-let lp_fall_ns = (lp_out_fall - lp_tap_fall)*1e9
-
-* OUT follows when both edges land within the half period and hold their level
-let lp_toggles = 0
-let half_ns = 0.45e9/f_lp
-if lp_out_high > 1.8*th_out
-  if lp_out_low < 0.2*th_out
-    if lp_rise_ns < half_ns
-      if lp_fall_ns < half_ns
-        let lp_toggles = 1
-      end
-    end
+* LP swing from both start states
+* OUT follows when both edges land well inside their half period and OUT holds
+* its level until the tap's next edge. A failed meas leaves lp_toggles at 0.
+alterparam mode_hr=0
+set lp_toggles = 1
+foreach start 0 1
+  alterparam start_high=$start
+  reset
+  tran 5n 5u
+  meas tran lp_vring_v avg v(vring) from=$&t_release to=5u
+  let th_tap = lp_vring_v/2
+  let th_out = vecmax(v(vddd))/2
+  let lp_tap_rise = 0
+  let lp_tap_next = 0
+  let lp_tap_fall = 0
+  let lp_out_rise = 0
+  let lp_out_fall = 0
+  meas tran lp_tap_rise when v(t10)=$&th_tap rise=1 td=$&t_settled
+  meas tran lp_tap_next when v(t10)=$&th_tap rise=2 td=$&t_settled
+  meas tran lp_tap_fall when v(t10)=$&th_tap fall=1 td=$&lp_tap_rise
+  meas tran lp_out_rise when v(out)=$&th_out rise=1 td=$&lp_tap_rise
+  meas tran lp_out_fall when v(out)=$&th_out fall=1 td=$&lp_tap_fall
+  let period = lp_tap_next - lp_tap_rise
+  let lp_tap_mhz = 1e-6/period
+  let lp_rise_ns = (lp_out_rise - lp_tap_rise)*1e9
+  let lp_fall_ns = (lp_out_fall - lp_tap_fall)*1e9
+  let t_high = lp_tap_fall - 0.02*period
+  let t_low = lp_tap_next - 0.02*period
+  meas tran lp_out_high find v(out) at=$&t_high
+  meas tran lp_out_low find v(out) at=$&t_low
+  meas tran lp_idd avg i(vddd_dut) from=$&lp_tap_rise to=$&lp_tap_next
+  let lp_idd_na = -lp_idd*1e9
+  let edges_found = (lp_tap_rise gt 0) * (lp_tap_fall gt lp_tap_rise) * (lp_tap_next gt lp_tap_fall)
+  let edges_found = edges_found * (lp_out_rise gt lp_tap_rise) * (lp_out_fall gt lp_tap_fall)
+  let edges_soon = (lp_rise_ns lt 0.2e9*period) * (lp_fall_ns lt 0.2e9*period)
+  let levels_held = (lp_out_high gt 1.8*th_out) * (lp_out_low lt 0.2*th_out)
+  let ok = edges_found * edges_soon * levels_held
+  if ok eq 0
+    set lp_toggles = 0
   end
+  echo "lp_vring_v = $&lp_vring_v"
+  echo "lp_tap_mhz = $&lp_tap_mhz"
+  echo "lp_rise_ns = $&lp_rise_ns"
+  echo "lp_fall_ns = $&lp_fall_ns"
+  echo "lp_idd_na = $&lp_idd_na"
 end
-
-echo "lp_toggles = $&lp_toggles"
-echo "lp_rise_ns = $&lp_rise_ns"
-echo "lp_fall_ns = $&lp_fall_ns"
+echo "lp_toggles = $lp_toggles"
 .endc
 .end
