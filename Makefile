@@ -14,7 +14,7 @@ NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
 .DELETE_ON_ERROR:
 .PHONY: all netlists deps bench test tuning-plot signoff rate clean
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
