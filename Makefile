@@ -13,7 +13,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists deps bench test tuning-plot signoff rate clean
+.PHONY: all netlists deps bench test tuning-plot signoff rate crossings clean
 all: netlists logic layout
 
 netlists: $(NETLISTS)
@@ -50,3 +50,15 @@ clean:
 # time-point rate of the core with and without the shifters and bridges
 rate: netlists
 	sh benches/rate/run.sh $(CORNER)
+
+# each block's shortest bench at the crossings of the specification's ranges;
+# a missed row is recorded, so every run goes on after one
+crossings: all
+	-signoff sim $(CONFIG) follower noise bias settle shifter rest -j 3 --corner slow \
+	  --at vdd=1.32 --at vddd=1.32 --out build/crossings/slow_high_supply
+	-signoff sim $(CONFIG) follower noise bias settle shifter rest -j 3 --corner fast \
+	  --at vdd=1.08 --at vddd=1.08 --out build/crossings/fast_low_supply
+	-signoff sim signoff/vco_core.toml core_rest -j 2 --corner slow \
+	  --at vdd=1.32 --at vddd=1.32 --out build/crossings/core_slow_high_supply
+	-signoff sim signoff/vco_core.toml core_rest -j 2 --corner fast \
+	  --at vdd=1.08 --at vddd=1.08 --out build/crossings/core_fast_low_supply

@@ -1,4 +1,4 @@
-Follower gate current at the settled LP and HR levels, with the ring as a DC load
+Follower gate current and the gate node's own leakage at the settled LP and HR levels, with the ring as a DC load
 
 * supplies and the IREF mirror
 Vdda vdda 0 {vdd}
@@ -27,6 +27,15 @@ xfol_hr vdda gate_hr vring_hr 0 follower
 * VRING over the ring's mean current at 25 MHz, typical corner
 Rring_hr vring_hr 0 14.3k
 
+* gate node alone in each mode: a pseudo-resistor with no follower, its GATE
+* held at BIAS, so the source carries only the node's own leakage (settle
+* switch, the pair's junctions and gates) and none of the pair's current.
+* Both figures are drawn from the node, as the gate current is.
+xres_lp_alone bias_lp alone_lp settle vddd 0 pseudores
+Valone_lp bias_lp alone_lp 0
+xres_hr_alone bias_hr alone_hr settle vddd 0 pseudores
+Valone_hr bias_hr alone_hr 0
+
 .control
 set num_threads=1
 op
@@ -36,6 +45,9 @@ let lp_drop_mv = (v(bias_lp) - v(gate_lp)) * 1e3
 let hr_drop_mv = (v(bias_hr) - v(gate_hr)) * 1e3
 let lp_gate_v = v(gate_lp)
 let hr_gate_v = v(gate_hr)
+let lp_node_leak_pa = i(Valone_lp) * 1e12
+let hr_node_leak_pa = i(Valone_hr) * 1e12
 print lp_gate_pa hr_gate_pa lp_drop_mv hr_drop_mv lp_gate_v hr_gate_v
+print lp_node_leak_pa hr_node_leak_pa
 .endc
 .end

@@ -16,9 +16,9 @@ C {devices/opin.sym} -600 -340 0 0 {name=p3 lab=BIAS}
 C {devices/iopin.sym} -600 -310 0 0 {name=p4 lab=VDDA}
 C {devices/iopin.sym} -600 -280 0 0 {name=p5 lab=VDDD}
 C {devices/iopin.sym} -600 -250 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M1 l=0.5u w=30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M1 l=0.5u w=30u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.2p ad=10.2p ps=60.68u pd=60.68u}
+as=10.2p ad=10.2p ps=61.36u pd=61.36u}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l1 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l2 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l3 sig_type=std_logic lab=SR}
@@ -100,9 +100,9 @@ C {devices/lab_pin.sym} 1220 -40 0 1 {name=l47 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1220 -10 0 1 {name=l48 sig_type=std_logic lab=HR}
 T {HR tap switch, a few kOhm in series with the ladder. An NMOS beside it is left out because it would leak} 1270 -50 0 0 0.25 0.25 {}
 T {the LP level into the idle ladder, which sits near 0 V in LP} 1270 -30 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -380 0 0 {name=M9 l=0.5u w=30u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -380 0 0 {name=M9 l=0.5u w=30u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.2p ad=10.2p ps=60.68u pd=60.68u}
+as=10.2p ad=10.2p ps=61.36u pd=61.36u}
 C {devices/lab_pin.sym} 1680 -380 0 0 {name=l49 sig_type=std_logic lab=HN}
 C {devices/lab_pin.sym} 1720 -410 0 1 {name=l50 sig_type=std_logic lab=HN}
 C {devices/lab_pin.sym} 1720 -380 0 1 {name=l51 sig_type=std_logic lab=HS}

@@ -27,22 +27,22 @@ C {devices/lab_pin.sym} 20 -210 0 1 {name=l6 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l7 sig_type=std_logic lab=BIAS}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l8 sig_type=std_logic lab=BIAS}
 T {drains the LP gate current of 5 pA at typical and 140 pA at ff 85 C within 50 mV. The long channel narrows its spread over corners} 70 -190 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=M3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} -20 -40 0 0 {name=l9 sig_type=std_logic lab=SETTLE}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l10 sig_type=std_logic lab=BIAS}
 C {devices/lab_pin.sym} 20 -40 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -10 0 1 {name=l12 sig_type=std_logic lab=GATE}
-T {minimum size for small injection and leakage} 70 -50 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 80 0 0 {name=M4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {passes the LP level at ss -40 C with the PMOS, which a minimum device did not within 16 LP clocks} 70 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 80 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} -20 80 0 0 {name=l13 sig_type=std_logic lab=SETTLE_B}
 C {devices/lab_pin.sym} 20 50 0 1 {name=l14 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l15 sig_type=std_logic lab=BIAS}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l16 sig_type=std_logic lab=BIAS}
-T {minimum size, passes the HR level} 70 70 0 0 0.25 0.25 {}
+T {passes the HR level, and the LP level at slow where the NMOS is nearly off} 70 70 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}

@@ -49,11 +49,12 @@ Timing
 ------
 
 SETTLE is internal. It is high during reset, then for 16 clocks after reset
-release in LP (128 clocks in HR), and again for the new mode's count after
-every change of MODE. VALID rises 4 clocks after SETTLE falls. A change of MODE
-takes effect three clocks after it is synchronised, and the clock should change
-rate with it. The code registered on clock k reflects the phases sampled on
-clocks k-2 and k-3.
+release, and again for 16 clocks of the new mode after every change of MODE.
+VALID rises 4 clocks after SETTLE falls. A change of MODE takes effect three
+clocks after MODE changes, when VALID falls. The clock must keep its old rate
+until VALID has fallen, because the two codes before that are still marked
+valid and would otherwise straddle the change of rate. The code registered on
+clock k reflects the phases sampled on clocks k-2 and k-3.
 
 The microphone's capacitance blocks DC, so a DC test input must be applied
 after SETTLE falls. Sound present when SETTLE falls stays in the code as an

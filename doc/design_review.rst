@@ -223,3 +223,197 @@ shifter devices.
        from MODE_A, and the synchroniser is reset.
      - logic bench (mode held high through reset)
      - wrong for the logic as built: already handled
+
+Review of the first cut
+-----------------------
+
+The first cut was read as built and its slowest parts timed with short runs at
+the typical corner. These cases led to the plan's second version.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - F1
+     - The whole circuit (2,102 PSP devices) could not be simulated in CI.
+       The core with the first cut's 42 shifters ran at about 200 s a
+       simulated microsecond in LP and stopped on 'timestep too small'.
+     - blocker
+     - Sampling flip-flops and period counters in the logic (d_cosim in
+       ngspice), a shifter of at most 8 devices, a simulated-time budget for
+       every bench.
+     - rate probe (make rate), rows function, function_clean, startup,
+       function_hr, function_hr_clean
+     - fixed at typ. Six-device shifter; the whole circuit runs LP at about
+       26 s and HR at about 300 s a simulated microsecond. The five function
+       rows are met at typ (system, system_hr).
+   * - F2
+     - The first cut's 42 shifter latches started metastable at the
+       operating point.
+     - major
+     - Every bench starts its latches decided.
+     - system bench from the supply ramp, shifter bench from both start
+       states
+     - fixed. The shifter has no latch. Benches that start from an operating
+       point hold tap 0 of each ring low in it, so every stage and shifter is
+       decided.
+   * - F3
+     - The 128-clock HR settle window made the mode-change bench hours long.
+     - major
+     - HR ladder on only in HR with a low source resistance, HR count of
+       about 16 clocks.
+     - settle bench (row gate_settle) at every corner, modechange bench
+     - fixed. The ladder feeds its own HR replica (29 to 50 kOhm). Gate error
+       when SETTLE falls 0.067, 0.063, 0.070 mV at typ, slow, fast (settle
+       bench), HR count 16 clocks.
+   * - F4
+     - The noise bench gave 1879 nV/rtHz at fast, read as leakage of the gate
+       node (136 pA).
+     - blocker
+     - The node's own leakage well under the follower's gate current at
+       85 C, and the second and third attempts at the noise row.
+     - follower bench (node leakage apart), noise bench terms at every corner
+     - cause corrected: the 136 pA is the follower's own gate-drain overlap
+       tunnelling in LP. The node leaks -0.47 pA in LP and +0.14 pA in HR at
+       fast, 290 and 58 times less than the follower (follower bench). The
+       noise row stays unmet after three attempts (see Design notes).
+   * - F5
+     - After SETTLE falls the gate drifts by the pseudo-resistor's drop, so
+       the LP ring starts well below its rest frequency.
+     - major
+     - The LP level allows for the drop, or the drop rows are met.
+     - rows lp_rest_release, pseudores_drop_lp, pseudores_drop_hr
+     - open. LP release 1.36, 0.56, 1.62 MHz at typ, slow, fast (rest
+       bench). Pseudo-resistor variants are recorded in Design notes.
+   * - F6
+     - The rest bench simulated the whole converter twice and did not run
+       through at typ and slow.
+     - minor
+     - Bias, pseudo-resistors, core and shifters only, about 5 us of LP.
+     - rest bench at every corner
+     - fixed. About 2 to 3 minutes a corner.
+
+Review of the plan's second version
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - C1
+     - The budget of 8 s a microsecond in LP assumed that the shifters add no
+       time points.
+     - blocker
+     - Rate measured before sizing any whole-circuit bench. Targets 10 s and
+       200 s a microsecond, looser reltol only where a core run allows it.
+     - rate probe, README run times
+     - measured. Core with 42 shifters and bridges: 42 s a microsecond in LP
+       and 214 s in HR at typ, against 1.4 and 17.5 s for the core alone.
+       The bridges double the LP time points. Looser reltol moved the ring
+       frequency 0.45 to 2.7%, so it is not used. The LP target is missed.
+   * - C2
+     - A shifter qualified at 0.30 V at every corner would be 3.5 times short
+       at fast.
+     - major
+     - The shifter toggles at each corner's own LP tap level.
+     - shifter bench with VRING from the bias generator and a follower
+     - fixed. It toggles from 0.322, 0.397 and 0.209 V at typ, slow, fast and
+       at both crossings.
+   * - C3
+     - With the drain at VDDA a wider, shorter follower draws more gate
+       current.
+     - major
+     - The width lever only with the drain held near the gate.
+     - follower bench, drop rows, noise bench gate term
+     - checked by sweep. Holding the drain 50 mV above the gate cuts the LP
+       gate current 45 times but doubles it in HR, and it needs a drain bias
+       that the follower's ports do not provide. Not applied.
+   * - C4
+     - A single 45-bit d_cosim input reads bits 32 to 44 wrongly under
+       Icarus.
+     - minor
+     - Ports of at most 32 bits, high part first.
+     - cosimulation smoke run with a walking one across every input
+     - fixed. smoke_walk_errors = 0 over all 45 inputs (make logic-smoke).
+
+Review of the changed plan as built
+-----------------------------------
+
+The plan as built (sampling in the logic, six-device shifter, HR ladder on its
+own replica, 10 ps logic precision) was read from the specification and the
+plan alone, with short ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - A1
+     - The agreement row has no bench, and five inputs of 128 LP clocks take
+       hours on the whole circuit.
+     - major
+     - An agree bench with the five inputs as separate runs.
+     - agree bench
+     - open. Listed as pending with the model.
+   * - A2
+     - Nothing measures the tuning curves and the stage noise that the model
+       needs at each corner. HR runs at 22.3 MHz at typ and 14.1 MHz at slow
+       with the gate at 0.93 V.
+     - major
+     - A tuning bench inside the model's command bench at every corner.
+     - model bench
+     - open. Listed as pending with the model.
+   * - A3
+     - The whole-circuit benches exceed the 30-minute aim: about 236 s a
+       microsecond in HR and 25 s in LP.
+     - major
+     - A CPU table, corners run as parallel jobs.
+     - README run times, CI wall time
+     - measured. The modechange bench is the longest run (see README).
+   * - A4
+     - The shifters' static current is drawn from VDDD, which the power rows
+       do not count: about 3.5 uW at typ and 11 uW at fast in LP.
+     - major
+     - Report VDDD beside VDDA, and cut the diode-branch current.
+     - power bench (lp_vddd_ua, hr_vddd_ua)
+     - open. 5.75 uA in LP and 73.6 uA in HR from VDDD at typ (power bench).
+       A Wilson-mirror shifter without static current missed the HR skew at
+       slow (Design notes).
+   * - A5
+     - MODE and CLK change together, but VALID only falls three clocks later,
+       so two codes that straddle the rate change come out with VALID high.
+     - minor
+     - State the order: CLK changes rate only after VALID has fallen.
+     - datasheet
+     - open in the logic. The datasheet states the order.
+   * - A6
+     - d_cosim adds its own 1 ns output delay by default.
+     - minor
+     - delay=10p on the d_cosim model.
+     - every whole-circuit bench and the smoke run
+     - fixed.
+   * - A7
+     - An NMOS-only settle switch would be off at the HR level at slow, and
+       only the LP-to-HR change had an error figure.
+     - minor
+     - A transmission gate, and error figures for the other changes.
+     - settle bench (lp_settle_error_mv), system bench from reset
+     - the switch is already a transmission gate. HR to LP leaves 5.4 mV at
+       slow after 16 LP clocks (settle bench), recorded in Design notes.

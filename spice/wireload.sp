@@ -36,7 +36,8 @@ ctP16 TP16 VSS 10f
 ctP17 TP17 VSS 10f
 ctP18 TP18 VSS 10f
 ctP19 TP19 VSS 10f
-ctP20 TP20 VSS 10f
+* tap 20 also carries the wire that closes the ring back to stage 0
+ctP20 TP20 VSS 17f
 
 * channel P shifter outputs to the sampling register
 csP0 PH_P VSS 5f
@@ -82,7 +83,8 @@ ctN16 TN16 VSS 10f
 ctN17 TN17 VSS 10f
 ctN18 TN18 VSS 10f
 ctN19 TN19 VSS 10f
-ctN20 TN20 VSS 10f
+* tap 20 also carries the wire that closes the ring back to stage 0
+ctN20 TN20 VSS 17f
 
 * channel N shifter outputs to the sampling register
 csN0 PH_N VSS 5f
