@@ -317,3 +317,97 @@ the next transient's plot, so loop state is kept in `set` variables. A
 threshold written as vddd/2 took the first point of the ramped supply (0 V),
 so thresholds are taken from vecmax of the supply. A subcircuit parameter named
 ln collides with ngspice's ln() function.
+
+Gate-node leakage at 85 C
+-------------------------
+
+The 136 pA that the noise bench's fast corner had put down to leakage of the
+gate node is the follower's own gate-drain overlap tunnelling in LP, with the
+gate at 0.24 V and the drain at 1.32 V (the model gives -147 pA for 30/0.5 um).
+The follower bench now holds a pseudo-resistor's gate at the bias level with
+no follower on it and prints the node's own leakage apart. With the settle
+switch widened (below) the node leaks -7.7 pA in LP and -0.45 pA in HR at
+fast, 17 and 16 times less than the follower (follower bench).
+
+Noise attempts
+--------------
+
+The HR noise row needs about 0.5 pA of equivalent shot current a side in all,
+because each pA flowing into 1.8 pF gives about 85 nV/rtHz differential at
+1 kHz. The first cells gave 294.5, 183.8 and 1867 nV/rtHz at typ, slow and
+fast (noise bench), with the terms at typ of 125 (gate-current shot noise),
+182 (follower channel), 195 (pseudo-resistor pair) and 7.4 (rsil). Two
+further attempts changed the pair's second device. A PMOS of 1/0.7 um gave
+357, 184 and 2651 nV/rtHz (pair 281, 80, 2621). An NMOS diode of 1/2 um with
+its body at VSS gave 314, 184 and 2209 nV/rtHz (pair 222, 80, 2172), and met
+the LP drop row at every corner, but it lowered the LP rest at typ from 2.07
+to 1.43 MHz, since the LP level had been set with the old drop, and its
+operating point failed at slow. Neither was kept. A sweep of the follower's
+geometry showed that the LP gate current is almost all drain overlap and grows
+with W (4.9 and 147 pA at 30/0.5 um, 11.7 and 337 pA at 60/0.5 um at typ and
+fast), while the HR current is mostly channel tunnelling (1.43 pA at
+L = 0.5 um). A drain held 50 mV above the gate cuts the LP current 45 times but
+doubles the HR current, and needs a drain bias that the follower does not
+have. The follower's HR channel tunnelling alone is about three times what the
+row allows, and its flicker (182 nV/rtHz) would need about nine times the gate
+area, so the row is out of reach in this architecture. The best figure is
+294.5 nV/rtHz at typ. A follower drain bias for LP and a MODE input that turns
+off the pair's LP-direction device in HR are the next levers.
+
+Pseudo-resistor drop when cold
+------------------------------
+
+The pair's zero-bias current falls about 2100 times from typ to ss -40 C
+(1.4 to 0.00066 pA), while the HR gate current only halves (0.90 to
+0.42 pA), so the drop reaches +168 mV in HR and -70 mV in LP at slow. Keeping
+it within 50 mV at slow needs about 110 times more pair current, which would
+put the pair's noise near 1200 nV/rtHz at typ. The drop rows and the noise row
+cannot both be approached with subthreshold pseudo-resistors. The LP level
+was also set with the typical drop included, so the rings start at 1.36 MHz
+at typ and 0.56 MHz at slow when SETTLE falls (rest bench), and the LP
+release row stays open.
+
+Settle switch at the slow LP level
+----------------------------------
+
+In the LP system run at slow the rings sat at their balanced point until about
+19 us, and the first codes after VALID glitched (2 and 3 codes more than 3 LSB
+from their mean). The minimum-size settle switch is nearly off at the LP level
+at ss -40 C (the NMOS has 0.48 V of gate drive and the PMOS about 3 MOhm), so
+the gates charged with a time constant near 6 us. The switch is now 1/0.13 um
+NMOS and 2/0.13 um PMOS. Its charge injection raises the gate error when SETTLE
+falls to 0.30 to 0.41 mV, inside the 1 mV row.
+
+Symmetric ring start from the supply ramp
+-----------------------------------------
+
+A ring whose stages and loads are all equal stays at its balanced point while
+its supply ramps, and only numerical noise starts it. At slow that took about
+12 us after the gates settled. The ring-closing wire from tap 20 back to stage
+0 is longer than the others in the drawn core (10.8 fF against 4.3 fF from its
+extraction), and the estimated wire loads now carry it (17 fF on tap 20 against
+10 fF). With it, the LP system run at slow gives a step of 8.3 LSB and no
+glitch.
+
+Follower fingers
+----------------
+
+The drawn core splits each follower into two 15 um fingers for the
+common-centroid array. In this weak-inversion bias a narrow finger carries
+less current at the same gate level, so the extracted core ran at 1.23 MHz
+at typ against 1.33 MHz for the schematic with one 30 um finger, while the
+bias replica still had one finger. Fingers of 7.5, 10, 15 and 30 um gave 1.09,
+1.18, 1.32 and 1.59 MHz. The follower and both bias replicas are now drawn and
+simulated as two fingers (ng = 2), and the extracted core gives 1.48 MHz at
+typ (core_rest).
+
+Drawn core
+----------
+
+Metal1 painted over a contact area in Magic turned the contact back into bare
+diffusion, which gave about 1,100 contact and Metal1 rule errors, so Metal1 is
+painted before the contact. The mirrored ring's rows passed their bounds in
+reverse order, which put contacts outside the active area, so the bounds are
+sorted. Saving the cell under a path renamed the top cell, so only the GDS is
+written. Magic wrote no EXTBlock layer over rsil, so LVS found no resistor;
+the script marks each resistor area with the MASKHINTS_EXTBLOCK property.

@@ -250,9 +250,10 @@ the typical corner. These cases led to the plan's second version.
        every bench.
      - rate probe (make rate), rows function, function_clean, startup,
        function_hr, function_hr_clean
-     - fixed at typ. Six-device shifter; the whole circuit runs LP at about
-       26 s and HR at about 300 s a simulated microsecond. The five function
-       rows are met at typ (system, system_hr).
+     - fixed. Six-device shifter; the whole circuit runs LP at about 26 s
+       and HR at about 300 s a simulated microsecond. The five function rows
+       are met at typ, and function, function_clean and startup at every
+       corner (system, system_hr).
    * - F2
      - The first cut's 42 shifter latches started metastable at the
        operating point.
@@ -270,8 +271,9 @@ the typical corner. These cases led to the plan's second version.
        about 16 clocks.
      - settle bench (row gate_settle) at every corner, modechange bench
      - fixed. The ladder feeds its own HR replica (29 to 50 kOhm). Gate error
-       when SETTLE falls 0.067, 0.063, 0.070 mV at typ, slow, fast (settle
-       bench), HR count 16 clocks.
+       when SETTLE falls 0.305, 0.409, 0.313 mV at typ, slow, fast (settle
+       bench, with the widened settle switch), HR count 16 clocks. The
+       modechange bench gives valid codes 4.64 us after MODE at every corner.
    * - F4
      - The noise bench gave 1879 nV/rtHz at fast, read as leakage of the gate
        node (136 pA).
@@ -280,16 +282,18 @@ the typical corner. These cases led to the plan's second version.
        85 C, and the second and third attempts at the noise row.
      - follower bench (node leakage apart), noise bench terms at every corner
      - cause corrected: the 136 pA is the follower's own gate-drain overlap
-       tunnelling in LP. The node leaks -0.47 pA in LP and +0.14 pA in HR at
-       fast, 290 and 58 times less than the follower (follower bench). The
-       noise row stays unmet after three attempts (see Design notes).
+       tunnelling in LP. With the widened settle switch the node leaks -7.7 pA
+       in LP and -0.45 pA in HR at fast, 17 and 16 times less than the
+       follower (follower bench). The noise row stays unmet after three
+       attempts (see Design notes).
    * - F5
      - After SETTLE falls the gate drifts by the pseudo-resistor's drop, so
        the LP ring starts well below its rest frequency.
      - major
      - The LP level allows for the drop, or the drop rows are met.
      - rows lp_rest_release, pseudores_drop_lp, pseudores_drop_hr
-     - open. LP release 1.36, 0.56, 1.62 MHz at typ, slow, fast (rest
+     - open. LP release 1.35, 0.56, 1.50 MHz at typ, slow, fast (rest
+       bench), drops -71.6 mV (LP) and +170.2 mV (HR) at slow (follower
        bench). Pseudo-resistor variants are recorded in Design notes.
    * - F6
      - The rest bench simulated the whole converter twice and did not run
