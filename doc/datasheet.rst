@@ -75,8 +75,10 @@ Performance
 -----------
 
 The measured figures, each with the bench and corner that made it, are in the
-Results section of the README. All of them come from the schematic. The known
-shortfalls of this first cut are the HR noise at 1 kHz (294 nV/rtHz at typ
-against 60), the pseudo-resistor's drop at the slow corner, the LP rest
-frequency just after SETTLE falls (1.38 MHz at typ, recovering over about 16
-ms), and whole-circuit benches too long for CI.
+Results section of the README. All of them come from the schematic except the
+core's LP rest, which comes from the extracted layout of the core. The known
+shortfalls are the HR noise at 1 kHz (301 nV/rtHz at typ against 60), the
+pseudo-resistor's drop at the slow corner, the LP rest frequency just after
+SETTLE falls (1.35 MHz at typ and 0.56 MHz at slow, recovering over
+milliseconds at typ and seconds at slow), and the level shifters' VDDD current
+(5.8 uA in LP at typ).
