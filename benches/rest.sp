@@ -41,7 +41,10 @@ xdut inp inn iref clk clkb settle_l mode_l
 
 .ic v(xdut.tp0)=0 v(xdut.tn0)=0
 
-.option method=gear reltol=1e-3
+* The default gmin of 1e-12 S would carry more current than the follower's
+* gate at slow, where the pseudo-resistor is nearly open, and the operating
+* point with the extracted core did not converge there.
+.option method=gear reltol=1e-3 gmin=1e-15
 .control
 set num_threads=1
 save v(xdut.tp0) v(xdut.tn0) v(xdut.vrp) v(xdut.vrn)

@@ -411,3 +411,16 @@ reverse order, which put contacts outside the active area, so the bounds are
 sorted. Saving the cell under a path renamed the top cell, so only the GDS is
 written. Magic wrote no EXTBlock layer over rsil, so LVS found no resistor;
 the script marks each resistor area with the MASKHINTS_EXTBLOCK property.
+
+Extracted core in the converter's benches
+-----------------------------------------
+
+With the drawn core's extracted netlist in the converter's benches, the rest
+bench's operating point failed at slow (gmin and source stepping both
+failed), and the transient started from a wrong state with VRING at 0.12 V. At
+slow the pseudo-resistor is nearly open, and the default gmin of 1e-12 S
+carries more current than the follower's gate (0.03 pA). The rest bench now
+sets gmin to 1e-15 S, which converges at every corner. The extracted rings run
+about 4% faster than the schematic's at typ (2.27 against 2.18 MHz, rest
+bench), because each stage device is drawn as two fingers and carries its own
+wiring.

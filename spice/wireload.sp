@@ -1,4 +1,4 @@
-* Estimated wire loads of the schematic converter
+* Estimated wire loads outside the drawn core
 .subckt vcoadc_wires GP GN VRP VRN CLKB
 + TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16 TP17 TP18 TP19 TP20
 + TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16 TN17 TN18 TN19 TN20
@@ -6,11 +6,9 @@
 + PH_N SN1 SN2 SN3 SN4 SN5 SN6 SN7 SN8 SN9 SN10 SN11 SN12 SN13 SN14 SN15 SN16 SN17 SN18 SN19 SN20
 + VSS
 
-* gate and ring supply routes
+* gate routes from the pads
 cgp GP VSS 20f
 cgn GN VSS 20f
-cvrp VRP VSS 50f
-cvrn VRN VSS 50f
 
 * clock spine to the sampling register, 42 flip-flops and the counters
 cclk CLKB VSS 150f
@@ -36,8 +34,7 @@ ctP16 TP16 VSS 10f
 ctP17 TP17 VSS 10f
 ctP18 TP18 VSS 10f
 ctP19 TP19 VSS 10f
-* tap 20 also carries the wire that closes the ring back to stage 0
-ctP20 TP20 VSS 17f
+ctP20 TP20 VSS 10f
 
 * channel P shifter outputs to the sampling register
 csP0 PH_P VSS 5f
@@ -83,8 +80,7 @@ ctN16 TN16 VSS 10f
 ctN17 TN17 VSS 10f
 ctN18 TN18 VSS 10f
 ctN19 TN19 VSS 10f
-* tap 20 also carries the wire that closes the ring back to stage 0
-ctN20 TN20 VSS 17f
+ctN20 TN20 VSS 10f
 
 * channel N shifter outputs to the sampling register
 csN0 PH_N VSS 5f

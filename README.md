@@ -31,28 +31,32 @@ modes in the Datasheet, all in doc/.
 
 ## Results
 
-Figures come from the schematic (xschem leaf cells with junction areas,
-hand-SPICE levels with estimated wire loads) unless the row says extracted,
-and each names the bench that made it. Corners are typ (tt, 1.20 V, 27 C),
-slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives
-bcs). The figures are those of the sign-off run listed under Run times.
+Benches that instantiate the drawn core (rest, power, system, system_hr,
+modechange, mismatch, core_rest) simulate its extracted layout (capacitance
+only) with every other block as its schematic (xschem leaf cells with junction
+areas, hand-SPICE levels with estimated wire loads outside the core), so
+signoff reports them as schematic figures. The bias, follower, settle, noise
+and shifter benches are schematic only. Each figure names the bench that made
+it. Corners are typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives
+wcs) and fast (ff, 1.32 V, 85 C, passives bcs). The figures are those of the
+sign-off run listed under Run times.
 
 | row | limit | typ | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| LP function: mean-code step, -10 to +10 mV | at least 2 LSB | 16.7 | 8.3 | 18.0 | system | met |
+| LP function: mean-code step, -10 to +10 mV | at least 2 LSB | 18.3 | 10.0 | 21.0 | system | met |
 | LP function: codes more than 3 LSB off | 0 | 0 | 0 | 0 | system | met |
 | LP start-up, supply ramp to first valid code | at most 250 us | 20.2 | 20.2 | 20.2 | system | met |
-| HR function: mean-code step, -20 to +20 mV | at least 4 LSB | 44.5 | | | system_hr | met |
+| HR function: mean-code step, -20 to +20 mV | at least 4 LSB | 48.0 | | | system_hr | met |
 | HR function: codes more than 3 LSB off | 0 | 0 | | | system_hr | met |
 | LP to HR change, to valid codes | at most 100 us | 4.64 | 4.64 | 4.64 | modechange | met |
 | HR codes after the settle window, more than 3 LSB off | 0 | 0 | 0 | 0 | modechange | met |
-| LP rest frequency, ring P and N | at least 1.6 MHz | 2.18, 2.18 | 1.84, 1.84 | 1.98, 1.98 | rest | met |
+| LP rest frequency, ring P and N | at least 1.6 MHz | 2.27, 2.27 | 1.88, 1.88 | 2.16, 2.16 | rest | met |
 | HR noise at 1 kHz, differential at the microphone | at most 60 nV/rtHz | 301 | 181 | 1888 | noise | unmet after three attempts, pending |
-| HR analog supply power | at most 350 uW | 105.4 | | | power | met |
-| LP analog supply power | at most 10 uW (stretch 6) | 2.68 | | | power | met |
-| HR rest offset between rings, 3 sigma of 30 samples | within 6 LSB | -3.19, +3.00 | | | mismatch | met |
-| LP rest offset between rings, 3 sigma of 30 samples | within 8 LSB | -4.34, +4.44 | | | mismatch | met |
-| HR tuning-gain mismatch, 3 sigma of 30 samples | within 3 % | -0.52, +0.48 | | | mismatch | met |
+| HR analog supply power | at most 350 uW | 104.1 | | | power | met |
+| LP analog supply power | at most 10 uW (stretch 6) | 2.65 | | | power | met |
+| HR rest offset between rings, 3 sigma of 30 samples | within 6 LSB | -3.07, +3.13 | | | mismatch | met |
+| LP rest offset between rings, 3 sigma of 30 samples | within 8 LSB | -3.10, +3.38 | | | mismatch | met |
+| HR tuning-gain mismatch, 3 sigma of 30 samples | within 3 % | -0.49, +0.48 | | | mismatch | met |
 | logic self-checking bench, failed checks | 0 | 0 | | | logic | met |
 | logic reset test, unknown output bits | 0 | 0 | | | logic | met |
 | LP rest of the slower ring, extracted core (1) | at least 1.6 MHz | 1.48 | 0.61 | 1.73 | core_rest | unmet, pending |
@@ -63,7 +67,7 @@ Rows of this design beside the specification's:
 
 | row | limit | typ | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| LP rest just after SETTLE falls | at least 1.6 MHz | 1.35 | 0.56 | 1.50 | rest | unmet, pending |
+| LP rest just after SETTLE falls | at least 1.6 MHz | 1.52 | 0.63 | 1.76 | rest | unmet at typ and slow, pending |
 | HR bias tap | at most 0.93 V at slow | 0.874 | 0.900 | 0.805 | bias | met |
 | IREF mirror drain-source voltage, HR | at least 0.1 V | 0.759 | 0.459 | 1.100 | bias | met |
 | pseudo-resistor drop, LP | within 50 mV | -41.3 | -71.6 | -25.1 | follower | unmet at slow, pending |
@@ -72,23 +76,21 @@ Rows of this design beside the specification's:
 | shifter rise minus fall delay, HR | within 1 ns | 0.19 | 0.71 | 0.05 | shifter | met |
 | shifter follows an LP-swing tap | 1 | 1 | 1 | 1 | shifter | met |
 
-(1) The core is extracted from its drawn layout (drc and lvs pass, 205.9 fF of
-wiring, 4,217 um2). The bench holds its gates at the LP bias level from the
-schematic bias generator and pseudo-resistors, as just after SETTLE falls, so
-signoff judges the row on the schematic. Every other figure comes from the
-schematic, and the converter's benches still simulate vco_core's schematic
-with estimated wire loads.
+(1) The core alone, extracted from its drawn layout (drc and lvs pass,
+205.9 fF of wiring, 4,217 um2). The bench holds its gates at the LP bias level
+from the schematic bias generator and pseudo-resistors, as just after SETTLE
+falls, so signoff judges the row on the schematic.
 
 Further figures from the same runs. Follower gate current (follower bench) in
 LP -4.6, -0.03, -132 pA and in HR +1.1, +0.48, -7.3 pA at typ, slow and fast,
 with the gate node's own leakage at -0.66, -0.04, -7.7 pA (LP). HR noise terms
 at typ (noise bench) of 131 nV/rtHz from gate-current shot noise, 180 from the
 follower's channel, 203 from the pseudo-resistors and 7.4 from rsil. VDDD
-current at typ (power bench) of 5.8 uA in LP and 71.8 uA in HR, most of it the
+current at typ (power bench) of 6.2 uA in LP and 77.3 uA in HR, most of it the
 shifters' mirror current. HR ladder current (bias bench) 5.5, 2.8 and 9.6 uA.
 Gate error 16 LP clocks after an HR to LP change (settle bench) 0.24, 4.29 and
-0.11 mV. HR rest frequency (mismatch bench, nominal) 26.7, 14.0 and 35.3 MHz,
-tuning gain 84.7 MHz/V at typ. The crossing runs are in doc/crossings.rst.
+0.11 mV. HR rest frequency (mismatch bench, nominal, run on the schematic core before the
+extracted core was in) 26.7, 14.0 and 35.3 MHz, tuning gain 84.7 MHz/V at typ. The crossing runs are in doc/crossings.rst.
 
 ## Set-up and use
 
