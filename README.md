@@ -141,9 +141,12 @@ runs vcoadc/tuning.py). doc/plots/vco_core_layout.png is the drawn core
 ## Run times
 
 Each ngspice run uses one thread. The figures above come from one `signoff
-run signoff/vcoadc.toml` on this machine (8 cores), which took 34.5 minutes of
-wall time and 186 minutes of CPU, and one `signoff run signoff/vco_core.toml`,
-which took about 1.5 minutes.
+run signoff/vcoadc.toml` on this machine (8 cores, 44.5 minutes of wall time
+and 245 minutes of CPU) with the extracted core, except the rest bench's,
+which come from its rerun at each corner with the lower gmin that its
+operating point needs at slow, and from one `signoff run
+signoff/vco_core.toml` (about 1.5 minutes). A clean clone's `.ci/run` with the
+schematic core took 2,323 s.
 
 The whole converter holds about 380 PSP devices, and each device evaluation
 takes about 12 us, so run time is set by devices times time points. The rate
@@ -161,17 +164,17 @@ The targets were 10 and 200 s a simulated microsecond. Each bridge output event
 is a breakpoint of the analog solver, which is why LP misses its target by four
 times. A looser reltol moved the ring frequency by 0.45% in LP and 1.5% in HR,
 so it is not used. With the logic in d_cosim the whole circuit runs at about
-26 s a microsecond in LP and about 300 s in HR (system and system_hr at typ,
-run alone).
+26 s a microsecond in LP and about 300 s in HR (system and system_hr at typ
+with the schematic core, run alone).
 
 CPU time of each whole-circuit run in the sign-off run above, with eight runs
 sharing the machine:
 
 | bench | simulated time | typ | slow | fast |
 |---|---|---|---|---|
-| system (LP from the supply ramp) | 25.6 us | 12.4 min | 4.8 min | 11.8 min |
-| system_hr (HR from a settled start) | 3.35 us | 18.0 min | | |
-| modechange (LP start, HR settle window) | 5.7 us | 23.5 min | 15.2 min | 23.9 min |
+| system (LP from the supply ramp) | 25.6 us | 19.6 min | 7.2 min | 16.4 min |
+| system_hr (HR from a settled start) | 3.35 us | 21.5 min | | |
+| modechange (LP start, HR settle window) | 5.7 us | 29.3 min | 19.2 min | 30.0 min |
 | mismatch, one of 30 samples | 2 x 0.9 us HR, 2 x 3 us LP | about 2 min | | |
 | rest, power, shifter | 5 to 10 us | 1 to 3.5 min each | | |
 | bias, follower, noise, settle | | under 40 s each | | |
