@@ -145,8 +145,8 @@ run signoff/vcoadc.toml` on this machine (8 cores, 44.5 minutes of wall time
 and 245 minutes of CPU) with the extracted core, except the rest bench's,
 which come from its rerun at each corner with the lower gmin that its
 operating point needs at slow, and from one `signoff run
-signoff/vco_core.toml` (about 1.5 minutes). A clean clone's `.ci/run` with the
-schematic core took 2,323 s.
+signoff/vco_core.toml` (about 1.5 minutes). A clean clone's `.ci/run` took 2,789 s
+with the extracted core (2,323 s with the schematic core).
 
 The whole converter holds about 380 PSP devices, and each device evaluation
 takes about 12 us, so run time is set by devices times time points. The rate
