@@ -54,7 +54,7 @@ xcore gp gn
 + vrp vrn vdda 0 vco_core
 
 * wire loads, shifter outputs grounded
-xwires gp gn vrp vrn 0
+xwires gp gn 0
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19 tp20
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 tn20
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
