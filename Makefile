@@ -51,7 +51,8 @@ clean:
 rate: netlists
 	sh benches/rate/run.sh $(CORNER)
 
-# each block's shortest bench at the crossings of the specification's ranges;
+# each block's shortest bench at the crossings of the specification's ranges,
+# then with the passives at the opposite corner (benches/crossings/);
 # a missed row is recorded, so every run goes on after one
 crossings: all
 	-signoff sim $(CONFIG) follower noise bias settle shifter rest -j 3 --corner slow \
@@ -62,3 +63,9 @@ crossings: all
 	  --at vdd=1.32 --at vddd=1.32 --out build/crossings/core_slow_high_supply
 	-signoff sim signoff/vco_core.toml core_rest -j 2 --corner fast \
 	  --at vdd=1.08 --at vddd=1.08 --out build/crossings/core_fast_low_supply
+	-signoff sim benches/crossings/vcoadc.toml follower noise bias settle shifter rest -j 3 \
+	  --corner slow_bcs --out build/crossings/slow_bcs
+	-signoff sim benches/crossings/vcoadc.toml follower noise bias settle shifter rest -j 3 \
+	  --corner fast_wcs --out build/crossings/fast_wcs
+	-signoff sim benches/crossings/vco_core.toml core_rest --corner slow_bcs --out build/crossings/core_slow_bcs
+	-signoff sim benches/crossings/vco_core.toml core_rest --corner fast_wcs --out build/crossings/core_fast_wcs

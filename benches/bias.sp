@@ -50,8 +50,11 @@ Ct18 t18 0 {cnode}
 Ct19 t19 0 {cnode}
 Ct20 t20 0 {cnode}
 
-* start the ring from one tap
-.ic v(t0)=0
+* start the ring from one tap, with the gate held where the operating point
+* with the ring free put it; with tap 0 held, the operating point alone does
+* not find the gate at slow
+.param gate0 = 0
+.ic v(t0)=0 v(gate)={gate0}
 .option method=gear reltol=1e-4
 
 .control
@@ -64,6 +67,9 @@ let hr_ladder_ua = i(Vladder_hr) * 1e6
 let hr_ladder_uw = hr_ladder_ua * v(vdda)
 let lp_ladder_na = i(Vladder_lp) * 1e9
 print lp_bias_v hr_bias_v mirror_vds_v hr_ladder_ua hr_ladder_uw lp_ladder_na
+let gate_rest = v(gate)
+alterparam gate0 = $&gate_rest
+reset
 tran 5n 8u
 let phase = v(t0) - v(t1)
 meas tran t_first when phase=0 rise=3

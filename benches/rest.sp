@@ -4,10 +4,14 @@ rest: low-power rest frequency of both rings at zero input
 .include ../spice/flop_load.sp
 .include ../spice/wireload.sp
 
-* The operating point holds each gate where its pseudo-resistor carries the
-* follower's gate current, which is the rest state at zero input. Tap 0 of each
-* ring is held low in the operating point, so every stage and every shifter
-* starts decided, and the rings start when the hold is released.
+* The rest state at zero input has each gate where its pseudo-resistor carries
+* the follower's gate current. A shadow channel (bias, pseudo-resistor and
+* follower, with the ring as a DC load as in the follower bench) finds that
+* level, and a switch holds both gates at it through the operating point. Tap 0
+* of each ring is held low there too, so every stage and every shifter starts
+* decided. Gates and rings are released at 1 ns. With the gates free, the
+* operating point does not converge at some corners and starts the run from a
+* wrong state.
 * A second run holds SETTLE high, so the gates sit at the bias level as they
 * do just after SETTLE falls.
 .param held = 0
@@ -19,6 +23,21 @@ xmref pref pref vdda vdda sg13_lv_pmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4
 xmout iref pref vdda vdda sg13_lv_pmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 iref pref 0 0.5u
 cpref pref vdda 1p
+
+* shadow channel: the settled LP gate level, its IREF from the same mirror
+xmsh iref_sh pref vdda vdda sg13_lv_pmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbias_sh iref_sh 0 bias_sh vdda vddd 0 biasgen
+xres_sh bias_sh gate_sh 0 vddd 0 pseudores
+xfol_sh vdda gate_sh vring_sh 0 follower
+rring_sh vring_sh 0 215k
+epin pin 0 gate_sh 0 1
+
+* both gates held at the shadow's level until 1 ns, in the first run only; the
+* open switch leaks 1e-18 S, far below the follower's gate current
+vpin pin_on 0 pwl(0 {1 - held} 1n {1 - held} 1.1n 0)
+spinp inp pin pin_on 0 swpin
+spinn inn pin pin_on 0 swpin
+.model swpin sw vt=0.5 vh=0.1 ron=1k roff=1e18
 
 * microphone at rest, with its pad capacitance
 cmicp 0 inp 1.5p

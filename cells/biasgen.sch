@@ -38,11 +38,11 @@ C {devices/lab_pin.sym} 120 -20 0 0 {name=l11 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} 200 -20 0 1 {name=l12 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} 160 -50 0 1 {name=l13 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 160 10 0 1 {name=l14 sig_type=std_logic lab=VSS}
-T {2 ring stages with input tied to output. With the shunt they put LP near 2 MHz at typical and above 1.6 MHz at both extremes} -40 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 20 140 0 0 {name=R2 w=0.5e-6 l=1381.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {2 ring stages with input tied to output. With the shunt they put the released LP level near 2.2 MHz at typical and above 1.6 MHz at both extremes} -40 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 20 140 0 0 {name=R2 w=0.5e-6 l=1700e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l15 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {710 kOhm shunt} 90 130 0 0 0.25 0.25 {}
+T {874 kOhm shunt. At 710 kOhm the released level ran the rings at 0.6 MHz at slow} 90 130 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -380 0 0 {name=M2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -107,7 +107,7 @@ C {devices/lab_pin.sym} 1680 -380 0 0 {name=l49 sig_type=std_logic lab=HN}
 C {devices/lab_pin.sym} 1720 -410 0 1 {name=l50 sig_type=std_logic lab=HN}
 C {devices/lab_pin.sym} 1720 -380 0 1 {name=l51 sig_type=std_logic lab=HS}
 C {devices/lab_pin.sym} 1720 -350 0 1 {name=l52 sig_type=std_logic lab=HS}
-T {HR replica, four copies of the LP replica in parallel. The ladder gives it 3 to 10 uA, near the LP replica's density} 1640 -480 0 0 0.25 0.25 {}
+T {HR replica, four copies of the LP replica's follower, rsil and stages in parallel, on a shunt of its own. The ladder gives it 3 to 10 uA, near the LP replica's density} 1640 -480 0 0 0.25 0.25 {}
 T {in HR, so the HR tap tracks the thresholds as the LP level does} 1640 -460 0 0 0.25 0.25 {}
 T {four follower replicas} 1770 -390 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 1720 -280 0 0 {name=R5 w=0.5e-6 l=72e-6 model=rsil body=VSS spiceprefix=X b=0 m=4}
@@ -132,4 +132,4 @@ T {eight ring stages with input tied to output, drawn as two devices with m = 8 
 C {sg13g2_pr/rppd.sym} 1720 40 0 0 {name=R6 w=0.5e-6 l=345.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1720 10 0 1 {name=l63 sig_type=std_logic lab=HV}
 C {devices/lab_pin.sym} 1720 70 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {180 kOhm shunt, a quarter of the LP one} 1790 30 0 0 0.25 0.25 {}
+T {180 kOhm shunt, set with the ladder for the HR tap} 1790 30 0 0 0.25 0.25 {}

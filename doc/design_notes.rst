@@ -424,3 +424,67 @@ sets gmin to 1e-15 S, which converges at every corner. The extracted rings run
 about 4% faster than the schematic's at typ (2.27 against 2.18 MHz, rest
 bench), because each stage device is drawn as two fingers and carries its own
 wiring.
+
+Noise bench on the extracted core
+---------------------------------
+
+The noise bench first took the extracted core as it is, rings free. The
+operating point failed at typ: gmin stepping, source stepping and the
+transient start all failed, and with gmin at 1e-15 S the transient start
+settled on a state with VRING at 0.38 V and the gates at 0.55 V, with a gain
+of 0.026. A ring has no DC state that stands for it running, and its
+crowbar current at the trip point is no load the follower meets. The bench now
+holds every tap at its ring's supply with a unity controlled source, so each
+PMOS is off with no drain voltage, and the ring's mean current is the
+noiseless 14.3 kOhm of the schematic bench. The held rings add 0.13 nV/rtHz
+at typ (figure hr_noise_ring_held_nv), and the row's figure leaves them out.
+The extraction renumbers the devices, so the device terms are grouped by the
+core's connections (vcoadc.noise). At typ the extracted core gives
+298.8 nV/rtHz against 301.3 for the follower cells. Most of the difference is
+in the gate-current term, 123.9 against 130.6 nV/rtHz; its cause was not
+traced.
+
+Released LP level
+-----------------
+
+The LP level did not allow for the pseudo-resistor's drop, so with the gates
+at the bias level, as just after SETTLE falls, the extracted core ran at 1.48,
+0.61 and 1.73 MHz at typ, slow and fast (core_rest). The level is set by the
+replica's rppd shunt, which takes most of IREF at typ and slow, so its length
+is the lever. The slower ring of the extracted core at the bias level
+(core_rest), shunt length against typ, slow and fast:
+
+========== ========= ========= =========
+shunt      typ       slow      fast
+========== ========= ========= =========
+1381.5 um  1.48 MHz  0.61 MHz  1.73 MHz
+1550 um    1.88      1.25      1.86
+1700 um    2.21      2.16      1.95
+2000 um    2.72      4.67
+========== ========= ========= =========
+
+The shunt is now 1700 um (874 kOhm). A replica that draws the stage devices'
+on-current instead (an NMOS and a PMOS, each with its gate at full swing, no
+shunt) was tried at two widths and rejected: at 1.0/2.0 um it gave 0.94, 0.59
+and 1.61 MHz, at 0.8/1.6 um 1.06, 0.69 and 1.77 MHz, a spread of 2.6 times
+between the transistor corners against 1.1 times with the shunt. The shunt
+keeps the level's weak point: at ss, -40 C and 1.32 V with the passives at
+bcs, the shorter shunt resistance leaves the core at 0.75 MHz (crossing
+runs). With the gates higher in LP, the follower's LP gate current at slow
+falls to 0.001 pA and the LP drop there to -37.5 mV, within its 50 mV. The LP
+power at typ rises from 2.65 to 3.93 uW (power bench), and the settled ring at
+slow draws 4.4 uA (bias bench).
+
+Operating point of the rest and bias benches
+--------------------------------------------
+
+With the higher LP level, the transient's operating point with tap 0 held
+low failed at slow in the rest and bias benches (gmin and source stepping
+failed), and the transient's own start left the gates near 0.25 V. An
+operating point with the rings free converged at slow but not at typ or fast.
+The bias bench, a single channel of cells, now takes the gate level from an
+operating point with the ring free and holds it through the transient's
+start. In the rest bench, where the free operating point fails at typ, a
+shadow channel (bias, pseudo-resistor and follower, with the ring as the
+follower bench's DC load) finds the settled gate level, and a switch holds
+both gates at it until 1 ns.
