@@ -130,10 +130,11 @@ item                         HR                      LP
 ============================ ======================= ==========================
 gate level (typical)         about 0.85 V            about 0.5 V
 ring supply VRING            about 0.56 V            about 0.33 V
-ring current, each           about 40 uA             about 2 uA
-rest frequency, each         about 25 MHz            1.7 to 2.3 MHz (typical),
+ring current, each           about 40 uA             about 2.3 uA
+rest frequency, each         about 25 MHz            2.3 MHz at the bias level,
+                                                     3.4 MHz settled (typical),
                                                      at least 1.6 MHz everywhere
-VDDA power                   about 100 uW (350)      about 6 uW (10, stretch 6)
+VDDA power                   about 100 uW (350)      about 4 uW (10, stretch 6)
 LSB (fs / 42)                122 kHz                 30.5 kHz
 code window (mod 168)        difference within 2 fs  difference within 2 fs
 ============================ ======================= ==========================
@@ -145,7 +146,10 @@ faster at the LP supply because their threshold rises, so 0.5 um is the
 fastest length there.
 
 The LP level comes from a replica vco_stage fed by IREF, so that VRING tracks
-the ring's own thresholds and the slow corner keeps at least 1.6 MHz. The HR
+the ring's own thresholds and the slow corner keeps at least 1.6 MHz. Its rppd
+shunt, which carries most of IREF at the typical and slow corners, is sized so
+that the level itself, as just after SETTLE falls, keeps 1.6 MHz; the
+pseudo-resistor's drop then raises the LP gates further. The HR
 gate must stay at or below 0.93 V at the slow corner, which is VDDA less the
 IREF mirror's compliance. With the follower's body tied to its source, VGS is
 about 0.25 to 0.3 V.
@@ -212,6 +216,9 @@ output event is a breakpoint for the analog solver, and the 42 bridges about
 double the time points in LP. Every whole-circuit bench starts from the supply
 ramp or from an operating point with tap 0 of each ring held low, so rings and
 shifters start decided, and every bench uses gear integration at reltol 1e-3.
+Where the gates settle through the pseudo-resistors, the rest bench takes
+their level from a shadow channel and holds them there through the operating
+point.
 The measured rates are in the README.
 
 Verification
@@ -222,7 +229,8 @@ bench        kind                                         figures               
 ============ ============================================ ============================== ==========
 rest         bias, pseudores, core, shifters, LP at rest  lp_rest_p_mhz, lp_rest_n_mhz,  all
                                                           lp_release_mhz
-noise        .noise, HR, gate-current term apart          hr_noise_1k_nv                 all
+noise        .noise, HR, extracted core with its rings    hr_noise_1k_nv                 all
+             held still, terms by block
 power        HR and LP transients                         hr_power_uw, lp_power_uw       typical
 system       whole circuit from the supply ramp, LP       startup_us, lp_step_lsb,       all
                                                           lp_glitches

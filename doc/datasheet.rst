@@ -37,7 +37,8 @@ item                      HR                   LP
 clock                     5.12 MHz             1.28 MHz
 signal band               20 kHz               10 kHz
 LSB (clock / 42)          122 kHz              30.5 kHz
-ring rest frequency       about 25 MHz         about 2 MHz
+ring rest frequency       about 25 MHz         about 3.4 MHz (2.3 MHz
+                                               just after SETTLE falls)
 code window               rings within 2 clock periods of each other
 ========================= ==================== ====================
 
@@ -75,10 +76,17 @@ Performance
 -----------
 
 The measured figures, each with the bench and corner that made it, are in the
-Results section of the README. All of them come from the schematic except the
-core's LP rest, which comes from the extracted layout of the core. The known
-shortfalls are the HR noise at 1 kHz (301 nV/rtHz at typ against 60), the
-pseudo-resistor's drop at the slow corner, the LP rest frequency just after
-SETTLE falls (1.35 MHz at typ and 0.56 MHz at slow, recovering over
-milliseconds at typ and seconds at slow), and the level shifters' VDDD current
-(5.8 uA in LP at typ).
+Results section of the README. The benches of the whole converter and the
+noise bench simulate the extracted layout of the core with every other block
+as its schematic; the block benches are schematic only. The known shortfalls
+are the HR noise at 1 kHz (299 nV/rtHz at typ against 60, noise bench), the
+pseudo-resistor's drop in HR at the slow corner (+170 mV against 50, follower
+bench), and the level shifters' VDDD current (8.0 uA in LP at typ, power
+bench). Just after SETTLE falls the LP rings run at 2.28, 2.23 and 1.99 MHz at
+typ, slow and fast (rest bench), and they speed up as the gates drift by the
+pseudo-resistor's drop, over milliseconds at typ and seconds at slow, to 3.42,
+3.69 and 2.55 MHz. At the slow corner the settled LP ring draws 4.4 uA a
+channel (bias bench), against 2.3 uA at typ; the LP power, 3.93 uW at typ,
+is not simulated at the other corners. With cold slow transistors, 1.32 V and the
+resistors at their low corner, the rings run at 0.75 MHz just after SETTLE
+falls (crossing runs, Crossing runs document).

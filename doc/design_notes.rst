@@ -367,6 +367,23 @@ was also set with the typical drop included, so the rings start at 1.36 MHz
 at typ and 0.56 MHz at slow when SETTLE falls (rest bench), and the LP
 release row stays open.
 
+Two more attempts at the HR drop widened the pair's HR-direction device, the
+diode-connected PMOS of 1/7 um that carries the follower's HR gate current
+from BIAS to the gate (follower and noise benches, with the 1700 um LP shunt):
+
+=============== ================ ================ ==============================
+pair device     HR drop at slow  HR drop at typ   HR noise at typ
+=============== ================ ================ ==============================
+1/7 um          +170.2 mV        +22.6 mV         299 nV/rtHz
+4/7 um          +141.1 mV        +12.9 mV         350 nV/rtHz
+16/7 um         +109.6 mV        +5.4 mV          480 nV/rtHz
+=============== ================ ================ ==============================
+
+Each fourfold width takes about 30 mV off the drop at slow, close to
+n kT/q ln 4 at -40 C, so 50 mV needs about 250/7 um, and with the pair's
+term growing 1.5 times a step (204, 269, 415 nV/rtHz) the noise at typ would
+be near 1000 nV/rtHz. Neither variant was kept, and the HR drop row stays open.
+
 Settle switch at the slow LP level
 ----------------------------------
 

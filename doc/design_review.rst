@@ -292,9 +292,13 @@ the typical corner. These cases led to the plan's second version.
      - major
      - The LP level allows for the drop, or the drop rows are met.
      - rows lp_rest_release, pseudores_drop_lp, pseudores_drop_hr
-     - open. LP release 1.35, 0.56, 1.50 MHz at typ, slow, fast (rest
-       bench), drops -71.6 mV (LP) and +170.2 mV (HR) at slow (follower
-       bench). Pseudo-resistor variants are recorded in Design notes.
+     - fixed in LP, open in HR. The LP replica's shunt is 1700 um, so with
+       the gates at the bias level the rings run at 2.28, 2.23 and 1.99 MHz
+       at typ, slow and fast (rest bench), and the extracted core at 2.21,
+       2.16 and 1.95 MHz (core_rest). The LP drop is -38.1, -37.5 and
+       -24.4 mV (follower bench). The HR drop stays at +170.2 mV at slow
+       after three attempts (Design notes). At ss, -40 C and 1.32 V with the
+       passives at bcs the released level gives 0.75 MHz (crossing table).
    * - F6
      - The rest bench simulated the whole converter twice and did not run
        through at typ and slow.

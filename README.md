@@ -32,34 +32,34 @@ modes in the Datasheet, all in doc/.
 ## Results
 
 Benches that instantiate the drawn core (rest, power, system, system_hr,
-modechange, mismatch, core_rest) simulate its extracted layout (capacitance
-only) with every other block as its schematic (xschem leaf cells with junction
-areas, hand-SPICE levels with estimated wire loads outside the core), so
-signoff reports them as schematic figures. The bias, follower, settle, noise
-and shifter benches are schematic only. Each figure names the bench that made
+modechange, mismatch, noise, core_rest) simulate its extracted layout
+(capacitance only) with every other block as its schematic (xschem leaf cells
+with junction areas, hand-SPICE levels with estimated wire loads outside the
+core), so signoff reports them as schematic figures. The bias, follower,
+settle and shifter benches are schematic only. Each figure names the bench that made
 it. Corners are typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives
 wcs) and fast (ff, 1.32 V, 85 C, passives bcs). The figures are those of the
 sign-off run listed under Run times.
 
 | row | limit | typ | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| LP function: mean-code step, -10 to +10 mV | at least 2 LSB | 18.3 | 10.0 | 21.0 | system | met |
+| LP function: mean-code step, -10 to +10 mV | at least 2 LSB | 27.3 | 30.3 | 22.3 | system | met |
 | LP function: codes more than 3 LSB off | 0 | 0 | 0 | 0 | system | met |
 | LP start-up, supply ramp to first valid code | at most 250 us | 20.2 | 20.2 | 20.2 | system | met |
-| HR function: mean-code step, -20 to +20 mV | at least 4 LSB | 48.0 | | | system_hr | met |
+| HR function: mean-code step, -20 to +20 mV | at least 4 LSB | 47.5 | | | system_hr | met |
 | HR function: codes more than 3 LSB off | 0 | 0 | | | system_hr | met |
 | LP to HR change, to valid codes | at most 100 us | 4.64 | 4.64 | 4.64 | modechange | met |
 | HR codes after the settle window, more than 3 LSB off | 0 | 0 | 0 | 0 | modechange | met |
-| LP rest frequency, ring P and N | at least 1.6 MHz | 2.27, 2.27 | 1.88, 1.88 | 2.16, 2.16 | rest | met |
-| HR noise at 1 kHz, differential at the microphone | at most 60 nV/rtHz | 301 | 181 | 1888 | noise | unmet after three attempts, pending |
+| LP rest frequency, ring P and N | at least 1.6 MHz | 3.42, 3.43 | 3.69, 3.70 | 2.55, 2.55 | rest | met |
+| HR noise at 1 kHz, differential at the microphone | at most 60 nV/rtHz | 299 | 181 | 1872 | noise | unmet after three attempts, pending |
 | HR analog supply power | at most 350 uW | 104.1 | | | power | met |
-| LP analog supply power | at most 10 uW (stretch 6) | 2.65 | | | power | met |
+| LP analog supply power | at most 10 uW (stretch 6) | 3.93 | | | power | met |
 | HR rest offset between rings, 3 sigma of 30 samples | within 6 LSB | -3.07, +3.13 | | | mismatch | met |
-| LP rest offset between rings, 3 sigma of 30 samples | within 8 LSB | -3.10, +3.38 | | | mismatch | met |
-| HR tuning-gain mismatch, 3 sigma of 30 samples | within 3 % | -0.49, +0.48 | | | mismatch | met |
+| LP rest offset between rings, 3 sigma of 30 samples | within 8 LSB | -3.98, +4.33 | | | mismatch | met |
+| HR tuning-gain mismatch, 3 sigma of 30 samples | within 3 % | -0.51, +0.49 | | | mismatch | met |
 | logic self-checking bench, failed checks | 0 | 0 | | | logic | met |
 | logic reset test, unknown output bits | 0 | 0 | | | logic | met |
-| LP rest of the slower ring, extracted core (1) | at least 1.6 MHz | 1.48 | 0.61 | 1.73 | core_rest | unmet, pending |
+| LP rest of the slower ring, extracted core (1) | at least 1.6 MHz | 2.21 | 2.16 | 1.95 | core_rest | met on schematic bias cells, pending |
 | HR and LP SNDR, model agreement | 66 dB, 44 dB, 2 % | | | | model, agree | not built, pending |
 | logic flow: routing and slack | 0, 0 ns | | | | flow | not built, pending |
 
@@ -67,11 +67,11 @@ Rows of this design beside the specification's:
 
 | row | limit | typ | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| LP rest just after SETTLE falls | at least 1.6 MHz | 1.52 | 0.63 | 1.76 | rest | unmet at typ and slow, pending |
+| LP rest just after SETTLE falls | at least 1.6 MHz | 2.28 | 2.23 | 1.99 | rest | met |
 | HR bias tap | at most 0.93 V at slow | 0.874 | 0.900 | 0.805 | bias | met |
-| IREF mirror drain-source voltage, HR | at least 0.1 V | 0.759 | 0.459 | 1.100 | bias | met |
-| pseudo-resistor drop, LP | within 50 mV | -41.3 | -71.6 | -25.1 | follower | unmet at slow, pending |
-| pseudo-resistor drop, HR | within 50 mV | +22.6 | +170.2 | -1.9 | follower | unmet at slow, pending |
+| IREF mirror drain-source voltage, HR | at least 0.1 V | 0.724 | 0.380 | 1.089 | bias | met |
+| pseudo-resistor drop, LP | within 50 mV | -38.1 | -37.5 | -24.4 | follower | met |
+| pseudo-resistor drop, HR | within 50 mV | +22.6 | +170.2 | -1.9 | follower | unmet at slow after three attempts, pending |
 | gate error when SETTLE falls, LP to HR | at most 1 mV | 0.305 | 0.409 | 0.313 | settle | met |
 | shifter rise minus fall delay, HR | within 1 ns | 0.19 | 0.71 | 0.05 | shifter | met |
 | shifter follows an LP-swing tap | 1 | 1 | 1 | 1 | shifter | met |
@@ -79,18 +79,22 @@ Rows of this design beside the specification's:
 (1) The core alone, extracted from its drawn layout (drc and lvs pass,
 205.9 fF of wiring, 4,217 um2). The bench holds its gates at the LP bias level
 from the schematic bias generator and pseudo-resistors, as just after SETTLE
-falls, so signoff judges the row on the schematic.
+falls. The row is met with those schematic cells, and stays pending because
+it asks for their layouts too, which are not drawn yet.
 
 Further figures from the same runs. Follower gate current (follower bench) in
-LP -4.6, -0.03, -132 pA and in HR +1.1, +0.48, -7.3 pA at typ, slow and fast,
-with the gate node's own leakage at -0.66, -0.04, -7.7 pA (LP). HR noise terms
-at typ (noise bench) of 131 nV/rtHz from gate-current shot noise, 180 from the
-follower's channel, 203 from the pseudo-resistors and 7.4 from rsil. VDDD
-current at typ (power bench) of 6.2 uA in LP and 77.3 uA in HR, most of it the
-shifters' mirror current. HR ladder current (bias bench) 5.5, 2.8 and 9.6 uA.
-Gate error 16 LP clocks after an HR to LP change (settle bench) 0.24, 4.29 and
-0.11 mV. HR rest frequency (mismatch bench, nominal, run on the schematic core before the
-extracted core was in) 26.7, 14.0 and 35.3 MHz, tuning gain 84.7 MHz/V at typ. The crossing runs are in doc/crossings.rst.
+LP -3.9, +0.0008, -127 pA and in HR +1.1, +0.48, -7.3 pA at typ, slow and fast,
+with the gate node's own leakage at -0.59, -0.02, -7.5 pA (LP). HR noise terms
+at typ (noise bench, extracted core) of 124 nV/rtHz from gate-current shot
+noise, 180 from the follower's channel, 204 from the pseudo-resistors and 7.4
+from rsil; the rings, held still, add 0.13. VDDD current at typ (power bench)
+of 8.0 uA in LP and 77.3 uA in HR, most of it the shifters' mirror current.
+Settled LP ring current of one channel (bias bench) 2.3, 4.4 and 1.7 uA. HR
+ladder current (bias bench) 5.5, 2.8 and 9.6 uA. Gate error 16 LP clocks after
+an HR to LP change (settle bench) 0.11, 3.01 and 0.10 mV. HR rest frequency
+(mismatch bench, nominal, run on the schematic core before the extracted core
+was in) 26.7, 14.0 and 35.3 MHz, tuning gain 84.7 MHz/V at typ. The crossing
+runs are in doc/crossings.rst.
 
 ## Set-up and use
 
@@ -141,11 +145,9 @@ runs vcoadc/tuning.py). doc/plots/vco_core_layout.png is the drawn core
 ## Run times
 
 Each ngspice run uses one thread. The figures above come from one `signoff
-run signoff/vcoadc.toml` on this machine (8 cores, 44.5 minutes of wall time
-and 245 minutes of CPU) with the extracted core, except the rest bench's,
-which come from its rerun at each corner with the lower gmin that its
-operating point needs at slow, and from one `signoff run
-signoff/vco_core.toml` (about 1.5 minutes). A clean clone's `.ci/run` took 2,789 s
+run signoff/vcoadc.toml` on this machine (8 cores, 46 minutes of wall time
+and about 274 minutes of ngspice run time) with the extracted core, and from
+one `signoff run signoff/vco_core.toml` (about 1.5 minutes). A clean clone's `.ci/run` took 2,789 s
 with the extracted core (2,323 s with the schematic core).
 
 The whole converter holds about 380 PSP devices, and each device evaluation
@@ -167,15 +169,16 @@ so it is not used. With the logic in d_cosim the whole circuit runs at about
 26 s a microsecond in LP and about 300 s in HR (system and system_hr at typ
 with the schematic core, run alone).
 
-CPU time of each whole-circuit run in the sign-off run above, with eight runs
-sharing the machine:
+Run time of each run in the sign-off run above, each on one thread, with
+eight runs sharing the machine:
 
 | bench | simulated time | typ | slow | fast |
 |---|---|---|---|---|
-| system (LP from the supply ramp) | 25.6 us | 19.6 min | 7.2 min | 16.4 min |
-| system_hr (HR from a settled start) | 3.35 us | 21.5 min | | |
-| modechange (LP start, HR settle window) | 5.7 us | 29.3 min | 19.2 min | 30.0 min |
-| mismatch, one of 30 samples | 2 x 0.9 us HR, 2 x 3 us LP | about 2 min | | |
-| rest, power, shifter | 5 to 10 us | 1 to 3.5 min each | | |
+| system (LP from the supply ramp) | 25.6 us | 22.8 min | 15.4 min | 18.3 min |
+| system_hr (HR from a settled start) | 3.35 us | 20.7 min | | |
+| modechange (LP start, HR settle window) | 5.7 us | 26.3 min | 16.9 min | 25.8 min |
+| mismatch, one of 30 samples | 2 x 0.9 us HR, 2 x 3 us LP | about 3 min | | |
+| rest (two runs of 5 us) | 10 us | 5.7 min | 5.6 min | 3.8 min |
+| power, shifter | 5 to 10 us | 1.4 to 4.4 min each | | |
 | bias, follower, noise, settle | | under 40 s each | | |
 | logic (Icarus benches) | | about 1 min | | |
