@@ -12,19 +12,37 @@ xmref pref pref vref vref sg13_lv_pmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4
 xmout iref pref vdda vdda sg13_lv_pmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 iref pref 0 0.5u
 
+* shadow channel on its own supplies
+vshadow vshadow 0 {vdd}
+vshadow_d vshadow_d 0 {vddd}
+xmsh iref_sh pref vref vref sg13_lv_pmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbias_sh iref_sh 0 bias_sh vshadow vshadow_d 0 biasgen
+xres_sh bias_sh gate_sh 0 vshadow_d 0 pseudores
+xfol_sh vshadow gate_sh vring_sh 0 follower
+rring_sh vring_sh 0 215k
+epin pin 0 gate_sh 0 1
+vpin pin_on 0 pwl(0 {settled} 1n {settled} 1.1n 0)
+spinp inp pin pin_on 0 swpin
+spinn inn pin pin_on 0 swpin
+.model swpin sw vt=0.5 vh=0.1 ron=1k roff=1e18
+
 * microphone at rest
 cmicp 0 inp 1.5p
 cmicn 0 inn 1.5p
 cpadp inp 0 0.3p
 cpadn inn 0 0.3p
 
-* The operating point sets bias and gates with SETTLE high, so the gates start
-* at the bias level, as just after SETTLE falls. An operating point with SETTLE
-* low is not used because gmin pulls the high-ohmic gates far off their rest
-* level. Tap 0 of each ring is held low in the operating point, so the rings
-* and shifters start decided. The clock is parked, since it loads VDDD only.
-.param hr = 0
-vsettle settle_s 0 pwl(0 {vddd} 0.2u {vddd} 0.21u 0)
+* LP power is taken at the settled rest level. A shadow channel (bias,
+* pseudo-resistor and follower, with the ring as the follower bench's DC load)
+* finds that level, and a switch holds both gates at it through the operating
+* point until 1 ns. The shadow runs from supplies of its own, so it is not
+* counted. A second LP run and the HR run start with SETTLE high, so the gates
+* sit at the bias level, as just after SETTLE falls; in HR that level is above
+* the settled one at typ, so the HR figure is the higher one. Tap 0 of each
+* ring is held low in the operating point, so the rings and shifters start
+* decided. The clock is parked, since it loads VDDD only.
+.param hr = 0 settled = 1
+vsettle settle_s 0 pwl(0 {(1 - settled)*vddd} 0.2u {(1 - settled)*vddd} 0.21u 0)
 rsettle settle_s settle_l 1k
 vmode mode_s 0 {hr*vddd}
 rmode mode_s mode_l 1k
@@ -49,6 +67,13 @@ let lp_power_uw = lp_supply * 1e6
 let lp_vddd_ua = -lp_digital * 1e6
 echo "lp_power_uw = $&lp_power_uw"
 echo "lp_vddd_ua = $&lp_vddd_ua"
+alterparam settled = 0
+reset
+tran 5n 5u
+let supply = -v(vdda) * i(vdda)
+meas tran lp_release_supply avg supply from=1u to=5u
+let lp_release_power_uw = lp_release_supply * 1e6
+echo "lp_release_power_uw = $&lp_release_power_uw"
 alterparam hr = 1
 reset
 tran 0.5n 1u

@@ -134,7 +134,8 @@ ring current, each           about 40 uA             about 2.3 uA
 rest frequency, each         about 25 MHz            2.3 MHz at the bias level,
                                                      3.4 MHz settled (typical),
                                                      at least 1.6 MHz everywhere
-VDDA power                   about 100 uW (350)      about 4 uW (10, stretch 6)
+VDDA power                   about 100 uW (350)      about 6 uW settled (10,
+                                                     stretch 6)
 LSB (fs / 42)                122 kHz                 30.5 kHz
 code window (mod 168)        difference within 2 fs  difference within 2 fs
 ============================ ======================= ==========================

@@ -81,12 +81,14 @@ noise bench simulate the extracted layout of the core with every other block
 as its schematic; the block benches are schematic only. The known shortfalls
 are the HR noise at 1 kHz (299 nV/rtHz at typ against 60, noise bench), the
 pseudo-resistor's drop in HR at the slow corner (+170 mV against 50, follower
-bench), and the level shifters' VDDD current (8.0 uA in LP at typ, power
-bench). Just after SETTLE falls the LP rings run at 2.28, 2.23 and 1.99 MHz at
+bench), and the level shifters' VDDD current (10.8 uA in LP at typ, power
+bench). The LP analog supply power is 6.07 uW at typ with the gates settled,
+against the stretch goal of 6 uW, and 3.93 uW with the gates at the bias
+level. Just after SETTLE falls the LP rings run at 2.28, 2.23 and 1.99 MHz at
 typ, slow and fast (rest bench), and they speed up as the gates drift by the
 pseudo-resistor's drop, over milliseconds at typ and seconds at slow, to 3.42,
 3.69 and 2.55 MHz. At the slow corner the settled LP ring draws 4.4 uA a
-channel (bias bench), against 2.3 uA at typ; the LP power, 3.93 uW at typ,
-is not simulated at the other corners. With cold slow transistors, 1.32 V and the
+channel (bias bench), against 2.3 uA at typ; the LP power is simulated at
+typ only. With cold slow transistors, 1.32 V and the
 resistors at their low corner, the rings run at 0.75 MHz just after SETTLE
 falls (crossing runs, Crossing runs document).

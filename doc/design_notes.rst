@@ -488,9 +488,9 @@ between the transistor corners against 1.1 times with the shunt. The shunt
 keeps the level's weak point: at ss, -40 C and 1.32 V with the passives at
 bcs, the shorter shunt resistance leaves the core at 0.75 MHz (crossing
 runs). With the gates higher in LP, the follower's LP gate current at slow
-falls to 0.001 pA and the LP drop there to -37.5 mV, within its 50 mV. The LP
-power at typ rises from 2.65 to 3.93 uW (power bench), and the settled ring at
-slow draws 4.4 uA (bias bench).
+falls to 0.001 pA and the LP drop there to -37.5 mV, within its 50 mV. With
+the gates at the bias level the LP power at typ rises from 2.65 to 3.93 uW
+(power bench), and the settled ring at slow draws 4.4 uA (bias bench).
 
 Operating point of the rest and bias benches
 --------------------------------------------
@@ -505,3 +505,15 @@ start. In the rest bench, where the free operating point fails at typ, a
 shadow channel (bias, pseudo-resistor and follower, with the ring as the
 follower bench's DC load) finds the settled gate level, and a switch holds
 both gates at it until 1 ns.
+
+LP power at the settled level
+-----------------------------
+
+The power bench took the LP power with the gates at the bias level, as just
+after SETTLE falls, because its operating point could not find the settled
+gates. The gates settle 38 mV higher at typ, where the rings run at 3.4 MHz
+instead of 2.3 MHz, so the figure was low. The LP run now holds the gates at
+the level that the rest bench's shadow channel finds, and gives 6.07 uW at
+typ against 3.93 uW at the bias level, which it still prints. The stretch goal
+of 6 uW is missed by 1%. In HR the settled gates sit 23 mV below the bias
+level at typ, so the HR run keeps the bias level, the higher figure.

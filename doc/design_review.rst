@@ -401,7 +401,8 @@ plan alone, with short ngspice runs.
      - major
      - Report VDDD beside VDDA, and cut the diode-branch current.
      - power bench (lp_vddd_ua, hr_vddd_ua)
-     - open. 5.75 uA in LP and 73.6 uA in HR from VDDD at typ (power bench).
+     - open. 10.8 uA in LP (gates settled) and 77.3 uA in HR from VDDD at
+       typ (power bench).
        A Wilson-mirror shifter without static current missed the HR skew at
        slow (Design notes).
    * - A5
@@ -423,5 +424,112 @@ plan alone, with short ngspice runs.
      - minor
      - A transmission gate, and error figures for the other changes.
      - settle bench (lp_settle_error_mv), system bench from reset
-     - the switch is already a transmission gate. HR to LP leaves 5.4 mV at
-       slow after 16 LP clocks (settle bench), recorded in Design notes.
+     - the switch is already a transmission gate. HR to LP leaves 3.0 mV at
+       slow after 16 LP clocks with the 1700 um LP shunt (settle bench).
+
+Review of the plan with the released LP level
+---------------------------------------------
+
+The plan with the longer LP shunt, the rest bench's shadow channel and the
+noise bench on the extracted core was read from the specification and the
+plan alone, with short ngspice runs of single cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R2-1
+     - Ring taps tied to VRING draw 200 uA through the NMOS, and taps held at
+       a fixed 0.56 V leave the follower at 0.41 uA, so either would put the
+       follower far from the running ring's 39 uA in the noise bench.
+     - blocker
+     - Hold the stopped ring so that the follower carries the ring's mean
+       current.
+     - noise bench operating point
+     - not a fault of the bench. Its taps are driven by controlled sources
+       that follow VRING, so the NMOS current comes from those sources and
+       the follower carries the 14.3 kOhm stand-in's 38 uA at typ (VRING
+       0.548 V). The stand-in keeps its typical value at the other corners.
+   * - R2-2
+     - The HR gate also settles away from the bias level, 166 mV lower at
+       ss, -40 C and 1.08 V in the reader's own cell.
+     - major
+     - A settled HR level at every corner, kept in the linear range.
+     - follower bench (row pseudores_drop_hr)
+     - open. +170.2 mV at slow after three attempts (Design notes), pending.
+   * - R2-3
+     - The LP level is mostly IREF times the rppd shunt, and the slow corner
+       pairs ss with rppd wcs, the easy case. With rppd at bcs the shunt is
+       about 18% lower.
+     - major
+     - Size for ss with rppd bcs, or derive the level from a ratio.
+     - crossing runs with the passives at the opposite corner
+     - open. 0.75 MHz just after SETTLE falls at ss, -40 C, 1.32 V with bcs
+       passives (rest and core_rest), listed as pending.
+   * - R2-4
+     - The LP budget does not add up. Two rings at 2.3 uA take 5.5 uW, and
+       the shifters' VDDD current adds more.
+     - major
+     - Redo the budget at the settled level, and name the supplies that the
+       row covers.
+     - power bench
+     - fixed in the plan. The row covers VDDA. Settled LP power 6.07 uW at
+       typ, and 10.8 uA from VDDD (pending).
+   * - R2-5
+     - The power bench took LP power with the gates at the bias level, not at
+       the settled level, which draws more.
+     - major
+     - Take the power bench's gate level from the shadow channel.
+     - power bench
+     - fixed. 6.07 uW settled and 3.93 uW at the bias level at typ (Design
+       notes).
+   * - R2-6
+     - HR to LP, the gates must fall about 0.35 V through the LP level's
+       source in 16 LP clocks, and the longer shunt raises its resistance.
+     - major
+     - State the settle time, and lengthen the LP count if needed.
+     - settle bench (lp_settle_error_mv)
+     - measured, no row. 0.11, 3.01 and 0.10 mV after 16 LP clocks at typ,
+       slow and fast, 4.40 mV at ss with bcs passives (crossing runs).
+   * - R2-7
+     - The shadow channel has a fixed DC ring load and none of the pad's
+       leakage, so its level can differ from the real gate's.
+     - minor
+     - Set the load from the ring's mean current at each corner, and compare
+       with a long transient of one channel.
+     - rest and power benches
+     - open. No long transient was run for the comparison.
+   * - R2-8
+     - The plan offers no route to 60 nV/rtHz.
+     - major
+     - A route that meets the row, or the row pending with its analysis.
+     - noise bench
+     - open. Pending after three attempts with its analysis (Design notes).
+   * - R2-9
+     - The specification asks for a cross-coupled level shifter, and the
+       shifter has no latch and draws static current.
+     - minor
+     - Justify the change and count its power.
+     - shifter and power benches
+     - open. The cross-coupled shifters that were tried did not toggle at
+       the fast LP level (Design notes). VDDD current is pending.
+   * - R2-10
+     - The table implies about 135 fF a ring node, while the SNDR text
+       assumes about 200 fF.
+     - minor
+     - One node capacitance throughout.
+     - power bench on the drawn core
+     - open in the plan's text.
+   * - R2-11
+     - Each channel's LP offset depends on its settled gate level, and the
+       mismatch bench leaves out the pseudo-resistors and the gate current.
+     - minor
+     - Mismatch runs with shadow channels, settled offsets in both modes.
+     - mismatch bench
+     - open.

@@ -53,7 +53,7 @@ sign-off run listed under Run times.
 | LP rest frequency, ring P and N | at least 1.6 MHz | 3.42, 3.43 | 3.69, 3.70 | 2.55, 2.55 | rest | met |
 | HR noise at 1 kHz, differential at the microphone | at most 60 nV/rtHz | 299 | 181 | 1872 | noise | unmet after three attempts, pending |
 | HR analog supply power | at most 350 uW | 104.1 | | | power | met |
-| LP analog supply power | at most 10 uW (stretch 6) | 3.93 | | | power | met |
+| LP analog supply power, settled gates | at most 10 uW (stretch 6) | 6.07 | | | power | met; stretch missed, pending |
 | HR rest offset between rings, 3 sigma of 30 samples | within 6 LSB | -3.07, +3.13 | | | mismatch | met |
 | LP rest offset between rings, 3 sigma of 30 samples | within 8 LSB | -3.98, +4.33 | | | mismatch | met |
 | HR tuning-gain mismatch, 3 sigma of 30 samples | within 3 % | -0.51, +0.49 | | | mismatch | met |
@@ -88,7 +88,9 @@ with the gate node's own leakage at -0.59, -0.02, -7.5 pA (LP). HR noise terms
 at typ (noise bench, extracted core) of 124 nV/rtHz from gate-current shot
 noise, 180 from the follower's channel, 204 from the pseudo-resistors and 7.4
 from rsil; the rings, held still, add 0.13. VDDD current at typ (power bench)
-of 8.0 uA in LP and 77.3 uA in HR, most of it the shifters' mirror current.
+of 10.8 uA in LP and 77.3 uA in HR, most of it the shifters' mirror current.
+LP analog supply power with the gates at the bias level, as just after SETTLE
+falls (power bench), 3.93 uW at typ.
 Settled LP ring current of one channel (bias bench) 2.3, 4.4 and 1.7 uA. HR
 ladder current (bias bench) 5.5, 2.8 and 9.6 uA. Gate error 16 LP clocks after
 an HR to LP change (settle bench) 0.11, 3.01 and 0.10 mV. HR rest frequency
@@ -179,6 +181,7 @@ eight runs sharing the machine:
 | modechange (LP start, HR settle window) | 5.7 us | 26.3 min | 16.9 min | 25.8 min |
 | mismatch, one of 30 samples | 2 x 0.9 us HR, 2 x 3 us LP | about 3 min | | |
 | rest (two runs of 5 us) | 10 us | 5.7 min | 5.6 min | 3.8 min |
-| power, shifter | 5 to 10 us | 1.4 to 4.4 min each | | |
+| power (three runs, alone) | 11 us | 7.5 min | | |
+| shifter | 5 us | 1.9 min | 1.8 min | 1.4 min |
 | bias, follower, noise, settle | | under 40 s each | | |
 | logic (Icarus benches) | | about 1 min | | |
