@@ -148,8 +148,10 @@ runs vcoadc/tuning.py). doc/plots/vco_core_layout.png is the drawn core
 
 Each ngspice run uses one thread. The figures above come from one `signoff
 run signoff/vcoadc.toml` on this machine (8 cores, 46 minutes of wall time
-and about 274 minutes of ngspice run time) with the extracted core, and from
-one `signoff run signoff/vco_core.toml` (about 1.5 minutes). A clean clone's `.ci/run` took 2,789 s
+and about 274 minutes of ngspice run time) with the extracted core, except
+the power bench's, which come from its rerun at typ once its LP run had moved
+to the settled gate level, and from one `signoff run signoff/vco_core.toml`
+(about 1.5 minutes). A clean clone's `.ci/run` took 2,789 s
 with the extracted core (2,323 s with the schematic core).
 
 The whole converter holds about 380 PSP devices, and each device evaluation
