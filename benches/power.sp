@@ -3,6 +3,7 @@ power: analog supply power in both modes from a settled start
 .include ../spice/vco_core.sp
 .include ../spice/flop_load.sp
 .include ../spice/wireload.sp
+.include ../spice/settled_gate.sp
 
 * VDDA feeds the converter and the IREF mirror's output, the reference branch has its own
 vdda vdda 0 {vdd}
@@ -15,12 +16,7 @@ iref pref 0 0.5u
 * shadow channel on its own supplies
 vshadow vshadow 0 {vdd}
 vshadow_d vshadow_d 0 {vddd}
-xmsh iref_sh pref vref vref sg13_lv_pmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbias_sh iref_sh 0 bias_sh vshadow vshadow_d 0 biasgen
-xres_sh bias_sh gate_sh 0 vshadow_d 0 pseudores
-xfol_sh vshadow gate_sh vring_sh 0 follower
-rring_sh vring_sh 0 215k
-epin pin 0 gate_sh 0 1
+xshadow pref pin vshadow vshadow_d 0 settled_gate
 vpin pin_on 0 pwl(0 {settled} 1n {settled} 1.1n 0)
 spinp inp pin pin_on 0 swpin
 spinn inn pin pin_on 0 swpin

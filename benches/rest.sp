@@ -3,6 +3,7 @@ rest: low-power rest frequency of both rings at zero input
 .include ../spice/vco_core.sp
 .include ../spice/flop_load.sp
 .include ../spice/wireload.sp
+.include ../spice/settled_gate.sp
 
 * The rest state at zero input has each gate where its pseudo-resistor carries
 * the follower's gate current. A shadow channel (bias, pseudo-resistor and
@@ -25,12 +26,7 @@ iref pref 0 0.5u
 cpref pref vdda 1p
 
 * shadow channel: the settled LP gate level, its IREF from the same mirror
-xmsh iref_sh pref vdda vdda sg13_lv_pmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbias_sh iref_sh 0 bias_sh vdda vddd 0 biasgen
-xres_sh bias_sh gate_sh 0 vddd 0 pseudores
-xfol_sh vdda gate_sh vring_sh 0 follower
-rring_sh vring_sh 0 215k
-epin pin 0 gate_sh 0 1
+xshadow pref pin vdda vddd 0 settled_gate
 
 * both gates held at the shadow's level until 1 ns, in the first run only; the
 * open switch leaks 1e-18 S, far below the follower's gate current

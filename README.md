@@ -135,7 +135,7 @@ runs vcoadc/tuning.py). doc/plots/vco_core_layout.png is the drawn core
 | folder | contents |
 |---|---|
 | cells/ | leaf cells in xschem, with their symbols |
-| spice/ | hand-SPICE levels: vco_core, vcoadc, the flip-flop loads and the estimated wire loads |
+| spice/ | hand-SPICE levels: vco_core, vcoadc, the flip-flop loads, the estimated wire loads and the settled-gate channel copy that the rest and power benches use |
 | layout/ | the Magic Tcl script that draws vco_core, and its plot script |
 | rtl/ | the logic in SystemVerilog, and its d_cosim top |
 | benches/ | ngspice benches, one deck each, and the rate probe |
