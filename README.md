@@ -151,8 +151,8 @@ run signoff/vcoadc.toml` on this machine (8 cores, 46 minutes of wall time
 and about 274 minutes of ngspice run time) with the extracted core, except
 the power bench's, which come from its rerun at typ once its LP run had moved
 to the settled gate level, and from one `signoff run signoff/vco_core.toml`
-(about 1.5 minutes). A clean clone's `.ci/run` took 2,749 s
-in the state described here (45.8 minutes of wall time, 288 minutes of CPU).
+(about 1.5 minutes). A clean clone's `.ci/run` took 2,657 s
+in the state described here (44.3 minutes of wall time, 268 minutes of CPU).
 
 The whole converter holds about 380 PSP devices, and each device evaluation
 takes about 12 us, so run time is set by devices times time points. The rate
