@@ -37,6 +37,7 @@ TERMS = {
     "onoise_n.xcore.x2.nsg13_lv_nmos_igd": 0.9e-7,
     "onoise_n.xcore.x2.nsg13_lv_nmos_flicker": 1e-7,
     "onoise_n.xcore.x4.nsg13_lv_nmos_igs": 0.6e-7,
+    "onoise_n.xcore.x4.nsg13_lv_nmos_igd": 0.4e-7,
     "onoise_n.xcore.x0.nsg13_lv_nmos_idid": 3e-7,
     "onoise_n.xcore.x3.nr1_body thermal noise": 4e-8,
     "onoise_n.xcore.x5.nr1_body thermal noise": 3e-8,
@@ -77,7 +78,7 @@ def test_known_answer(tmp_path):
     result = run(tmp_path)
     ring = 4e-7 ** 2 + 3e-7 ** 2
     every = sum(value ** 2 for value in DEVICES.values())
-    gate = 1.2e-7 ** 2 + 0.9e-7 ** 2 + 0.6e-7 ** 2
+    gate = 1.2e-7 ** 2 + 0.9e-7 ** 2 + 0.6e-7 ** 2 + 0.4e-7 ** 2
     assert result["hr_noise_1k_nv"] == pytest.approx(referred(every - ring), rel=1e-6)
     assert result["hr_noise_ring_held_nv"] == pytest.approx(referred(ring), rel=1e-6)
     assert result["hr_noise_gate_nv"] == pytest.approx(referred(gate), rel=1e-6)
@@ -153,6 +154,13 @@ def test_missing_group_fails(tmp_path):
     vectors = {**DEVICES, **TERMS, "onoise_n.xcore.x9.nsg13_lv_nmos": 1e-9}
     with pytest.raises(noise.NoiseError, match="x9"):
         run(tmp_path, vectors=vectors)
+
+
+@pytest.mark.parametrize("term", ["onoise_n.xcore.x4.nsg13_lv_nmos_igs", "onoise_n.xcore.x4.nsg13_lv_nmos_igd"])
+def test_missing_gate_current_term_fails(tmp_path, term):
+    terms = {name: value for name, value in TERMS.items() if name != term}
+    with pytest.raises(noise.NoiseError, match="gate-current term"):
+        run(tmp_path, vectors={**DEVICES, **terms})
 
 
 def test_main_prints_figures(tmp_path, capsys):

@@ -183,7 +183,10 @@ def figures(names, values, core_groups):
         group = group_of(name, core_groups)
         power[group] = power.get(group, 0.0) + vector[name] ** 2
         if group.startswith("follower"):
-            gate += sum(vector.get(name + term, 0.0) ** 2 for term in ("_igs", "_igd"))
+            for term in ("_igs", "_igd"):
+                if name + term not in vector:
+                    raise NoiseError(f"{name}: no {term[1:]} gate-current term")
+                gate += vector[name + term] ** 2
         if group.startswith("rsil"):
             key = name + "_body thermal noise"
             if key not in vector:
