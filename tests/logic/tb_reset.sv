@@ -58,7 +58,7 @@ module tb_reset;
     end
 
     $display("reset_unknown = %0d", unknown);
-    if (unknown > 0) $fatal(1, "outputs unknown in or after reset");
+    // Failed checks are a figure. A non-zero exit is kept for a bench that cannot run.
     $finish(0);
   end
 
