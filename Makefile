@@ -13,7 +13,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists deps bench test tuning-plot signoff rate crossings clean
+.PHONY: all netlists deps bench test signoff rate crossings clean
 all: netlists logic layout
 
 netlists: $(NETLISTS)
@@ -36,10 +36,6 @@ bench: all deps
 
 test: all deps
 	$(PYTHON) -m pytest -q tests
-
-# datasheet plot of the tuning curve, a generated file
-tuning-plot: netlists deps
-	$(PYTHON) -m vcoadc.tuning --jobs 2
 
 signoff: all
 	signoff run $(CONFIG)

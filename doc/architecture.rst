@@ -208,19 +208,55 @@ each port in one 32-bit word, and one output vector. The bridges' delays are
 precision is 10 ps. Each logic output that reaches the transistors (SETTLE,
 MODE_A) passes through a kit buffer.
 
+Model
+-----
+
+The model (model/, Python with numpy and scipy) gives the SNDR figures, which
+need records far longer than a transistor run. The model bench simulates its
+inputs at each corner: the settled gate level of a schematic channel in each
+mode, the front end's operating point, microphone-to-gate gain and
+input-referred .noise through the extracted core, one vco_stage's .noise, and
+a staircase of gate levels on ring P of the converter's own netlist (extracted
+core, 42 shifters, flip-flop and wire loads). Ring N is held still during the
+staircase, because two rings at the same frequency pull each other.
+
+Each ring is then a PFM encoder. Its phase is the integral of f(v_gate(t)),
+with the tuning curve fitted to the staircase and never extrapolated, plus
+frequency noise estimated from the stage's .noise. The phase is sampled on
+every clock, quantised to 42 states a period, taken mod 168, first-differenced
+and subtracted as the logic does. Channel N carries the 3-sigma bounds that
+CI checks (3% tuning gain, 6 LSB of rest offset in HR, 8 LSB in LP). The tone
+is 1 kHz on a whole FFT bin. HR takes the peak over an amplitude sweep, LP one
+25 mVp tone, each with and without the front end's noise.
+
+The gates sit at their settled level for the SNDR figures, since audio is
+converted long after SETTLE falls. The agree bench puts them at the bias
+level instead, because its DC steps come a few microseconds after SETTLE
+falls, when the gates have not yet drifted.
+
 Simulation budget
 -----------------
 
 One PSP evaluation costs about 12 us, so a run's cost is set by its devices and
-its time points. The whole converter holds about 380 PSP devices. Each bridge
-output event is a breakpoint for the analog solver, and the 42 bridges about
-double the time points in LP. Every whole-circuit bench starts from the supply
+its time points. The whole converter holds about 380 PSP devices. The bridges
+about double the time points in LP, because ngspice tightens trtol to 1 in any
+deck with an XSPICE device. The control variable xtrtol sets it back to 3 in
+the agree bench, which is LP only and where that moves the ring frequency by
+less than 0.1%. In HR it moves the ring by 0.5%, so the other benches keep
+trtol 1. Every whole-circuit bench starts from the supply
 ramp or from an operating point with tap 0 of each ring held low, so rings and
 shifters start decided, and every bench uses gear integration at reltol 1e-3.
 Where the gates settle through the pseudo-resistors, the rest bench takes
 their level from a shadow channel and holds them there through the operating
 point.
 The measured rates are in the README.
+
+The agree bench's five runs of 128 LP clocks take 75 to 100 minutes each with
+the machine shared, longer than CI's whole time limit of 60 minutes. It
+therefore runs outside CI (make agree), its configuration adds the bench to
+the converter's, and its row stays on the pending list with the figure of its
+last run. The model bench takes about 3 minutes at typ and 13 at slow, where
+the HR rings run at 3.3 MHz and the tuning staircase needs 7.8 us.
 
 Verification
 ------------
@@ -240,6 +276,14 @@ modechange   whole circuit, LP to HR                      settle_us, settle_glit
 mismatch     bias and core, 30 seeded samples             offsets, gain mismatch         typical
 shifter      one ring with a shifter on every tap         hr_skew_ns, lp_toggles         all
 settle       LP to HR change, both gates                  settle_error_mv                all
+model        command: tuning curves of ring P on the      hr_peak_sndr_db, lp_sndr_db,   all
+             extracted core with its shifters, stage      and both with the front end's
+             .noise, front-end .noise, then the model     noise
+agree        command: five whole-circuit LP runs against  agree_error_pct                typical,
+             the model, at the bias level                                                outside CI
+logic        command: Icarus benches                      failures, reset_unknown        none
+flow         command: stock OpenROAD flow, both library   route_violations, setup and    none
+             corners, 5% derate                           hold slack at slow and fast
 ============ ============================================ ============================== ==========
 
 The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives

@@ -517,3 +517,111 @@ the level that the rest bench's shadow channel finds, and gives 6.07 uW at
 typ against 3.93 uW at the bias level, which it still prints. The stretch goal
 of 6 uW is missed by 1%. In HR the settled gates sit 23 mV below the bias
 level at typ, so the HR run keeps the bias level, the higher figure.
+
+Ring pulling in the tuning sweep
+--------------------------------
+
+The model bench first swept both gates about the bias level, mirrored, so the
+two rings crossed the same frequency at the bias point. There the LP point read
+3.2813 MHz against 3.2671 MHz from a run with ring P alone at that level
+(typ, extracted core), a 0.2% pull through the shared supply and substrate
+wiring. The sweep now holds gate N at ground, so ring N is still, and the
+staircase agrees with the single-level run to 1e-4. The model treats the rings
+as independent, so it does not show this pull.
+
+Flicker in the ring's phase noise
+---------------------------------
+
+The ring's phase noise is estimated from one vco_stage's .noise at mid-swing.
+Counting the stage's flicker like its white noise gave 57.8 dB of HR peak SNDR
+at typ. A stage's device moves the ring's timing only while that stage
+switches, for 1/42 of the period. White noise averaged over that short window
+is 42 times stronger, which cancels the duty factor, but flicker is slow and
+gets no such gain, so it enters 42 times weaker. With that weighting the
+figure is 69.9 dB. Both are estimates, since ngspice has no periodic noise
+analysis.
+
+Tone on a whole bin
+-------------------
+
+A 1 kHz tone in 2^16 codes leaked through the Blackman-Harris window and read
+4.9 dB above first-order theory in the ideal-ring test. The records are now
+66,560 codes in HR and 33,280 in LP, which put 1 kHz on a whole bin. The
+in-band quantisation noise of a first-order quantiser is not white either. It
+moves by about 1.5 dB with the amplitude and the starting phase, so the
+ideal-ring test averages four amplitudes and two starting phases, and then
+lands within 1 dB of pi^2/3 (2 fB/fs)^3 / 12 LSB^2 per channel.
+
+Front end at the slow corner
+----------------------------
+
+The model's front-end run takes the noise bench's circuit in each mode. With
+the extracted core, the LP operating point at slow did not converge (gmin and
+source stepping failed) and landed with the gates at 0.27 V and a
+microphone-to-gate gain of 0.019. Both gates are now held through a noiseless
+1 TOhm at the settled level of a schematic channel (bias, pseudo-resistor,
+follower, DC ring load), whose operating point converges at every corner. At
+slow it gives 0.730 V in HR, against 0.738 V from the follower bench.
+
+HR SNDR at the slow corner
+--------------------------
+
+The model gives 58.6 dB of HR peak SNDR at slow against 66 dB (model bench),
+with 69.7 dB at typ and 71.6 dB at fast. At slow the HR gate settles at
+0.729 V against a bias level of 0.900 V, which is the pseudo-resistor drop of
+the follower bench. The rings then run at 3.3 MHz, about their LP frequency,
+on the steep foot of their HR curve (43 MHz/V). At the peak (45.5 mV) the
+model gives 63.1 dB without ring noise (HD2 -63.9 dBc, HD3 -70.9 dBc), 70.8
+dB without ring noise and without the 3% gain bound, and 60.6 dB with ring
+noise but no mismatch. The second-order term that the 3% gain bound leaves
+uncancelled comes first, then ring noise. The levers that the architecture
+names for HR SNDR, lower distortion at a node near 200 fF and separate LP
+rings, do not move the gate level, so the row waits on the pseudo-resistor
+drop at slow, which has three recorded attempts (Pseudo-resistor drop when
+cold).
+
+XSPICE lowers trtol
+-------------------
+
+The whole circuit in LP ran 2.3 times slower with its bridges than without.
+The bridge events were not the cause. ngspice sets trtol to 1 in any deck that
+holds an XSPICE device, and overrides a .option trtol, so the step control was
+seven times tighter than in a deck without bridges. Bridge delays of 1 ns,
+one input threshold, minbreak and itl4 left the time-point count unchanged
+(5,054 in 2 us, core with 42 shifters and bridges, typ), and one bridge on a
+DC node cost as much as 42 on the taps. The control variable xtrtol sets the
+value that XSPICE decks use. With xtrtol 3 the LP ring moves by -0.077%, within
+the 0.1% that the plan allows, and the whole circuit takes 39% fewer time
+points (1,995 against 3,262 a microsecond) and 31% less time. The mean code
+over 11 clocks after a step is unchanged (228 against 228), because a mean
+over N codes is set by the phases at the window's ends. In HR xtrtol 3 moves
+the ring by -0.54%, so it is used only in the agree bench, which is LP only.
+
+Gate level of the agree comparison
+----------------------------------
+
+The agree bench's first comparison read the model about 30% high (27.46
+against about 20.8 LSB at +30 mV, typ). The model had put the gates at their
+settled level, 38 mV above the bias level, where the LP ring runs at 3.3 MHz.
+In the transistor runs the DC step comes a few microseconds after SETTLE
+falls, while the gates still sit at the bias level, where the ring runs at
+2.3 MHz. On an exponential tuning curve the gain scales with the frequency,
+so the model's gain was 40% high. The agree bench now sweeps the LP curve
+about the bias level and puts the model's gates there.
+
+Logic faults read as crashes
+----------------------------
+
+The logic bench ended in $fatal when a check failed. signoff then read a
+planted logic fault as a bench that gave no value, which is not a catch. The
+bench now reports failed checks only as figures (failures, reset_unknown),
+which the logic rows judge, and exits non-zero only when it cannot run.
+
+Parasitics lost on the period-counter clocks
+--------------------------------------------
+
+The first flow run brought PH in as bit 0 of the tap bus. The clock-tree
+buffers were then named after that bit, the flow's SPEF wrote the names
+escaped, and read_spef could not match them (93 STA-1648 and STA-1650
+warnings), so the PH trees were timed without parasitics. PH_P and PH_N are
+now scalar ports of the synthesis top, and the warnings are gone.

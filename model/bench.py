@@ -1,0 +1,158 @@
+"""Command bench: block simulations at one corner, then the model's SNDR figures."""
+
+import json
+import math
+import sys
+import time
+
+import numpy as np
+
+from model import converter, spectrum
+from model.curves import ModelError, TuningCurve
+from model.spice import TRANSITIONS, BlockResults, Corner, FrontEnd, StageNoise, simulate
+
+TONE_HZ = 1e3
+LP_AMPLITUDE = 25e-3
+# 13 and 26 ms, so the 1 kHz tone falls on a whole bin and leaks nowhere
+RECORD = {"hr": 66560, "lp": 33280}
+# HR sweep, in dB of the code window's full scale
+SWEEP_DB = np.arange(-40.0, 0.1, 2.0)
+SEED = 1
+
+
+def converters(blocks, mode, mismatch="n", ring_noise=True, front_noise=False):
+    front = blocks.front[mode]
+    return converter.build(mode, front.gate_v, front.mic_gain, blocks.curves[mode], mismatch,
+                           blocks.stage[mode].relative if ring_noise else None,
+                           front.density if front_noise else None)
+
+
+def tone_sndr(model, amplitude, seed=SEED):
+    count = RECORD[model.mode]
+    codes = model.run(lambda time: amplitude * np.sin(2 * np.pi * TONE_HZ * time), count, seed)
+    return spectrum.sndr(codes, model.clock, model.band, TONE_HZ)
+
+
+def hr_sweep(model):
+    """SNDR over the amplitude sweep, up to the code window or the measured curve, whichever is nearer."""
+    full = model.full_scale()
+    ceiling = model.input_range()
+    amplitudes = [full * 10 ** (level / 20) for level in SWEEP_DB if full * 10 ** (level / 20) <= ceiling]
+    if len(amplitudes) < 5:
+        raise ModelError(f"the measured HR curve allows only {len(amplitudes)} sweep amplitudes")
+    results = [tone_sndr(model, amplitude).sndr_db for amplitude in amplitudes]
+    return np.array(amplitudes), np.array(results), full
+
+
+def evaluate(blocks):
+    """Every printed figure, and the sweeps and curves that the plots read."""
+    figures = {}
+    record = {"corner": blocks.corner, "sweeps": {}}
+
+    for label, options in (("", {}), ("_fe", {"front_noise": True})):
+        model = converters(blocks, "hr", **options)
+        amplitudes, sndr, full = hr_sweep(model)
+        peak = int(np.argmax(sndr))
+        figures[f"hr_peak_sndr{label}_db"] = sndr[peak]
+        if not label:
+            figures["hr_peak_amplitude_mv"] = amplitudes[peak] * 1e3
+            figures["hr_peak_dbfs"] = 20 * math.log10(amplitudes[peak] / full)
+            figures["hr_full_scale_mv"] = full * 1e3
+        record["sweeps"][f"hr{label}"] = {"amplitude_v": amplitudes.tolist(), "sndr_db": sndr.tolist()}
+
+        lp = converters(blocks, "lp", **options)
+        figures[f"lp_sndr{label}_db"] = tone_sndr(lp, LP_AMPLITUDE).sndr_db
+
+    # the same HR peak without ring noise and without the mismatch bounds, to split its terms
+    peak_amplitude = figures["hr_peak_amplitude_mv"] / 1e3
+    figures["hr_peak_sndr_quiet_db"] = tone_sndr(converters(blocks, "hr", ring_noise=False), peak_amplitude).sndr_db
+    figures["hr_peak_sndr_matched_db"] = tone_sndr(converters(blocks, "hr", mismatch=None), peak_amplitude).sndr_db
+    figures["lp_sndr_quiet_db"] = tone_sndr(converters(blocks, "lp", ring_noise=False), LP_AMPLITUDE).sndr_db
+
+    for mode in ("hr", "lp"):
+        curve = blocks.curves[mode]
+        front = blocks.front[mode]
+        rest = float(curve(front.gate_v))
+        figures[f"{mode}_bias_v"] = front.gate_v
+        figures[f"{mode}_rest_mhz"] = rest / 1e6
+        figures[f"{mode}_gain_mhz_per_v"] = float(curve.gain(front.gate_v)) / 1e6
+        figures[f"{mode}_mic_gain"] = front.mic_gain
+        figures[f"{mode}_fit_residual_ppm"] = float(np.max(np.abs(curve.residual / curve.frequency))) * 1e6
+        figures[f"{mode}_fe_noise_1k_nv"] = float(front.density(1e3)) * 1e9
+        # ring phase noise at 1 MHz offset, L = S_f / (2 fm^2), an estimate from one stage's .noise
+        offset = 1e6
+        figures[f"{mode}_ring_pn_1mhz_dbc_est"] = 10 * math.log10(rest ** 2 * blocks.stage[mode].relative(offset) / (2 * offset ** 2))
+        stage = blocks.stage[mode]
+        figures[f"{mode}_ring_fm_corner_khz_est"] = stage.flicker / stage.white / TRANSITIONS / 1e3
+    record["figures"] = figures
+    record["blocks"] = to_dict(blocks)
+    return figures, record
+
+
+def to_dict(blocks):
+    return {
+        "corner": blocks.corner,
+        "front": {mode: {"gate_v": front.gate_v, "vring_v": front.vring_v, "bias_v": front.bias_v,
+                         "mic_gain": front.mic_gain, "noise_frequency_hz": front.noise_frequency.tolist(),
+                         "noise_density_v": front.noise_density.tolist()} for mode, front in blocks.front.items()},
+        "stage": {mode: {"white_a2": stage.white, "flicker_a2": stage.flicker, "current_a": stage.current}
+                  for mode, stage in blocks.stage.items()},
+        "curves": {mode: curve.to_dict() for mode, curve in blocks.curves.items()},
+        "rest_hz": blocks.rest,
+        "seconds": blocks.seconds,
+    }
+
+
+def from_dict(data):
+    """Block results back from a bench's model.json; anything missing or garbled raises."""
+    try:
+        front = {mode: FrontEnd(mode, item["gate_v"], item["vring_v"], item["bias_v"], item["mic_gain"],
+                                np.array(item["noise_frequency_hz"], float), np.array(item["noise_density_v"], float))
+                 for mode, item in data["front"].items()}
+        stage = {mode: StageNoise(mode, item["white_a2"], item["flicker_a2"], item["current_a"])
+                 for mode, item in data["stage"].items()}
+        curves = {mode: TuningCurve.from_dict(item) for mode, item in data["curves"].items()}
+        blocks = BlockResults(data["corner"], front, stage, curves, data.get("rest_hz", {}), data.get("seconds", {}))
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise ModelError(f"garbled block results: {error!r}") from None
+    for mode in ("hr", "lp"):
+        if mode not in front or mode not in stage or mode not in curves:
+            raise ModelError(f"block results without the {mode} mode")
+    return blocks
+
+
+def load(path):
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+    except (OSError, json.JSONDecodeError) as error:
+        raise ModelError(f"cannot read {path}: {error}") from None
+    if not isinstance(data, dict) or "blocks" not in data:
+        raise ModelError(f"{path} holds no block results")
+    return data, from_dict(data["blocks"])
+
+
+def main():
+    started = time.monotonic()
+    try:
+        corner = Corner.from_environment()
+        blocks = simulate(corner)
+        simulated = time.monotonic() - started
+        figures, record = evaluate(blocks)
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    figures["model_simulation_s"] = simulated
+    figures["model_total_s"] = time.monotonic() - started
+    with open(corner.folder / "model.json", "w") as handle:
+        json.dump(record, handle, indent=1)
+    print(f"model: SNDR figures come from the Python model at corner {corner.name}, fed by the tuning curves "
+          "of the extracted core with its shifters, one ring stage's .noise (ring phase noise, an estimate) "
+          "and the front end's .op, .ac and .noise")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

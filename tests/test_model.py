@@ -1,0 +1,297 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+import model
+from model import bench, converter, spectrum, spice
+from model.curves import ModelError, TuningCurve
+
+HR_REST = 27.1234567e6
+HR_GAIN = 80e6
+LP_REST = 2.2345678e6
+LP_GAIN = 60e6
+BIAS = {"hr": 0.85, "lp": 0.5}
+MIC_GAIN = 0.8
+
+
+def linear(mode, half_span=None):
+    half_span = half_span or (0.12 if mode == "hr" else 0.03)
+    rest, gain = (HR_REST, HR_GAIN) if mode == "hr" else (LP_REST, LP_GAIN)
+    return TuningCurve.linear(rest, gain, BIAS[mode], half_span, mode=mode)
+
+
+def bent(mode="hr"):
+    """A measured-looking curve: compressive, with second- and third-order terms."""
+    gate = BIAS[mode] + np.linspace(-0.12, 0.12, 9)
+    x = gate - BIAS[mode]
+    return TuningCurve(gate, HR_REST + HR_GAIN * x - 60e6 * x ** 2 - 400e6 * x ** 3, mode=mode)
+
+
+# first-order noise shaping
+
+@pytest.mark.parametrize("mode", ["hr", "lp"])
+def test_ideal_ring_meets_first_order_shaping(mode):
+    # A first-order quantiser's noise is not white: it moves by up to 2 dB with
+    # the amplitude and the start phase, so four amplitudes and two starts are
+    # averaged.
+    ideal = converter.build(mode, BIAS[mode], MIC_GAIN, linear(mode), mismatch=None)
+    noise = []
+    for fraction in (0.3, 0.5, 0.7, 0.8):
+        amplitude = fraction * ideal.full_scale()
+        for seed in (1, 2):
+            codes = ideal.run(lambda time: amplitude * np.sin(2 * np.pi * 1e3 * time), bench.RECORD[mode], seed)
+            result = spectrum.sndr(codes, ideal.clock, ideal.band, 1e3)
+            assert result.signal == pytest.approx((fraction * converter.HALF) ** 2 / 2, rel=0.01)
+            noise.append(result.other)
+    theory = spectrum.shaped_noise_theory(ideal.clock, ideal.band)
+    assert 10 * np.log10(np.mean(noise) / theory) == pytest.approx(0, abs=1.0)
+
+
+def test_shaping_theory_numbers():
+    # 2 x 1/12 x pi^2/3 x (2/256)^3 in HR
+    assert spectrum.shaped_noise_theory(5.12e6, 20e3) == pytest.approx(2.616e-7, rel=1e-3)
+    assert spectrum.shaped_noise_theory(5.12e6, 20e3, channels=1) == pytest.approx(1.308e-7, rel=1e-3)
+
+
+# the logic's code convention
+
+def test_codes_follow_the_logic():
+    states_p = np.array([160, 2, 2, 100, 40])
+    states_n = np.array([0, 3, 3, 3, 40])
+    # advances P: 10, 0, 98, 108; N: 3, 0, 0, 37
+    assert codes_from(states_p, states_n) == [7, 0, -70, 71]
+
+
+def codes_from(states_p, states_n):
+    return converter.codes_from_states(states_p, states_n).tolist()
+
+
+def test_code_window_edges():
+    assert codes_from(np.array([0, 83]), np.array([0, 0])) == [83]
+    assert codes_from(np.array([0, 84]), np.array([0, 0])) == [-84]
+    assert codes_from(np.array([0, 0]), np.array([0, 84])) == [-84]
+    assert codes_from(np.array([0, 0]), np.array([0, 85])) == [83]
+
+
+def test_swapped_channels_flip_the_code():
+    rng = np.random.default_rng(3)
+    states_p = np.cumsum(rng.integers(0, 60, 200)) % 168
+    states_n = np.cumsum(rng.integers(0, 60, 200)) % 168
+    forward = converter.codes_from_states(states_p, states_n)
+    backward = converter.codes_from_states(states_n, states_p)
+    inside = forward != -84
+    assert np.array_equal(backward[inside], -forward[inside])
+
+
+@pytest.mark.parametrize("microphone", [0.02, -0.03])
+def test_mean_code_known_answer(microphone):
+    ideal = converter.build("lp", BIAS["lp"], MIC_GAIN, linear("lp"), mismatch=None)
+    expected = converter.STATES * LP_GAIN * MIC_GAIN * microphone / 1.28e6
+    assert ideal.mean_code(microphone) == pytest.approx(expected, abs=2 / 128)
+    assert np.sign(ideal.mean_code(microphone)) == np.sign(microphone)
+
+
+def test_mean_code_of_blocks():
+    blocks = spice.BlockResults("typ", {"lp": front_end("lp")}, {}, {"lp": linear("lp")}, {}, {})
+    assert model.mean_code(blocks, 0.02) > 10
+    assert model.mean_code(blocks, -0.02) < -10
+
+
+def test_mean_code_at_the_bias_level():
+    # the same curve swept about a bias level 20 mV below the settled one
+    front = spice.FrontEnd("lp", BIAS["lp"] + 0.02, 0.5, BIAS["lp"], MIC_GAIN, np.array([10.0, 1e3]),
+                           np.array([1e-6, 3e-7]))
+    curve = TuningCurve.linear(LP_REST, LP_GAIN, BIAS["lp"], 0.03, mode="lp")
+    blocks = spice.BlockResults("typ", {"lp": front}, {}, {"lp": curve}, {}, {}, level="bias")
+    expected = converter.STATES * LP_GAIN * MIC_GAIN * 0.05 / 1.28e6
+    assert model.mean_code(blocks, 0.05) == pytest.approx(expected, abs=2 / 128)
+    # about the settled level the gate would leave the curve's measured range
+    blocks.level = "settled"
+    with pytest.raises(ModelError):
+        model.mean_code(blocks, 0.05)
+
+
+# mismatch on either channel
+
+def test_mismatch_on_either_channel():
+    levels = []
+    for side in ("p", "n"):
+        bounded = converter.build("hr", BIAS["hr"], MIC_GAIN, bent(), mismatch=side)
+        levels.append(bench.tone_sndr(bounded, 0.5 * bounded.full_scale()).sndr_db)
+    assert levels[0] == pytest.approx(levels[1], abs=0.5)
+
+
+def test_mismatch_offset_is_the_locked_bound():
+    bounded = converter.build("hr", BIAS["hr"], MIC_GAIN, linear("hr"), mismatch="n")
+    assert bounded.mean_code(0.0, clocks=4096) == pytest.approx(-6, abs=0.05)
+    bounded = converter.build("lp", BIAS["lp"], MIC_GAIN, linear("lp"), mismatch="p")
+    assert bounded.mean_code(0.0, clocks=4096) == pytest.approx(8, abs=0.05)
+
+
+def test_gain_mismatch_scales_about_the_bias():
+    bounded = converter.build("hr", BIAS["hr"], MIC_GAIN, linear("hr"), mismatch="n")
+    assert bounded.n.frequency(BIAS["hr"] + 0.1) - bounded.n.frequency(BIAS["hr"]) == pytest.approx(1.03 * HR_GAIN * 0.1)
+
+
+# SNDR measurement
+
+def test_sndr_of_tone_and_white_noise():
+    clock, band, count = 5.12e6, 20e3, 2 ** 16
+    time = np.arange(count) / clock
+    rng = np.random.default_rng(7)
+    record = 10 * np.sin(2 * np.pi * 1e3 * time) + rng.normal(0, 0.5, count)
+    expected = 10 * np.log10(50 / (0.25 * 2 * band / clock))
+    assert spectrum.sndr(record, clock, band, 1e3).sndr_db == pytest.approx(expected, abs=0.3)
+
+
+def test_sndr_of_tone_and_third_harmonic():
+    clock, band, count = 1.28e6, 10e3, 2 ** 15
+    time = np.arange(count) / clock
+    record = 20 * np.sin(2 * np.pi * 1e3 * time) + 0.02 * np.sin(2 * np.pi * 3e3 * time)
+    assert spectrum.sndr(record, clock, band, 1e3).sndr_db == pytest.approx(60, abs=0.1)
+
+
+def test_sndr_rejects_a_tone_outside_the_band():
+    with pytest.raises(ModelError):
+        spectrum.sndr(np.sin(np.arange(4096)), 1.28e6, 10e3, 20e3)
+
+
+def test_coloured_noise_density():
+    rng = np.random.default_rng(2)
+    sequence = converter.coloured_noise(lambda f: np.full_like(f, 4e-6), 2 ** 16, 1e6, rng)
+    assert np.var(sequence) == pytest.approx(4e-6 * 1e6 / 2, rel=0.03)
+
+
+# tuning curves and simulation outputs
+
+def test_curve_fit_and_range():
+    curve = bent()
+    assert curve(BIAS["hr"]) == pytest.approx(HR_REST, rel=1e-9)
+    assert curve.gain(BIAS["hr"]) == pytest.approx(HR_GAIN, rel=1e-6)
+    with pytest.raises(ModelError):
+        curve(BIAS["hr"] + 0.13)
+    with pytest.raises(ModelError):
+        converter.build("hr", BIAS["hr"], MIC_GAIN, curve).run(lambda time: 0.4 + 0 * time, 1000)
+
+
+@pytest.mark.parametrize("gate, frequency", [
+    ([], []),
+    ([0.1, 0.2, 0.3], [1e6, 2e6, 3e6]),
+    ([0.1, 0.2, 0.3, 0.4, 0.5], [1e6, 2e6, float("nan"), 4e6, 5e6]),
+    ([0.1, 0.2, 0.3, 0.4, 0.5], [1e6, 2e6, 1.5e6, 4e6, 5e6]),
+    ([0.1, 0.3, 0.2, 0.4, 0.5], [1e6, 2e6, 3e6, 4e6, 5e6]),
+    ([0.1, 0.2, 0.3, 0.4, 0.5], [1e6, 2e6, 3e6, 4e6]),
+])
+def test_bad_tuning_curves_raise(gate, frequency):
+    with pytest.raises(ModelError):
+        TuningCurve(gate, frequency)
+
+
+def test_garbled_curve_record_raises():
+    with pytest.raises(ModelError):
+        TuningCurve.from_dict({"gate_v": [0.1, 0.2]})
+
+
+def test_period_frequency_known_answer():
+    time = np.linspace(0, 400e-9, 20001)
+    frequency = 27e6
+    taps = np.array([0.3 + 0.3 * np.sin(2 * np.pi * (frequency * time - k / 42)) for k in range(21)])
+    vring = np.full_like(time, 0.6)
+    assert spice.period_frequency(time, taps, vring, 100e-9, 200e-9) == pytest.approx(frequency, rel=1e-5)
+    with pytest.raises(ModelError):
+        spice.period_frequency(time, taps, vring, 100e-9, 120e-9)
+
+
+def test_simulation_output_missing_empty_or_garbled(tmp_path):
+    with pytest.raises(ModelError):
+        spice.read_columns(tmp_path / "absent.txt", 1)
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(ModelError):
+        spice.read_columns(tmp_path / "empty.txt", 1)
+    (tmp_path / "garbled.txt").write_text("1 2\n3 nonsense\n")
+    with pytest.raises(ModelError):
+        spice.read_columns(tmp_path / "garbled.txt", 1)
+    (tmp_path / "short.txt").write_text("1 2 1 3\n2 2 2 3\n")
+    with pytest.raises(ModelError):
+        spice.read_columns(tmp_path / "short.txt", 3)
+    (tmp_path / "good.txt").write_text("1 2 1 3\n2 4 2 5\n")
+    scale, values = spice.read_columns(tmp_path / "good.txt", 2)
+    assert scale.tolist() == [1, 2] and values.tolist() == [[2, 3], [4, 5]]
+
+
+def test_figures_from_a_log():
+    assert spice.figures("a = 1\nb = 2.5e-3\n", ["a", "b"]) == {"a": 1.0, "b": 2.5e-3}
+    with pytest.raises(ModelError):
+        spice.figures("a = 1\n", ["a", "b"])
+    with pytest.raises(ModelError):
+        spice.figures("a = 1x\nb = 2\n", ["a", "b"])
+    with pytest.raises(ModelError):
+        spice.figures("a = nan\nb = 2\n", ["a", "b"])
+
+
+def test_white_and_flicker_fit():
+    frequency = np.logspace(1, 7, 31)
+    density = np.sqrt(1e-24 + 1e-20 / frequency)
+    white, flicker = spice.fit_white_flicker(frequency, density)
+    assert white == pytest.approx(1e-24, rel=1e-3)
+    assert flicker == pytest.approx(1e-20, rel=1e-3)
+
+
+def front_end(mode):
+    frequency = np.array([10.0, 1e3, 1e5])
+    return spice.FrontEnd(mode, BIAS[mode], 0.5, 0.5, MIC_GAIN, frequency, np.array([1e-6, 3e-7, 1e-7]))
+
+
+def test_block_record_round_trip_and_garbled(tmp_path):
+    stage = spice.StageNoise("hr", 1e-24, 1e-20, 1e-5)
+    blocks = spice.BlockResults("typ", {m: front_end(m) for m in ("hr", "lp")}, {"hr": stage, "lp": stage},
+                                {"hr": linear("hr"), "lp": linear("lp")}, {}, {})
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps({"blocks": bench.to_dict(blocks)}))
+    _, loaded = bench.load(path)
+    assert loaded.curves["lp"](0.51) == pytest.approx(blocks.curves["lp"](0.51))
+    assert loaded.front["hr"].density(1e3) == pytest.approx(3e-7)
+    data = bench.to_dict(blocks)
+    del data["stage"]["lp"]
+    path.write_text(json.dumps({"blocks": data}))
+    with pytest.raises(ModelError):
+        bench.load(path)
+    path.write_text("{\"blocks\": ")
+    with pytest.raises(ModelError):
+        bench.load(path)
+    with pytest.raises(ModelError):
+        bench.load(tmp_path / "absent.json")
+
+
+def test_corner_needs_the_signoff_environment(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(ModelError):
+        spice.Corner.from_environment(tmp_path)
+
+
+def test_white_ring_noise_known_answer():
+    # white FM of S_f gives each channel a white code density of (42 / fs)^2 S_f
+    density = 1e3
+    noisy = converter.build("hr", BIAS["hr"], MIC_GAIN, linear("hr"), mismatch=None,
+                            ring_noise=lambda f: np.full_like(f, density / HR_REST ** 2))
+    result = bench.tone_sndr(noisy, 0.5 * noisy.full_scale())
+    expected = 2 * (converter.STATES / 5.12e6) ** 2 * density * 20e3
+    assert 10 * np.log10(result.other / expected) == pytest.approx(0, abs=1.0)
+
+
+def test_stage_flicker_enters_at_the_duty_factor():
+    stage = spice.StageNoise("hr", white=1e-24, flicker=42e-20, current=1e-5)
+    assert stage.relative(1e4) == pytest.approx((1e-24 + 1e-24) / 1e-10)
+
+
+def test_front_noise_lowers_sndr():
+    quiet = converter.build("hr", BIAS["hr"], MIC_GAIN, linear("hr"), mismatch=None)
+    noisy = converter.build("hr", BIAS["hr"], MIC_GAIN, linear("hr"), mismatch=None,
+                            front_noise=lambda f: np.full_like(f, 1e-6))
+    amplitude = 0.5 * quiet.full_scale()
+    # 1 uV/rtHz over 20 kHz is 141 uV rms against the tone's rms
+    expected = 20 * math.log10(amplitude / math.sqrt(2) / (1e-6 * math.sqrt(20e3)))
+    assert bench.tone_sndr(noisy, amplitude).sndr_db == pytest.approx(expected, abs=1.0)
+    assert bench.tone_sndr(quiet, amplitude).sndr_db > expected + 20
