@@ -567,7 +567,7 @@ HR SNDR at the slow corner
 --------------------------
 
 The model gives 58.6 dB of HR peak SNDR at slow against 66 dB (model bench),
-with 69.7 dB at typ and 71.6 dB at fast. At slow the HR gate settles at
+with 69.7 dB at typ and 70.1 dB at fast. At slow the HR gate settles at
 0.729 V against a bias level of 0.900 V, which is the pseudo-resistor drop of
 the follower bench. The rings then run at 3.3 MHz, about their LP frequency,
 on the steep foot of their HR curve (43 MHz/V). At the peak (45.5 mV) the

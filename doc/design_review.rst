@@ -533,3 +533,98 @@ plan alone, with short ngspice runs of single cells.
      - Mismatch runs with shadow channels, settled offsets in both modes.
      - mismatch bench
      - open.
+
+Review of the plan with the model, the flow and the agree bench
+---------------------------------------------------------------
+
+The plan with its new Model section, the agree bench outside CI and the
+logic's flow was read from the specification and the plan, with the model's
+code and logs for facts. No simulation was run for the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R3-1
+     - The SNDR rows leave out the front end's noise. At fast the LP figure
+       is 60.5 dB, but 39.5 dB with the front end's 2,249 nV/rtHz, below 44.
+     - major
+     - Judge the rows on the figures with the front end's noise.
+     - model bench
+     - not changed. The locked rows name the figures without it, as the
+       plan does, and the model prints both. The LP figure with the front
+       end's noise at fast is given in the datasheet beside the HR noise row,
+       which is pending.
+   * - R3-2
+     - The HR sweep ran up to the whole code window, but sound present when
+       SETTLE falls adds an offset of up to its peak. At fast the peak sat at
+       -4 dBFS, where such an offset wraps the code.
+     - major
+     - Keep the sweep within the signal's half of the window, less the
+       offset bound.
+     - model bench, tests/test_model.py
+     - fixed. The sweep stops at (42 - 6) / 84 of full scale. The HR peak is
+       69.7 dB at typ and 70.1 dB at fast, both at -8 dBFS, against 69.7 and
+       71.6 dB before (model bench). At slow the peak lies at -16 dBFS and
+       does not move.
+   * - R3-3
+     - The SNDR band starts at bin 5, 385 Hz in HR (76.9 Hz bins). The gate
+       current's shot noise falls as 1/f^2, so the band's low end counts,
+       and the figures with the front end's noise read low.
+     - major
+     - Lengthen the record to reach 20 Hz, or integrate the front end's
+       density over the band.
+     - model bench
+     - open. The rows' figures carry no front-end noise, and ring flicker is
+       the only other low-frequency term.
+   * - R3-4
+     - The agree row can never be met in CI while the bench runs outside it.
+     - major
+     - Bring the bench into CI, for example by sampling the taps in Python
+       instead of through bridges.
+     - agree bench
+     - open. Listed as pending with its figure and run time.
+   * - R3-5
+     - Mismatch runs at typ only. At slow the HR gate sits on a steep curve,
+       where the 6 LSB offset spread becomes a gain spread of several
+       percent, beyond the 3% bound that the model uses.
+     - major
+     - Mismatch samples at each corner, with per-corner bounds in the model.
+     - mismatch bench, model bench
+     - open. The locked mismatch rows are at typ, and hr_sndr already misses
+       at slow.
+   * - R3-6
+     - The taps' 1.5 ns bound exceeded the 1.36 ns left by four tap events
+       at 40 MHz less the 1 ns skew, and PH's latency was not counted.
+     - minor
+     - Tighten the bound.
+     - flow bench
+     - fixed. The bound is 1.0 ns. The flow bench then gives setup slacks
+       of 0.45 ns at the slow library corner and 0.78 ns at the fast one.
+   * - R3-7
+     - The model treats the rings as independent, but rings at nearly the
+       same frequency pull, so small inputs may fall in a dead zone that the
+       five agree points cannot see.
+     - minor
+     - A whole-circuit LP run at half an LSB of differential input.
+     - agree bench
+     - open.
+   * - R3-8
+     - HR to LP, the gate error at slow is 3.01 mV after 16 LP clocks.
+     - minor
+     - Lengthen the LP count or state the error.
+     - settle bench
+     - open, as R2-6.
+   * - R3-9
+     - The plan calls 60 minutes CI's limit, while the specification aims at
+       30.
+     - minor
+     - Quote the aim and list what is over it.
+     - README run times
+     - fixed in the plan's text.

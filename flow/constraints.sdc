@@ -18,9 +18,11 @@ set_clock_uncertainty -hold 0.05 [all_clocks]
 # counters clocked by PH are taken by the first sampling stage and resolved by
 # the second, so these paths get no hold check and no setup check against CLK.
 # They keep a bound instead, because the decoder reads stale bits only within
-# four tap events (2.7 ns at 35 MHz) and the shifters' skew takes 1 ns of that.
-set_max_delay 1.5 -ignore_clock_latency -from [get_ports {sp[*] sn[*]}]
-set_max_delay 1.5 -ignore_clock_latency -from [get_clocks {ph_p ph_n}] -to [get_clocks clk]
+# four tap events (2.4 ns at 40 MHz, the fast HR ring with signal) and the
+# shifters' skew takes 1 ns of that. The bound leaves room for PH's own
+# latency, which -ignore_clock_latency does not count.
+set_max_delay 1.0 -ignore_clock_latency -from [get_ports {sp[*] sn[*]}]
+set_max_delay 1.0 -ignore_clock_latency -from [get_clocks {ph_p ph_n}] -to [get_clocks clk]
 set_false_path -hold -from [get_ports {sp[*] sn[*]}]
 set_false_path -hold -from [get_clocks {ph_p ph_n}] -to [get_clocks clk]
 

@@ -34,9 +34,13 @@ def tone_sndr(model, amplitude, seed=SEED):
 
 
 def hr_sweep(model):
-    """SNDR over the amplitude sweep, up to the code window or the measured curve, whichever is nearer."""
+    """SNDR over the amplitude sweep, up to the signal's half of the code window or the measured curve."""
     full = model.full_scale()
-    ceiling = model.input_range()
+    # Sound present when SETTLE falls stays in the code as an offset of up to
+    # its peak, and the rest offset adds to it, so a tone may use only half the
+    # window less the offset bound before the code wraps.
+    share = (converter.HALF / 2 - converter.MODES[model.mode]["offset_lsb"]) / converter.HALF
+    ceiling = min(model.input_range(), share * full)
     amplitudes = [full * 10 ** (level / 20) for level in SWEEP_DB if full * 10 ** (level / 20) <= ceiling]
     if len(amplitudes) < 5:
         raise ModelError(f"the measured HR curve allows only {len(amplitudes)} sweep amplitudes")

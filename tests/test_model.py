@@ -295,3 +295,12 @@ def test_front_noise_lowers_sndr():
     expected = 20 * math.log10(amplitude / math.sqrt(2) / (1e-6 * math.sqrt(20e3)))
     assert bench.tone_sndr(noisy, amplitude).sndr_db == pytest.approx(expected, abs=1.0)
     assert bench.tone_sndr(quiet, amplitude).sndr_db > expected + 20
+
+
+def test_sweep_keeps_to_the_signals_half_of_the_window(monkeypatch):
+    # a curve wide enough that the window, not the curve, bounds the sweep
+    wide = converter.build("hr", BIAS["hr"], MIC_GAIN, linear("hr", half_span=0.25), mismatch=None)
+    monkeypatch.setattr(bench, "tone_sndr", lambda model, amplitude: type("R", (), {"sndr_db": 0.0})())
+    amplitudes, _, full = bench.hr_sweep(wide)
+    assert amplitudes.max() <= (42 - 6) / 84 * full
+    assert amplitudes.max() > 0.3 * full
