@@ -308,7 +308,14 @@ def read_stage_noise(corner, text):
     return result
 
 
-def tuning_deck(corner, mode, name, times, gates, stop):
+# print step of the tuning runs, which ngspice also takes as the largest time step
+STEP = {"hr": 0.2e-9, "lp": 2e-9}
+
+# a staircase's largest step is at most this share of the ring's rest period
+STEPS_A_PERIOD = 200
+
+
+def tuning_deck(corner, mode, name, times, gates, stop, step=None):
     """Ring P timed while its gate follows a staircase with 1 ns edges."""
     corners = []
     for index, (start, level) in enumerate(zip(times, gates)):
@@ -316,7 +323,7 @@ def tuning_deck(corner, mode, name, times, gates, stop):
         end = times[index + 1] if index + 1 < len(times) else stop
         corners.append(f"{end:.6g} {level:.6g}")
 
-    step = "0.2n" if mode == "hr" else "2n"
+    step = STEP[mode] if step is None else step
     lines = deck_head(corner, f"model: tuning curve of ring P, {mode.upper()}",
                       "spice/vcoadc.sp", "spice/flop_load.sp", "spice/wireload.sp")
     lines += [f".param hr={1 if mode == 'hr' else 0}",
@@ -324,7 +331,7 @@ def tuning_deck(corner, mode, name, times, gates, stop):
               f".include {ROOT / 'benches/model/tuning.sp'}",
               ".control", "set num_threads=1",
               "save " + " ".join(TAPS) + " v(xdut.vrp)",
-              f"tran {step} {stop:.6g}",
+              f"tran {step:.4g} {stop:.6g}",
               f"wrdata {name}.txt " + " ".join(TAPS) + " v(xdut.vrp)",
               "rusage totiter tranpoints",
               ".endc", ".end"]
@@ -369,7 +376,11 @@ def run_tuning(corner, mode, bias):
     lengths = leads + sweep["step_periods"] * periods
     times = np.concatenate([[0.0], np.cumsum(lengths)[:-1]])
     stop = float(np.sum(lengths))
-    deck = tuning_deck(corner, mode, f"tuning_{mode}", times, gates, stop)
+    # The HR rings run near their LP frequency where the HR gate settles low
+    # (slow corner), so the staircase's step follows the rest period there
+    # instead of holding every HR run to 0.2 ns.
+    step = max(STEP[mode], 1 / rest / STEPS_A_PERIOD)
+    deck = tuning_deck(corner, mode, f"tuning_{mode}", times, gates, stop, step)
     seconds += run_ngspice(deck, corner.folder)[1]
 
     # Steps at the bottom where the ring ran slower than the bound are left
