@@ -140,7 +140,7 @@ def main():
     started = time.monotonic()
     try:
         corner = Corner.from_environment()
-        blocks = simulate(corner)
+        blocks = simulate(corner, jobs=1)
         simulated = time.monotonic() - started
         figures, record = evaluate(blocks)
     except ModelError as error:
