@@ -5,9 +5,15 @@ The converter turns the two backplate voltages of a dual-backplate MEMS
 microphone into an 8-bit code at the clock rate. Each backplate drives a source
 follower that supplies a 21-stage ring oscillator, so the ring frequency follows
 the backplate voltage. The code is the difference of the two rings' phase
-advance over one clock, in units of one forty-second of a clock period. It
+advance over one clock, in units of one forty-second of a ring period. It
 carries first-order shaped quantisation noise, and a decimation filter after
-the converter gives the audio samples.
+the converter gives the audio samples. There is no feedback loop and no
+calibration. Linearity comes from the follower, whose rsil degeneration
+straightens the tuning curve.
+
+High-resolution mode (HR) is the audio mode, with 66 dB SNDR in 20 kHz as its
+aim. Low-power mode (LP) is the listening mode of a voice-wake system. It runs
+on a few microwatts, and tap 0 of each ring also feeds a feature extractor.
 
 Pins
 ----
@@ -28,6 +34,23 @@ VALID          digital   high while CODE is valid
 PH_P, PH_N     digital   tap 0 of each ring at VDDD levels, for the feature extractor
 ============== ========= ================================================================
 
+Operating conditions
+--------------------
+
+========================== ==================================================
+item                       range
+========================== ==================================================
+VDDA, VDDD                 1.08 to 1.32 V
+junction temperature       -40 to 85 C
+IREF                       0.5 uA, from a PMOS mirror on VDDA
+microphone                 1.5 pF source capacitance a backplate, 0.3 pF of
+                           pad capacitance at each input
+CLK                        5.12 MHz (HR) or 1.28 MHz (LP), 0.5 ns edges
+========================== ==================================================
+
+The corners simulated are typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C,
+resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs).
+
 Operating modes
 ---------------
 
@@ -37,14 +60,20 @@ item                      HR                   LP
 clock                     5.12 MHz             1.28 MHz
 signal band               20 kHz               10 kHz
 LSB (clock / 42)          122 kHz              30.5 kHz
-ring rest frequency       about 25 MHz         about 3.4 MHz (2.3 MHz
-                                               just after SETTLE falls)
+ring rest frequency (typ) 27 MHz               3.3 MHz settled,
+                                               2.3 MHz just after
+                                               SETTLE falls
+tuning gain at the gate   90 MHz/V             34 MHz/V
+microphone to gate gain   0.81                 0.81
+analog supply power (typ) 104 uW               6.1 uW
 code window               rings within 2 clock periods of each other
 ========================= ==================== ====================
 
 The code is (D_P - D_N) mod 168, read as -84 to 83, where D is each ring's
 phase advance over one clock in forty-seconds of a ring period. For example, in
-LP a ring that runs 61 kHz faster than the other adds 2 LSB to the code.
+LP a ring that runs 61 kHz faster than the other adds 2 LSB to the code. A
+positive input at INP against INN makes the code positive. In HR a full-scale
+code of 84 LSB needs about 140 mV peak, differential at the microphone, at typ.
 
 Timing
 ------
@@ -61,34 +90,113 @@ The microphone's capacitance blocks DC, so a DC test input must be applied
 after SETTLE falls. Sound present when SETTLE falls stays in the code as an
 offset of up to the signal's peak, which the 168-state window holds.
 
-Tuning curve
-------------
-
-.. image:: plots/tuning_typ.png
-
-One channel (follower, rsil and ring, with 20 fF a tap for the shifter inputs
-and wire) at the typical corner, from the schematic, by vcoadc/tuning.py. In
-HR the tuning gain is 81.7 MHz/V at the gate between 0.80 and 0.90 V (21.2 to
-29.4 MHz, 31 to 49 uA), and it runs from 78 to 84 MHz/V over 0.75 to 0.95 V. In
-LP the curve is exponential, from 1.46 MHz at 0.44 V to 4.80 MHz at 0.55 V.
-
 Performance
 -----------
 
-The measured figures, each with the bench and corner that made it, are in the
-Results section of the README. The benches of the whole converter and the
-noise bench simulate the extracted layout of the core with every other block
-as its schematic; the block benches are schematic only. The known shortfalls
-are the HR noise at 1 kHz (299 nV/rtHz at typ against 60, noise bench), the
-pseudo-resistor's drop in HR at the slow corner (+170 mV against 50, follower
-bench), and the level shifters' VDDD current (10.8 uA in LP at typ, power
-bench). The LP analog supply power is 6.07 uW at typ with the gates settled,
-against the stretch goal of 6 uW, and 3.93 uW with the gates at the bias
-level. Just after SETTLE falls the LP rings run at 2.28, 2.23 and 1.99 MHz at
-typ, slow and fast (rest bench), and they speed up as the gates drift by the
+The README's results table gives every row of the specification and of this
+design at each corner, with the bench that made each figure. "Extracted core"
+means the drawn vco_core after extraction (capacitance only), with every other
+block as its schematic (xschem leaf cells with junction areas, hand-SPICE
+levels with estimated wire loads). "Model" means the Python model, fed at the
+same corner by block runs of the model bench: the tuning curve of ring P with
+its shifters on the extracted core, one vco_stage's .noise, and the front
+end's .noise through the extracted core. A complete sign-off run also gives
+the table as doc/results.rst (`make results`, vcoadc/results.py). No complete
+sign-off run of this revision exists yet, so that file is not part of it.
+
+The HR SNDR falls short at the slow corner (57.9 dB against 66). There the
+pseudo-resistor carries the follower's gate current with a drop of 170 mV, so
+the HR gate settles at 0.73 V, about the LP level, and the rings run at
+3.3 MHz on the steep part of their curve. Second-order distortion that the 3%
+gain bound leaves uncancelled (-64 dBc) and ring noise then set the peak.
+The other known shortfalls are the HR noise at 1 kHz (299 nV/rtHz at typ
+against 60), the pseudo-resistor's HR drop itself, and the level shifters'
+VDDD current (10.8 uA in LP at typ). The LP analog supply power is 6.07 uW at
+typ with the gates settled, against the stretch goal of 6 uW.
+
+Just after SETTLE falls the LP rings run at 2.28, 2.23 and 1.99 MHz at typ,
+slow and fast (rest bench). They speed up as the gates drift by the
 pseudo-resistor's drop, over milliseconds at typ and seconds at slow, to 3.42,
-3.69 and 2.55 MHz. At the slow corner the settled LP ring draws 4.4 uA a
-channel (bias bench), against 2.3 uA at typ; the LP power is simulated at
-typ only. With cold slow transistors, 1.32 V and the
-resistors at their low corner, the rings run at 0.75 MHz just after SETTLE
-falls (crossing runs, Crossing runs document).
+3.69 and 2.55 MHz. With cold slow transistors, 1.32 V and the resistors at
+their low corner, the rings run at 0.75 MHz just after SETTLE falls (crossing
+runs, Crossing runs document).
+
+Model figures
+~~~~~~~~~~~~~
+
+Each ring is a PFM encoder driven by its tuning curve, with phase noise
+estimated from one stage's .noise. The phase is sampled, quantised to 42
+states a period and differenced exactly as the logic does. Channel N carries
+the 3-sigma bounds that the mismatch rows hold (3% tuning gain, 6 LSB of rest
+offset in HR and 8 LSB in LP), so the model never assumes better matching than
+CI checks. The measured 3-sigma gain mismatch is -0.51 to +0.49% (mismatch
+bench, typ). The tone is 1 kHz, and the HR sweep stops at the signal's half of
+the code window less the offset bound (-7.4 dBFS). The figures come from the
+model bench of this revision, run alone at each corner with `signoff sim`.
+
+======================================== ======= ======= =======
+figure (model)                           typ     slow    fast
+======================================== ======= ======= =======
+HR peak SNDR in 20 kHz, dB               69.7    57.9    70.1
+amplitude at the peak, mV differential   54.8    45.9    65.2
+HR peak SNDR with front-end noise, dB    67.0    57.9    55.4
+LP SNDR, 25 mVp, 10 kHz, dB              62.2    62.2    60.5
+LP SNDR with front-end noise, dB         55.7    61.0    39.5
+HR ring phase noise at 1 MHz, dBc/Hz     -118.7  -108.9  -119.8
+======================================== ======= ======= =======
+
+The phase noise is an estimate. ngspice has no periodic noise analysis and
+its devices are silent in transient, so the ring's noise comes from the
+stage's .noise at mid-swing, with flicker weighted by the stage's share of
+the period. At fast the front end's noise, dominated by the follower's gate
+tunnelling current at 85 C, sets both figures with front-end noise.
+
+Tuning curves
+~~~~~~~~~~~~~
+
+.. image:: plots/model_tuning.png
+
+Ring P with its 21 shifters as load, on the extracted core, against the gate
+voltage about its settled level in each mode (model bench, all three
+corners). Ring N is held still so the two rings cannot pull each other. In
+HR the curve is nearly straight at typ and fast. At slow the HR gate settles
+171 mV low, so the curve there is the steep foot of the HR curve. In LP the
+curve is exponential, as the rings run in weak inversion.
+
+HR SNDR against amplitude
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/model_hr_sndr.png
+
+SNDR in 20 kHz for a 1 kHz tone, against the differential amplitude at the
+microphone, with and without the front end's noise (model bench, all three
+corners). The sweep stops where the gate would leave the measured tuning
+curve, or the code its window.
+
+LP output spectrum
+~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/model_lp_spectrum.png
+
+Code spectrum for a 25 mVp differential 1 kHz tone in LP at typ (model bench,
+33,280 codes, Blackman-Harris window). The first-order shaped quantisation
+noise rises at 20 dB a decade above the band.
+
+Layout
+------
+
+.. image:: plots/vco_core_layout.png
+
+The drawn core, vco_core, holds both followers as one common-centroid array,
+their rsil resistors, and both rings mirrored about the array's axis. It is
+drawn by a Magic Tcl script, passes DRC and LVS, and measures 4,217 um2, with
+205.9 fF of wiring after extraction.
+
+The logic (sampling registers, period counters, decode, mode and settle
+control) goes through the stock OpenROAD flow on sg13g2_stdcell. The flow
+bench gives 1,642 cells, 23,243 um2 of cells, no routing violation, and setup
+and hold slacks of 0.45 and 0.35 ns at the slow library corner and 0.78 and
+0.12 ns at the fast one, with a 5% derate. PH_P and PH_N are timed as 60 MHz
+clocks of their own. The taps are asynchronous to CLK and PH, so they are
+taken by the sampling register and resolved by its second stage, with a
+1.0 ns bound on their paths.

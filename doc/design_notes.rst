@@ -625,3 +625,19 @@ buffers were then named after that bit, the flow's SPEF wrote the names
 escaped, and read_spef could not match them (93 STA-1648 and STA-1650
 warnings), so the PH trees were timed without parasitics. PH_P and PH_N are
 now scalar ports of the synthesis top, and the warnings are gone.
+
+Time-outs in the first CI with the model
+----------------------------------------
+
+The first clean-clone CI with the model and flow benches timed out three runs:
+the model bench at slow after its 20-minute limit, and system and system_hr
+at typ after 30 minutes, where they had taken 23 and 21 minutes before. Two
+agree runs shared the machine with CI's eight, and the model bench ran two
+ngspice simulations inside its one slot, so eleven simulations shared eight
+cores. The model bench now runs one simulation at a time. Its HR staircase at
+slow took a 0.2 ns print step, which ngspice also takes as its largest time
+step, while the rings there run at 3.3 MHz. The step now follows the rest
+period (1/200 of it, never under 0.2 ns), which leaves typ and fast unchanged
+and takes the slow bench from 13.2 to 6.8 minutes. The HR peak SNDR at slow
+moved from 58.6 to 57.9 dB and its rest frequency by 1%. The model and system
+benches have 45-minute limits.

@@ -60,8 +60,12 @@ sign-off run listed under Run times.
 | logic self-checking bench, failed checks | 0 | 0 | | | logic | met |
 | logic reset test, unknown output bits | 0 | 0 | | | logic | met |
 | LP rest of the slower ring, extracted core (1) | at least 1.6 MHz | 2.21 | 2.16 | 1.95 | core_rest | met on schematic bias cells, pending |
-| HR and LP SNDR, model agreement | 66 dB, 44 dB, 2 % | | | | model, agree | not built, pending |
-| logic flow: routing and slack | 0, 0 ns | | | | flow | not built, pending |
+| HR peak SNDR in 20 kHz, 3-sigma mismatch bounds (model) (2) | at least 66 dB (stretch 72) | 69.7 | 57.9 | 70.1 | model | unmet at slow, pending |
+| LP SNDR in 10 kHz, 25 mVp at 1 kHz (model) (2) | at least 44 dB | 62.2 | 62.2 | 60.5 | model | met in the bench runs, not yet in a sign-off run |
+| model agreement, LP mean code at five DC inputs (3) | within 2 % of span | 1.1 (3 of 5 inputs) | | | agree (make agree, outside CI) | pending |
+| logic flow: routing violations | 0 | 0 | | | flow | met (bench run, and the stopped CI's spec check) |
+| logic flow: setup and hold slack, slow library corner | at least 0 ns | 0.45, 0.35 | | | flow | met (bench run, and the stopped CI's spec check) |
+| logic flow: setup and hold slack, fast library corner | at least 0 ns | 0.78, 0.12 | | | flow | met (bench run, and the stopped CI's spec check) |
 
 Rows of this design beside the specification's:
 
@@ -81,6 +85,21 @@ Rows of this design beside the specification's:
 from the schematic bias generator and pseudo-resistors, as just after SETTLE
 falls. The row is met with those schematic cells, and stays pending because
 it asks for their layouts too, which are not drawn yet.
+
+(2) From the model bench of this revision, run alone at each corner with
+`signoff sim` (the slow corner after its HR staircase step was widened). With
+the front end's noise added, the model gives 67.0, 57.9 and 55.4 dB in HR and
+55.7, 61.0 and 39.5 dB in LP. The datasheet gives the model's other figures.
+The flow rows come from one flow bench run of this revision (830 s of flow
+time, 1,642 cells, 23,243 um2 of cells).
+
+(3) The agree bench at typ, the whole transistor circuit in LP with the
+extracted core, against the model with its gates at the bias level. At -60, 0
+and +60 mV the transistors give -41.91, 0.00 and +41.91 LSB over 128 clocks
+and the model -40.97, 0.00 and +40.97 LSB, an error of 1.1 % of the span. The
+runs at -30 and +30 mV had not finished when this revision was written. The
+bench runs outside CI, because one run takes 75 to 101 minutes with the
+machine shared.
 
 Further figures from the same runs. Follower gate current (follower bench) in
 LP -3.9, +0.0008, -127 pA and in HR +1.1, +0.48, -7.3 pA at typ, slow and fast,
@@ -112,11 +131,13 @@ make test
 `make bench BENCH=name CORNER=slow` runs any other bench at one corner,
 `make rate` runs the time-point rate probe, and `make signoff` runs the whole
 sign-off of the converter as CI does (CI also runs `signoff run
-signoff/vco_core.toml` for the drawn core).
+signoff/vco_core.toml` for the drawn core). `make agree` runs the agree bench
+at typ, outside CI, and `make crossings` the crossing runs.
 
 The project needs these tools on the path: `signoff` (the sign-off command),
 ngspice 45 with its d_cosim and Icarus link, xschem, Magic, Icarus Verilog,
-GNU make and Python 3. Both commands install the Python packages of
+OpenROAD and Yosys with the OpenROAD flow scripts (`$FLOW_HOME`, default
+/opt/orfs/flow), GNU make and Python 3. Both commands install the Python packages of
 requirements.txt (numpy, scipy, pytest, matplotlib) with pip. The IHP SG13G2
 kit is expected under `$PDK_ROOT` (default /opt/pdk). Only a `signoff run`
 whose last line reads `SIGNOFF PASS` counts as signed off. A run that ends in
@@ -125,10 +146,15 @@ whose last line reads `SIGNOFF PASS` counts as signed off. A run that ends in
 
 ## Plots
 
-Both plots are generated files. doc/plots/tuning_typ.png is the tuning curve
-of one channel at the typical corner, from the schematic (`make tuning-plot`
-runs vcoadc/tuning.py). doc/plots/vco_core_layout.png is the drawn core
-(`make layout-plot` runs layout/plot.py on the GDS that `make layout` draws).
+Every plot is a generated file. doc/plots/model_tuning.png (tuning curves of
+ring P in both modes at the three corners), doc/plots/model_hr_sndr.png (HR
+SNDR against amplitude) and doc/plots/model_lp_spectrum.png (LP output
+spectrum at typ) come from the model bench: `make model-runs` runs it at each
+corner and `make model-plots` draws them from its saved results
+(model/plots.py). doc/plots/vco_core_layout.png is the drawn core (`make
+layout-plot` runs layout/plot.py on the GDS that `make layout` draws). The
+datasheet's results table, doc/results.rst, is written by `make results`
+(vcoadc/results.py) from the last sign-off run's tables.
 
 ## Files
 
@@ -139,20 +165,39 @@ runs vcoadc/tuning.py). doc/plots/vco_core_layout.png is the drawn core
 | layout/ | the Magic Tcl script that draws vco_core, and its plot script |
 | rtl/ | the logic in SystemVerilog, and its d_cosim top |
 | benches/ | ngspice benches, one deck each, and the rate probe |
-| vcoadc/ | Python measurements of the whole-converter benches |
+| vcoadc/ | Python measurements of the whole-converter benches, the agree bench and the results table |
+| model/ | the Python model of the converter and its command bench |
+| flow/ | the logic's OpenROAD flow script, constraints and figures |
 | tests/ | pytest tests, the logic's Icarus benches, planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | architecture, design review, design notes, datasheet |
 
 ## Run times
 
-Each ngspice run uses one thread. The figures above come from one `signoff
-run signoff/vcoadc.toml` on this machine (8 cores, 46 minutes of wall time
-and about 274 minutes of ngspice run time) with the extracted core, except
-the power bench's, which come from its rerun at typ once its LP run had moved
-to the settled gate level, and from one `signoff run signoff/vco_core.toml`
-(about 1.5 minutes). A clean clone's `.ci/run` took 2,657 s
-in the state described here (44.3 minutes of wall time, 268 minutes of CPU).
+Each ngspice run uses one thread. The transistor figures above come from one
+`signoff run signoff/vcoadc.toml` on this machine (8 cores, 46 minutes of wall
+time and about 274 minutes of ngspice run time) with the extracted core,
+before the model, agree and flow benches were added, except the power bench's,
+which come from its rerun at typ once its LP run had moved to the settled gate
+level, and from one `signoff run signoff/vco_core.toml` (about 1.5 minutes).
+No circuit, deck or cell of those benches has changed since.
+
+CI is not green in this revision. A clean clone's `.ci/run` of the first
+revision with the model and flow benches ran for 73 minutes before it
+was stopped. Its spec check failed, because three runs timed out with the
+machine overloaded (the model bench at slow after 20 minutes, system and
+system_hr at typ after 30), while two agree runs and the model bench's own
+second simulation ran beside CI's eight. The model bench now runs one
+simulation at a time, its HR staircase at slow takes a coarser step, and the
+model and system benches have 45-minute limits. A clean-clone CI of this
+revision was started and its result was not read before this revision was
+written.
+
+| bench | run time |
+|---|---|
+| model, alone | 3.8 min at typ, 6.8 min at slow (loaded machine), 2.5 min at fast |
+| flow | 14 min of wall time on two threads |
+| agree, one 128-clock LP run | 75 to 101 min with the machine shared |
 
 The whole converter holds about 380 PSP devices, and each device evaluation
 takes about 12 us, so run time is set by devices times time points. The rate
