@@ -251,7 +251,7 @@ their level from a shadow channel and holds them there through the operating
 point.
 The measured rates are in the README.
 
-The agree bench's five runs of 128 LP clocks take 75 to 100 minutes each with
+The agree bench's five runs of 128 LP clocks take 75 to 139 minutes each with
 the machine shared, longer than CI may take (it aims at 30 minutes and may not pass 60). It
 therefore runs outside CI (make agree), its configuration adds the bench to
 the converter's, and its row stays on the pending list with the figure of its

@@ -607,7 +607,9 @@ In the transistor runs the DC step comes a few microseconds after SETTLE
 falls, while the gates still sit at the bias level, where the ring runs at
 2.3 MHz. On an exponential tuning curve the gain scales with the frequency,
 so the model's gain was 40% high. The agree bench now sweeps the LP curve
-about the bias level and puts the model's gates there.
+about the bias level and puts the model's gates there. The largest error over the
+five inputs is then 1.13% of the span (typ, transistor runs of the agree
+deck and one model run, made one by one).
 
 Logic faults read as crashes
 ----------------------------

@@ -62,7 +62,7 @@ sign-off run listed under Run times.
 | LP rest of the slower ring, extracted core (1) | at least 1.6 MHz | 2.21 | 2.16 | 1.95 | core_rest | met on schematic bias cells, pending |
 | HR peak SNDR in 20 kHz, 3-sigma mismatch bounds (model) (2) | at least 66 dB (stretch 72) | 69.7 | 57.9 | 70.1 | model | unmet at slow, pending |
 | LP SNDR in 10 kHz, 25 mVp at 1 kHz (model) (2) | at least 44 dB | 62.2 | 62.2 | 60.5 | model | met in the bench runs, not yet in a sign-off run |
-| model agreement, LP mean code at five DC inputs (3) | within 2 % of span | 1.1 (3 of 5 inputs) | | | agree (make agree, outside CI) | pending |
+| model agreement, LP mean code at five DC inputs (3) | within 2 % of span | 1.13 | | | agree (make agree, outside CI) | pending |
 | logic flow: routing violations | 0 | 0 | | | flow | met (bench run, and the stopped CI's spec check) |
 | logic flow: setup and hold slack, slow library corner | at least 0 ns | 0.45, 0.35 | | | flow | met (bench run, and the stopped CI's spec check) |
 | logic flow: setup and hold slack, fast library corner | at least 0 ns | 0.78, 0.12 | | | flow | met (bench run, and the stopped CI's spec check) |
@@ -93,12 +93,13 @@ the front end's noise added, the model gives 67.0, 57.9 and 55.4 dB in HR and
 The flow rows come from one flow bench run of this revision (830 s of flow
 time, 1,642 cells, 23,243 um2 of cells).
 
-(3) The agree bench at typ, the whole transistor circuit in LP with the
-extracted core, against the model with its gates at the bias level. At -60, 0
-and +60 mV the transistors give -41.91, 0.00 and +41.91 LSB over 128 clocks
-and the model -40.97, 0.00 and +40.97 LSB, an error of 1.1 % of the span. The
-runs at -30 and +30 mV had not finished when this revision was written. The
-bench runs outside CI, because one run takes 75 to 101 minutes with the
+(3) The agree bench's runs at typ, the whole transistor circuit in LP with
+the extracted core, against the model with its gates at the bias level. At
+-60, -30, 0, +30 and +60 mV the transistors give -41.91, -20.85, 0.00, +20.84
+and +41.91 LSB over 128 clocks and the model -40.97, -20.35, 0.00, +20.35 and
++40.97 LSB, a largest error of 1.13 % of the span. The five transistor runs
+and the model's run were made one by one, not yet in one `make agree`. The
+bench runs outside CI, because one run takes 75 to 139 minutes with the
 machine shared.
 
 Further figures from the same runs. Follower gate current (follower bench) in
@@ -197,7 +198,7 @@ written.
 |---|---|
 | model, alone | 3.8 min at typ, 6.8 min at slow (loaded machine), 2.5 min at fast |
 | flow | 14 min of wall time on two threads |
-| agree, one 128-clock LP run | 75 to 101 min with the machine shared |
+| agree, one 128-clock LP run | 75 to 139 min with the machine shared |
 
 The whole converter holds about 380 PSP devices, and each device evaluation
 takes about 12 us, so run time is set by devices times time points. The rate
