@@ -413,8 +413,11 @@ class BlockResults:
 
     def gate(self, mode):
         """Gate level about which the curve was swept, settled or as just after SETTLE falls."""
-        front = self.front[mode]
-        return front.gate_v if self.level == "settled" else front.bias_v
+        return sweep_centre(self.front[mode], self.level)
+
+
+def sweep_centre(front, level):
+    return front.gate_v if level == "settled" else front.bias_v
 
 
 def simulate(corner, modes=("hr", "lp"), stage_noise=True, jobs=2, level="settled"):
@@ -433,8 +436,7 @@ def simulate(corner, modes=("hr", "lp"), stage_noise=True, jobs=2, level="settle
             front[mode], seconds[f"frontend_{mode}"] = run.result()
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        centre = {mode: front[mode].gate_v if level == "settled" else front[mode].bias_v for mode in modes}
-        tuning = {mode: pool.submit(run_tuning, corner, mode, centre[mode]) for mode in modes}
+        tuning = {mode: pool.submit(run_tuning, corner, mode, sweep_centre(front[mode], level)) for mode in modes}
         if stage_noise:
             stage_job = pool.submit(run_ngspice, stage_noise_deck(corner, front), corner.folder)
         curves = {}
