@@ -1,27 +1,24 @@
-agree: low-power conversion of one DC input from a settled start
+agree: low-power ring phases at one DC input, taps loaded by the shifter inputs
 * vcoadc.agree fills the corner's models and cells, the input and the project root.
 .include {header}
 .include {netlist}
 .include {root}/spice/vcoadc.sp
-.include {root}/spice/flop_load.sp
-.include {root}/spice/wireload.sp
-.include {root}/benches/logic_glue.sp
+.include {root}/spice/shifter_load.sp
+.include {root}/spice/vcoadc_analog.sp
 
-* The operating point is taken in LP with the logic in reset, so SETTLE holds
-* both gates at the LP bias, and tap 0 of each ring is held low so that the
-* rings and shifters start decided. The logic is the build with two-clock
-* settle counts, so VALID rises on the eighth clock edge after reset release
-* (5.86 us). The input is applied about one clock later, because the
-* microphone capacitance blocks DC.
+* The bench drives SETTLE as the logic's build with two-clock settle counts
+* does: high through the operating point and falling on the fourth rising
+* clock edge, with the input applied about five clocks later, because the
+* microphone capacitance blocks DC. The phases are counted at the bench
+* clock's rising edges, which no transistor here sees, so the clock itself is
+* left out.
 .param period = {1/1.28meg}
-.param release = 50n
+.param settle_fall = {3.5*period}
 .param tstep = {tstep}
 .param vin = {vin}
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-vrst rst_n 0 pwl(0 0 {release} 0 {release+2n} {vddd})
-vmode mode 0 0
 
 * IREF from a PMOS mirror on VDDA, its gate line decoupled to VDDA
 xmref pref pref vdda vdda sg13_lv_pmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -37,35 +34,29 @@ cmicn vmn inn 1.5p
 cpadp inp 0 0.3p
 cpadn inn 0 0.3p
 
-* bench clock with 1 ns edges through a source impedance
-vclk clk_s 0 pulse(0 {vddd} {period/2} 1n 1n {period/2-1n} {period})
-rclk clk_s clk 1k
+* logic levels through a source impedance: LP, SETTLE as above
+vsettle settle_s 0 pwl(0 {vddd} {settle_fall} {vddd} {settle_fall+1n} 0)
+rsettle settle_s settle_l 1k
+vmode mode_s 0 0
+rmode mode_s mode_l 1k
 
-xdut inp inn iref clk clkb settle_l mode_l
-+ ph_p sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12 sp13 sp14 sp15 sp16 sp17 sp18 sp19 sp20
-+ ph_n sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15 sn16 sn17 sn18 sn19 sn20
-+ vdda vddd 0 vcoadc
+xdut inp inn iref settle_l mode_l
++ tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19 tp20
++ tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 tn20
++ vrp vrn vdda vddd 0 vcoadc_analog
 
-.ic v(xdut.tp0)=0 v(xdut.tn0)=0
+.ic v(tp0)=0 v(tn0)=0
 
-.model logic d_cosim simulation="ivlng" sim_args=["{root}/build/logic/vcoadc_logic_settled.vvp"] delay=10p
-xlogic
-+ ph_p sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12 sp13 sp14 sp15 sp16 sp17 sp18 sp19 sp20
-+ ph_n sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15 sn16 sn17 sn18 sn19 sn20
-+ clkb rst_n mode settle_l mode_l valid code0 code1 code2 code3 code4 code5 code6 code7 vddd vcoadc_digital
-
-* ngspice lowers trtol to 1 in a deck with XSPICE devices unless xtrtol is
-* set. We set 3, which keeps the LP ring frequency within 0.1% of trtol 1 and
-* takes 38% fewer time points.
+* The 2 ns print step is also the largest time step, as in the model's LP
+* tuning runs. With 5 ns the ring frequencies came out up to 3% low.
 .option method=gear reltol=1e-3
 .control
 set num_threads=1
-set xtrtol=3
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vmp) v(vmn)
-tran 5n {tstop}
-wrdata agree.dat v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vmp) v(vmn)
+save v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15) v(tp16) v(tp17) v(tp18) v(tp19) v(tp20) v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14) v(tn15) v(tn16) v(tn17) v(tn18) v(tn19) v(tn20) v(vrp) v(vrn) v(vmp) v(vmn)
+tran 2n {tstop}
+wrdata agree.dat v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15) v(tp16) v(tp17) v(tp18) v(tp19) v(tp20) v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14) v(tn15) v(tn16) v(tn17) v(tn18) v(tn19) v(tn20) v(vrp) v(vrn) v(vmp) v(vmn)
 rusage all
 .endc
 .end

@@ -16,7 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 # taps of ring P inside the converter's subcircuit
-TAPS = [f"v(xdut.tp{index})" for index in range(21)]
+TAPS = [f"v(tp{index})" for index in range(21)]
 
 # Gate sweeps about the settled bias level. A step settles for a fixed time
 # plus settle_periods of its own periods, then lasts 1.3 periods, so that every
@@ -325,14 +325,14 @@ def tuning_deck(corner, mode, name, times, gates, stop, step=None):
 
     step = STEP[mode] if step is None else step
     lines = deck_head(corner, f"model: tuning curve of ring P, {mode.upper()}",
-                      "spice/vcoadc.sp", "spice/flop_load.sp", "spice/wireload.sp")
+                      "spice/vcoadc.sp", "spice/shifter_load.sp", "spice/vcoadc_analog.sp")
     lines += [f".param hr={1 if mode == 'hr' else 0}",
               f"vgp gp 0 pwl({' '.join(corners)})",
               f".include {ROOT / 'benches/model/tuning.sp'}",
               ".control", "set num_threads=1",
-              "save " + " ".join(TAPS) + " v(xdut.vrp)",
+              "save " + " ".join(TAPS) + " v(vrp)",
               f"tran {step:.4g} {stop:.6g}",
-              f"wrdata {name}.txt " + " ".join(TAPS) + " v(xdut.vrp)",
+              f"wrdata {name}.txt " + " ".join(TAPS) + " v(vrp)",
               "rusage totiter tranpoints",
               ".endc", ".end"]
     return write(corner.folder / f"{name}.sp", lines)

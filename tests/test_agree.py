@@ -1,3 +1,4 @@
+import re
 import sys
 import types
 
@@ -149,10 +150,11 @@ def test_error_bad_means_fail(transistor, model):
 
 
 def test_deck_has_every_field(tmp_path):
-    text = agree.deck_text(0.03, tmp_path / "header.spice", tmp_path / "cells.spice")
+    text = agree.deck_text(0.03, tmp_path / "header.spice", tmp_path / "cells.spice",
+                           template=agree.DECKS["whole"], circuit="whole")
     assert "{" + "vin}" not in text and "{root}" not in text
     assert ".param vin = 0.03" in text
-    assert f"tran 5n {agree.stop_time():.9g}" in text
+    assert f"tran 5n {agree.stop_time(circuit='whole'):.9g}" in text
 
 
 def test_template_without_a_field_fails(tmp_path):
@@ -166,7 +168,7 @@ def test_record_covers_the_window():
     # the stop time leaves at least one falling edge after the last code's rising edge
     last_rise = agree.RELEASE + (agree.STEP_CLOCKS + measure.LATENCY + 1 + agree.WAIT_CODES
                                  + agree.CLOCKS) * PERIOD
-    assert agree.stop_time() - last_rise > PERIOD / 2
+    assert agree.stop_time(circuit="whole") - last_rise > PERIOD / 2
 
 
 def test_command_without_signoff_fails(monkeypatch, capsys):
@@ -230,3 +232,140 @@ def test_missing_log_fails(tmp_path):
 def test_clean_log_passes(tmp_path):
     (tmp_path / "agree.log").write_text("Circuit: agree\nReducing trtol to 1\nTransient timepoints = 10\n")
     agree.check_log(tmp_path)
+
+
+# Phases counted on the analog transistors
+
+STEP = 2e-9
+SUPPLY = 0.35
+
+
+def ring_taps(time, frequency, start=0.0, edge=4e-9):
+    """Taps of an ideal 21-stage ring: tap k switches k tap delays after tap 0,
+    every half period, with alternating sense, on linear edges."""
+    taps = []
+    for index in range(21):
+        position = (time * frequency + start - index / 42) % 1.0
+        rising = np.clip(position / (edge * frequency), 0, 1)
+        falling = np.clip((position - 0.5) / (edge * frequency), 0, 1)
+        level = np.where(position < 0.5, rising, 1 - falling)
+        if index % 2:
+            level = 1 - level
+        taps.append(level * SUPPLY)
+    return taps
+
+
+def phase_record(frequency_p, frequency_n, clocks, vin=0.03, step_slot=3):
+    stop = (step_slot + 4 + agree.WAIT_CODES + clocks) * PERIOD
+    time = np.arange(0, stop, STEP)
+    waves = {"time": time, "v(vrp)": np.full(len(time), SUPPLY), "v(vrn)": np.full(len(time), SUPPLY)}
+    for ring, frequency, start in (("p", frequency_p, 0.1), ("n", frequency_n, 0.6)):
+        for index, tap in enumerate(ring_taps(time, frequency, start)):
+            waves[f"v(t{ring}{index})"] = tap
+    start = step_slot * PERIOD
+    level = np.where(time >= start, vin, 0.0)
+    waves["v(vmp)"] = level / 2
+    waves["v(vmn)"] = -level / 2
+    return waves, start
+
+
+def test_phase_known_answer():
+    # 0.5 MHz apart at a 1.28 MHz clock: 0.5 / 1.28 * 42 = 16.41 LSB a code
+    waves, start = phase_record(2.5e6, 2.0e6, clocks=32)
+    mean = agree.phase_window_mean(waves, 0.03, start, clocks=32)
+    assert mean == pytest.approx(0.5 / 1.28 * 42, abs=2 / 32)
+
+
+def test_phase_channel_order():
+    waves, start = phase_record(2.0e6, 2.5e6, clocks=32)
+    mean = agree.phase_window_mean(waves, 0.03, start, clocks=32)
+    assert mean == pytest.approx(-0.5 / 1.28 * 42, abs=2 / 32)
+
+
+def test_phase_count_of_one_ring():
+    # a ring at 2.56 MHz advances two periods, 84 tap events, a clock
+    waves, start = phase_record(2.56e6, 2.0e6, clocks=8)
+    time = waves["time"]
+    instants = agree.clock_edges(time[-1])[10:14]
+    taps = [waves[f"v(tp{index})"] for index in range(21)]
+    phase = agree.ring_phase(time, taps, waves["v(vrp)"], instants)
+    assert np.diff(phase) == pytest.approx([84, 84, 84], abs=1)
+
+
+def test_phase_codes_wrap_as_the_logic():
+    # P gains 100 events a clock on N, past the window's 83, and reads 100 - 168
+    phase_p = np.arange(5) * 180
+    phase_n = np.arange(5) * 80
+    assert list(agree.phase_codes(phase_p, phase_n)) == [-68] * 4
+    assert list(agree.phase_codes(phase_n, phase_p)) == [68] * 4
+
+
+def test_phase_window_follows_the_step():
+    # the input steps at slot 3; the first code of the window opens on the
+    # edge after the step plus WAIT_CODES
+    edges = agree.clock_edges(20 * PERIOD)
+    first = agree.first_code(edges, 3 * PERIOD)
+    assert edges[first] == pytest.approx((3.5 + agree.WAIT_CODES) * PERIOD)
+
+
+def test_phase_stuck_tap_fails():
+    waves, start = phase_record(2.5e6, 2.0e6, clocks=16)
+    waves["v(tn7)"] = np.full(len(waves["time"]), SUPPLY)
+    with pytest.raises(measure.MeasureError, match="never reaches|switched"):
+        agree.phase_window_mean(waves, 0.03, start, clocks=16)
+
+
+def test_phase_tap_that_misses_events_fails():
+    waves, start = phase_record(2.5e6, 2.0e6, clocks=16)
+    late = waves["time"] > 8 * PERIOD
+    waves["v(tp4)"] = np.where(late, 0.0, waves["v(tp4)"])
+    with pytest.raises(measure.MeasureError, match="switched"):
+        agree.phase_window_mean(waves, 0.03, start, clocks=16)
+
+
+def test_phase_short_record_fails():
+    waves, start = phase_record(2.5e6, 2.0e6, clocks=16)
+    with pytest.raises(measure.MeasureError, match="of 32 codes"):
+        agree.phase_window_mean(waves, 0.03, start, clocks=32)
+
+
+def test_phase_missing_tap_fails():
+    waves, start = phase_record(2.5e6, 2.0e6, clocks=16)
+    del waves["v(tp20)"]
+    with pytest.raises(measure.MeasureError, match="tp20"):
+        agree.phase_window_mean(waves, 0.03, start, clocks=16)
+
+
+def test_phase_wrong_input_fails():
+    waves, start = phase_record(2.5e6, 2.0e6, clocks=16)
+    with pytest.raises(measure.MeasureError, match="input"):
+        agree.phase_window_mean(waves, -0.03, start, clocks=16)
+
+
+def test_phase_garbled_time_fails():
+    waves, start = phase_record(2.5e6, 2.0e6, clocks=16)
+    waves["time"] = waves["time"].copy()
+    waves["time"][100] = waves["time"][99]
+    with pytest.raises(measure.MeasureError, match="time"):
+        agree.phase_window_mean(waves, 0.03, start, clocks=16)
+
+
+def test_phase_modulus_is_the_logic():
+    # the decoder's phase modulus in the RTL, as a count of ring periods
+    text = (agree.ROOT / "rtl" / "vcoadc_f2d.sv").read_text()
+    match = re.search(r"PHASES\s*=\s*(\d+)\s*\*\s*PERIOD", text)
+    assert match and int(match.group(1)) == agree.PERIOD_COUNTS
+
+
+def test_analog_deck_has_every_field(tmp_path):
+    text = agree.deck_text(0.03, tmp_path / "h", tmp_path / "n", template=agree.DECKS["analog"])
+    for field in ("header", "netlist", "root", "vin", "tstep", "tstop"):
+        assert "{" + field + "}" not in text
+    assert ".param vin = 0.03" in text
+    assert f"tran 2n {agree.stop_time(circuit='analog'):.9g}" in text
+
+
+def test_analog_record_covers_the_window():
+    edges = agree.clock_edges(agree.stop_time(circuit="analog"))
+    first = agree.first_code(edges, agree.step_time())
+    assert len(edges) >= first + agree.CLOCKS + 1

@@ -14,7 +14,8 @@ import numpy as np
 from vcoadc import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "agree.sp"
+DECKS = {"analog": ROOT / "benches" / "agree.sp", "whole": ROOT / "benches" / "agree_full.sp"}
+DECK = DECKS["analog"]
 
 # Differential inputs at the microphone. The LP step from -20 to +20 mV is
 # about 27 LSB at typ, so these reach about 41 LSB each side and leave the
@@ -30,6 +31,18 @@ STEP_EDGE = 20e-9
 # codes skipped once both phase samples of a code see the new input
 WAIT_CODES = 2
 
+# the logic's phase: 42 tap events a ring period, counters of four periods
+TAP_EVENTS = 42
+PERIOD_COUNTS = 4
+PHASES = PERIOD_COUNTS * TAP_EVENTS
+
+# A tap has switched once it passes these shares of its ring supply, and its
+# event is timed where it crossed half the supply.
+LOW, MIDDLE, HIGH = 0.3, 0.5, 0.7
+
+# taps of one ring may differ by one event at the record's ends
+TAP_SPREAD = 2
+
 # a sampled logic level must lie this close to a rail, as a share of VDDD
 RAIL_MARGIN = 0.2
 
@@ -44,13 +57,104 @@ def step_time():
     return RELEASE + STEP_CLOCKS * PERIOD
 
 
-def stop_time(clocks=CLOCKS):
-    """End of the record: the clock edge after the last code of the window, and a little more."""
+def stop_time(clocks=CLOCKS, circuit="analog"):
+    """End of the record, a little after the last clock edge that the window needs."""
+    if circuit == "analog":
+        edges = clock_edges(RELEASE + (STEP_CLOCKS + 4 + WAIT_CODES + clocks) * PERIOD)
+        return float(edges[first_code(edges, step_time()) + clocks]) + 50e-9
     last_edge = STEP_CLOCKS + measure.LATENCY + 1 + WAIT_CODES + clocks + 1
     return RELEASE + last_edge * PERIOD + 50e-9
 
 
-def deck_text(vin, header, netlist, clocks=CLOCKS, template=DECK, root=ROOT):
+def clock_edges(stop):
+    """Rising edges of the bench clock up to stop: it starts low for half a period."""
+    return np.arange(PERIOD / 2, stop, PERIOD)
+
+
+def first_code(edges, start, wait=WAIT_CODES):
+    """Index of the edge that opens the window's first code: the first whose
+    phase sample sees the input applied at start, and wait codes more."""
+    settled = np.nonzero(edges > start + STEP_EDGE)[0]
+    if len(settled) == 0:
+        raise measure.MeasureError("no clock edge after the input step")
+    return int(settled[0]) + wait
+
+
+def tap_events(time_axis, tap, supply):
+    """Times at which one tap switched, either way, from its level as a share of its ring supply."""
+    if np.any(supply <= 0):
+        raise measure.MeasureError("the ring supply is not positive")
+    share = tap / supply
+    state = np.where(share > HIGH, 1, np.where(share < LOW, 0, -1))
+    known = np.nonzero(state >= 0)[0]
+    if len(known) == 0:
+        raise measure.MeasureError("a tap never reaches a logic level")
+    held = np.maximum.accumulate(np.where(state >= 0, np.arange(len(state)), known[0]))
+    state = state[held]
+    switched = np.nonzero(np.diff(state))[0] + 1
+
+    above = share > MIDDLE
+    passes = np.nonzero(above[:-1] != above[1:])[0]
+    last = np.searchsorted(passes + 1, switched, side="right") - 1
+    if np.any(last < 0):
+        raise measure.MeasureError("a tap switched without crossing half its supply")
+    index = passes[last]
+    t0, t1 = time_axis[index], time_axis[index + 1]
+    s0, s1 = share[index], share[index + 1]
+    return t0 + (MIDDLE - s0) * (t1 - t0) / (s1 - s0)
+
+
+def ring_phase(time_axis, taps, supply, instants):
+    """Each instant's count of tap events since the record began, in 1/42 of a ring period.
+
+    A ring of 21 inverters switches one tap at a time, so the count rises by
+    42 a period. Every tap must show nearly the same count, or a tap is stuck
+    or the record is garbled."""
+    counts = np.array([np.searchsorted(tap_events(time_axis, tap, supply), instants, side="left")
+                       for tap in taps])
+    spread = counts[:, -1] - counts[:, 0]
+    if np.max(spread) - np.min(spread) > TAP_SPREAD:
+        raise measure.MeasureError(
+            f"taps switched {int(np.min(spread))} to {int(np.max(spread))} times over the record")
+    return counts.sum(axis=0)
+
+
+def phase_codes(phase_p, phase_n):
+    """Codes as the logic forms them: each ring's phase mod 168, its first
+    difference mod 168, and P minus N read as -84 to 83."""
+    states_p = np.mod(phase_p, PHASES)
+    states_n = np.mod(phase_n, PHASES)
+    advance_p = np.mod(np.diff(states_p), PHASES)
+    advance_n = np.mod(np.diff(states_n), PHASES)
+    return np.mod(advance_p - advance_n + PHASES // 2, PHASES) - PHASES // 2
+
+
+def phase_window_mean(waves, vin, start, clocks=CLOCKS, wait=WAIT_CODES):
+    """Mean of exactly `clocks` codes, counted from both rings' taps at the
+    bench clock's rising edges, that follow the input applied at `start`."""
+    time_axis = measure.column(waves, "time")
+    if len(time_axis) < 2 or np.any(np.diff(time_axis) <= 0):
+        raise measure.MeasureError("time is not increasing")
+    edges = clock_edges(time_axis[-1])
+    first = first_code(edges, start, wait)
+    if len(edges) < first + clocks + 1:
+        raise measure.MeasureError(f"only {max(len(edges) - first - 1, 0)} of {clocks} codes in the record")
+    instants = edges[first:first + clocks + 1]
+
+    differential = measure.column(waves, "v(vmp)") - measure.column(waves, "v(vmn)")
+    seen = measure.sample(time_axis, differential, instants)
+    if np.any(np.abs(seen - vin) > measure.LEVEL_TOLERANCE):
+        raise measure.MeasureError(f"the input is not {vin * 1e3:g} mV over the window")
+
+    phases = {}
+    for ring in ("p", "n"):
+        taps = [measure.column(waves, f"v(t{ring}{index})") for index in range(TAP_EVENTS // 2)]
+        supply = measure.column(waves, f"v(vr{ring})")
+        phases[ring] = ring_phase(time_axis, taps, supply, instants)
+    return float(np.mean(phase_codes(phases["p"], phases["n"])))
+
+
+def deck_text(vin, header, netlist, clocks=CLOCKS, template=DECK, root=ROOT, circuit="analog"):
     text = pathlib.Path(template).read_text()
     fields = {
         "{header}": str(header),
@@ -58,7 +162,7 @@ def deck_text(vin, header, netlist, clocks=CLOCKS, template=DECK, root=ROOT):
         "{root}": str(root),
         "{vin}": f"{vin:.6g}",
         "{tstep}": f"{step_time():.9g}",
-        "{tstop}": f"{stop_time(clocks):.9g}",
+        "{tstop}": f"{stop_time(clocks, circuit):.9g}",
     }
     for key, value in fields.items():
         if key not in text:
@@ -194,6 +298,9 @@ def main(argv=None):
     parser.add_argument("--reuse", action="store_true", help="read the runs already in $SIGNOFF_DIR")
     parser.add_argument("--inputs", type=float, nargs="+", metavar="MV",
                         help="differential inputs in mV (the row needs the default five)")
+    parser.add_argument("--circuit", choices=sorted(DECKS), default="analog",
+                        help="analog: phases counted on the analog transistors (the row); "
+                             "whole: codes of the whole circuit with its logic")
     args = parser.parse_args(argv)
     started = time.monotonic()
 
@@ -214,7 +321,8 @@ def main(argv=None):
         if not args.reuse:
             for folder, vin in zip(folders, inputs):
                 folder.mkdir(parents=True, exist_ok=True)
-                text = deck_text(vin, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], args.clocks)
+                text = deck_text(vin, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], args.clocks,
+                                 template=DECKS[args.circuit], circuit=args.circuit)
                 (folder / "agree.sp").write_text(text)
 
         # five transistor runs and the model's block runs side by side
@@ -236,7 +344,10 @@ def main(argv=None):
             for folder, vin in zip(folders, inputs):
                 try:
                     waves = measure.read_wrdata(folder / "agree.dat")
-                    transistor.append(window_mean(waves, vddd, vin, step_time(), args.clocks))
+                    if args.circuit == "analog":
+                        transistor.append(phase_window_mean(waves, vin, step_time(), args.clocks))
+                    else:
+                        transistor.append(window_mean(waves, vddd, vin, step_time(), args.clocks))
                 except measure.MeasureError as error:
                     raise AgreeError(f"{folder.name}: {error}") from error
             for folder, mean in zip(folders, transistor):
