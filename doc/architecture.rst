@@ -216,9 +216,10 @@ need records far longer than a transistor run. The model bench simulates its
 inputs at each corner: the settled gate level of a schematic channel in each
 mode, the front end's operating point, microphone-to-gate gain and
 input-referred .noise through the extracted core, one vco_stage's .noise, and
-a staircase of gate levels on ring P of the converter's own netlist (extracted
-core, 42 shifters, flip-flop and wire loads). Ring N is held still during the
-staircase, because two rings at the same frequency pull each other.
+a staircase of gate levels on ring P of the converter's analog transistors
+(bias, pseudo-resistors, extracted core, each tap loaded by its shifter's
+input devices and wire). Ring N is held still during the staircase, because
+two rings at the same frequency pull each other.
 
 Each ring is then a PFM encoder. Its phase is the integral of f(v_gate(t)),
 with the tuning curve fitted to the staircase and never extrapolated, plus
@@ -241,9 +242,9 @@ One PSP evaluation costs about 12 us, so a run's cost is set by its devices and
 its time points. The whole converter holds about 380 PSP devices. The bridges
 about double the time points in LP, because ngspice tightens trtol to 1 in any
 deck with an XSPICE device. The control variable xtrtol sets it back to 3 in
-the agree bench, which is LP only and where that moves the ring frequency by
-less than 0.1%. In HR it moves the ring by 0.5%, so the other benches keep
-trtol 1. Every whole-circuit bench starts from the supply
+every LP-only whole-circuit run (system and the whole-circuit agree deck),
+where that moves the ring frequency by less than 0.1%. In HR it moves the
+ring by 0.5%, so system_hr and modechange keep trtol 1. Every whole-circuit bench starts from the supply
 ramp or from an operating point with tap 0 of each ring held low, so rings and
 shifters start decided, and every bench uses gear integration at reltol 1e-3.
 Where the gates settle through the pseudo-resistors, the rest bench takes
@@ -251,12 +252,23 @@ their level from a shadow channel and holds them there through the operating
 point.
 The measured rates are in the README.
 
-The agree bench's five runs of 128 LP clocks take 75 to 139 minutes each with
-the machine shared, longer than CI may take (it aims at 30 minutes and may not pass 60). It
-therefore runs outside CI (make agree), its configuration adds the bench to
-the converter's, and its row stays on the pending list with the figure of its
-last run. The model bench takes about 3 minutes at typ and 13 at slow, where
-the HR rings run at 3.3 MHz and the tuning staircase needs 7.8 us.
+Five 128-clock LP runs of the whole circuit with its logic took 75 to 139
+minutes each with the machine shared, far more than CI has (it aims at 30
+minutes and may not pass 60). The mean of 128 codes depends only on each
+ring's phase at the two ends of the record, because the first differences
+telescope. The agree bench therefore simulates the analog transistors that
+the model stands for (vcoadc_analog: bias, pseudo-resistors, extracted core,
+and each tap loaded by its shifter's input devices and wire) and counts each
+ring's phase at every bench clock edge from its tap crossings, in 42nds of a
+period, as the logic decodes it. Rest and mismatch load the taps the same
+way. The shifters and the logic are held to the same arithmetic by the
+whole-circuit benches (system, system_hr, modechange), which print the codes
+that the logic makes. The whole-circuit agree deck stays as a make target
+(make agree-full).
+
+The ring runs of the agree bench and the model's LP tuning take a 2 ns
+largest time step, because a 5 ns step read the LP ring frequencies up to 3%
+low against reltol 1e-4.
 
 Verification
 ------------
@@ -264,7 +276,7 @@ Verification
 ============ ============================================ ============================== ==========
 bench        kind                                         figures                        corners
 ============ ============================================ ============================== ==========
-rest         bias, pseudores, core, shifters, LP at rest  lp_rest_p_mhz, lp_rest_n_mhz,  all
+rest         bias, pseudores, core, shifter inputs, LP    lp_rest_p_mhz, lp_rest_n_mhz,  all
                                                           lp_release_mhz
 noise        .noise, HR, extracted core with its rings    hr_noise_1k_nv                 all
              held still, terms by block
@@ -277,10 +289,11 @@ mismatch     bias and core, 30 seeded samples             offsets, gain mismatch
 shifter      one ring with a shifter on every tap         hr_skew_ns, lp_toggles         all
 settle       LP to HR change, both gates                  settle_error_mv                all
 model        command: tuning curves of ring P on the      hr_peak_sndr_db, lp_sndr_db,   all
-             extracted core with its shifters, stage      and both with the front end's
-             .noise, front-end .noise, then the model     noise
-agree        command: five whole-circuit LP runs against  agree_error_pct                typical,
-             the model, at the bias level                                                outside CI
+             analog transistors, stage .noise,            and both with the front end's
+             front-end .noise, then the model             noise
+agree        command: five LP runs of 128 clocks on the   agree_error_pct                typical
+             analog transistors, ring phases counted at
+             the clock edges, against the model
 logic        command: Icarus benches                      failures, reset_unknown        none
 flow         command: stock OpenROAD flow, both library   route_violations, setup and    none
              corners, 5% derate                           hold slack at slow and fast

@@ -643,3 +643,72 @@ period (1/200 of it, never under 0.2 ns), which leaves typ and fast unchanged
 and takes the slow bench from 13.2 to 6.8 minutes. The HR peak SNDR at slow
 moved from 58.6 to 57.9 dB and its rest frequency by 1%. The model and system
 benches have 45-minute limits.
+
+Agree bench on the analog transistors
+-------------------------------------
+
+One 128-clock LP run of the whole circuit with its logic took 75 to 139
+minutes with the machine shared, so five of them could never fit in CI. The
+mean of 128 codes is set by each ring's phase at the two ends of the record,
+because the first differences telescope, so the agree bench now simulates
+only what the model stands for: the bias generator, both pseudo-resistors, the
+extracted core and each tap loaded by its shifter's input devices and wire
+(vcoadc_analog). The bench drives SETTLE as the logic's settled build does and
+counts each ring's phase at every rising edge of the bench clock. A tap has
+switched once it passes 70% (or 30%) of its ring supply, its event is timed
+where it crossed half the supply, and the 42 events of a period are summed
+over the 21 taps. The phases then go through the logic's arithmetic (mod 168,
+first difference, P minus N read as -84 to 83). A tap whose event count
+strays from the others by more than two fails the run, so a stuck tap or a
+garbled record cannot pass as a code.
+
+The whole-circuit deck stays as `make agree-full`, outside CI.
+
+Time step of the ring runs
+--------------------------
+
+The first agree runs used a 5 ns print step, which ngspice also takes as the
+largest time step, and read 37.3 LSB at +60 mV over 16 clocks. The same run at
+reltol 1e-4 read 39.9 LSB, because the LP ring frequencies came out up to 3%
+low with the coarse step. At +60 mV over 16 clocks (typ, ring P and N after
+the step, differential frequency):
+
+=============================== ============ ================ =========
+run                             ring P (MHz) ring N (MHz)     run time
+=============================== ============ ================ =========
+reltol 1e-3, 5 ns               2.870        1.720            116 s
+reltol 1e-3, largest step 2 ns  2.936        1.734            211 s
+reltol 3e-4, 5 ns               2.934        1.733            358 s
+reltol 1e-3, trtol 1, 5 ns      2.948        1.735            438 s
+reltol 1e-4, 5 ns               2.951        1.736            371 s
+=============================== ============ ================ =========
+
+Run times are with the machine shared. The agree bench now takes a 2 ns
+step, which is also the step of the model's LP tuning runs, and reads the
+differential frequency about 1% low against reltol 1e-4.
+
+Tap load of the shifter row
+---------------------------
+
+A tap load made of the shifter's input devices with every drain at VSS reads
+the LP gain 1.2% lower than one whose INN device has its drain at VDDD. In
+the mirror-comparator shifter the INP device pulls x low while it conducts,
+but the INN device's drain sits at the mirror diode, so it is in saturation
+and carries less channel charge on its gate. Each input device of the load now
+has its drain where the cell's own node sits while that device conducts. With
+reltol 1e-4 the analog circuit with this load and the circuit with the 42
+shifters, their flip-flop loads and wires (no logic, clock parked) give 1.215
+and 1.225 MHz of differential frequency at +60 mV (typ, 16 clocks), 0.9%
+apart.
+
+The model's tuning runs on the analog circuit
+---------------------------------------------
+
+The first agree bench in CI form missed its row by a little, 2.03% (model
+41.01 LSB against 39.41 at +60 mV, typ). The model's LP tuning curve had been
+swept on the converter with its 42 shifters, while the agree bench loads the
+taps with the shifter inputs. The model now sweeps its tuning curves on the
+same analog circuit, which the model stands for, and its mean codes at the
+five inputs fall to +-40.51 and +-20.21 LSB, so the error is 1.41% (the same
+five transistor runs). The model bench also runs faster, because the
+staircases no longer simulate the shifters.

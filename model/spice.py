@@ -21,10 +21,12 @@ TAPS = [f"v(tp{index})" for index in range(21)]
 # Gate sweeps about the settled bias level. A step settles for a fixed time
 # plus settle_periods of its own periods, then lasts 1.3 periods, so that every
 # tap shows one whole period. VRING settles within nanoseconds in HR at
-# typical but takes periods where the follower runs in weak inversion.
+# typical but takes periods where the follower runs in weak inversion. Where
+# the HR gate settles low (slow corner) the ring slows about 6.5 times over the
+# lower half of the sweep, so the HR steps are planned for 8.
 SWEEPS = {
     "hr": {"half_span": 0.12, "points": 9, "settle": 15e-9, "settle_periods": 0.5, "rest_stop": 300e-9,
-           "step_periods": 1.3, "bottom_period": 3.0},
+           "step_periods": 1.3, "bottom_period": 8.0},
     "lp": {"half_span": 0.03, "points": 7, "settle": 100e-9, "settle_periods": 0.0, "rest_stop": 0.9e-6,
            "step_periods": 1.3, "bottom_period": 1.6},
 }
