@@ -1,4 +1,18 @@
 core_rest: LP rest frequency of both rings of the drawn core, gates at the LP bias level
+.include ../spice/shifter_load.sp
+
+* The drawn core's configuration lists vco_core alone, so this row is judged
+* on the extracted core. The bias generator and pseudo-resistors come from
+* their xschem netlists, which are written as top cells, so we wrap each in
+* its subcircuit here with the ports of its symbol. The bias generator's
+* netlist carries the vco_stage that its replica uses.
+.subckt biasgen IREF MODE BIAS VDDA VDDD VSS
+.include ../build/cells/biasgen.spice
+.ends biasgen
+
+.subckt pseudores BIAS GATE SETTLE VDDD VSS
+.include ../build/cells/pseudores.spice
+.ends pseudores
 
 * SETTLE is held high, so the pseudo-resistor's switch puts each gate at the
 * LP bias level. Tap 0 of each ring is held low in the operating point, so
@@ -35,147 +49,23 @@ xcore gp gn
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 tn20
 + vrp vrn vdda 0 vco_core
 
-* Each tap drives input INP of one shifter and INN of the one before, so it
-* carries both input gates, with their drains held at VSS, and about 10 fF of
-* wire to the shifter row as a kit MIM capacitor.
-
-* ring P tap loads
-xinpp0 0 tp0 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnp0 0 tp0 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwp0 tp0 0 cap_cmim w=2.6u l=2.6u
-xinpp1 0 tp1 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnp1 0 tp1 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwp1 tp1 0 cap_cmim w=2.6u l=2.6u
-xinpp2 0 tp2 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnp2 0 tp2 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwp2 tp2 0 cap_cmim w=2.6u l=2.6u
-xinpp3 0 tp3 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnp3 0 tp3 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwp3 tp3 0 cap_cmim w=2.6u l=2.6u
-xinpp4 0 tp4 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnp4 0 tp4 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwp4 tp4 0 cap_cmim w=2.6u l=2.6u
-xinpp5 0 tp5 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnp5 0 tp5 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwp5 tp5 0 cap_cmim w=2.6u l=2.6u
-xinpp6 0 tp6 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnp6 0 tp6 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwp6 tp6 0 cap_cmim w=2.6u l=2.6u
-xinpp7 0 tp7 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnp7 0 tp7 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwp7 tp7 0 cap_cmim w=2.6u l=2.6u
-xinpp8 0 tp8 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnp8 0 tp8 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwp8 tp8 0 cap_cmim w=2.6u l=2.6u
-xinpp9 0 tp9 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnp9 0 tp9 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwp9 tp9 0 cap_cmim w=2.6u l=2.6u
-xinpp10 0 tp10 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnp10 0 tp10 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwp10 tp10 0 cap_cmim w=2.6u l=2.6u
-xinpp11 0 tp11 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnp11 0 tp11 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwp11 tp11 0 cap_cmim w=2.6u l=2.6u
-xinpp12 0 tp12 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnp12 0 tp12 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwp12 tp12 0 cap_cmim w=2.6u l=2.6u
-xinpp13 0 tp13 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnp13 0 tp13 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwp13 tp13 0 cap_cmim w=2.6u l=2.6u
-xinpp14 0 tp14 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnp14 0 tp14 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwp14 tp14 0 cap_cmim w=2.6u l=2.6u
-xinpp15 0 tp15 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnp15 0 tp15 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwp15 tp15 0 cap_cmim w=2.6u l=2.6u
-xinpp16 0 tp16 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnp16 0 tp16 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwp16 tp16 0 cap_cmim w=2.6u l=2.6u
-xinpp17 0 tp17 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnp17 0 tp17 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwp17 tp17 0 cap_cmim w=2.6u l=2.6u
-xinpp18 0 tp18 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnp18 0 tp18 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwp18 tp18 0 cap_cmim w=2.6u l=2.6u
-xinpp19 0 tp19 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnp19 0 tp19 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwp19 tp19 0 cap_cmim w=2.6u l=2.6u
-xinpp20 0 tp20 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnp20 0 tp20 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwp20 tp20 0 cap_cmim w=2.6u l=2.6u
-
-* ring N tap loads
-xinpn0 0 tn0 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnn0 0 tn0 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwn0 tn0 0 cap_cmim w=2.6u l=2.6u
-xinpn1 0 tn1 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnn1 0 tn1 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwn1 tn1 0 cap_cmim w=2.6u l=2.6u
-xinpn2 0 tn2 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnn2 0 tn2 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwn2 tn2 0 cap_cmim w=2.6u l=2.6u
-xinpn3 0 tn3 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnn3 0 tn3 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwn3 tn3 0 cap_cmim w=2.6u l=2.6u
-xinpn4 0 tn4 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnn4 0 tn4 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwn4 tn4 0 cap_cmim w=2.6u l=2.6u
-xinpn5 0 tn5 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnn5 0 tn5 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwn5 tn5 0 cap_cmim w=2.6u l=2.6u
-xinpn6 0 tn6 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnn6 0 tn6 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwn6 tn6 0 cap_cmim w=2.6u l=2.6u
-xinpn7 0 tn7 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnn7 0 tn7 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwn7 tn7 0 cap_cmim w=2.6u l=2.6u
-xinpn8 0 tn8 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnn8 0 tn8 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwn8 tn8 0 cap_cmim w=2.6u l=2.6u
-xinpn9 0 tn9 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnn9 0 tn9 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwn9 tn9 0 cap_cmim w=2.6u l=2.6u
-xinpn10 0 tn10 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnn10 0 tn10 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwn10 tn10 0 cap_cmim w=2.6u l=2.6u
-xinpn11 0 tn11 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnn11 0 tn11 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwn11 tn11 0 cap_cmim w=2.6u l=2.6u
-xinpn12 0 tn12 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnn12 0 tn12 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwn12 tn12 0 cap_cmim w=2.6u l=2.6u
-xinpn13 0 tn13 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnn13 0 tn13 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwn13 tn13 0 cap_cmim w=2.6u l=2.6u
-xinpn14 0 tn14 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnn14 0 tn14 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwn14 tn14 0 cap_cmim w=2.6u l=2.6u
-xinpn15 0 tn15 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnn15 0 tn15 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwn15 tn15 0 cap_cmim w=2.6u l=2.6u
-xinpn16 0 tn16 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnn16 0 tn16 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwn16 tn16 0 cap_cmim w=2.6u l=2.6u
-xinpn17 0 tn17 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnn17 0 tn17 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwn17 tn17 0 cap_cmim w=2.6u l=2.6u
-xinpn18 0 tn18 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnn18 0 tn18 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwn18 tn18 0 cap_cmim w=2.6u l=2.6u
-xinpn19 0 tn19 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnn19 0 tn19 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwn19 tn19 0 cap_cmim w=2.6u l=2.6u
-xinpn20 0 tn20 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinnn20 0 tn20 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcwn20 tn20 0 cap_cmim w=2.6u l=2.6u
+* tap loads: two shifter inputs and the wire of each tap
+xloadp
++ tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19 tp20
++ vddd 0 ring_shifter_load
+xloadn
++ tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 tn20
++ vddd 0 ring_shifter_load
 
 .ic v(tp0)=0 v(tn0)=0
 
+* The largest time step is 1 ns, because with 5 ns the LP rings read about 2%
+* slow.
 .option method=gear reltol=1e-3
 .control
 set num_threads=1
 save v(tp0) v(tn0) v(vrp) v(vrn) v(gp) v(gn)
-tran 5n 16u
+tran 5n 16u 0 1n
 meas tran vrp avg v(vrp) from=2u to=16u
 meas tran vrn avg v(vrn) from=2u to=16u
 meas tran gate_p avg v(gp) from=2u to=16u

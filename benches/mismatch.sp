@@ -1,6 +1,8 @@
 mismatch: rest-frequency and tuning-gain mismatch of the follower and ring pair
+.include ../spice/vcoadc.sp
 .include ../spice/vco_core.sp
-.include ../spice/wireload.sp
+.include ../spice/shifter_load.sp
+.include ../spice/vcoadc_analog.sp
 
 * Two rings on one time grid pull each other into lock when their
 * frequencies are close, and the offset then reads near zero. So no window
@@ -10,11 +12,10 @@ mismatch: rest-frequency and tuning-gain mismatch of the follower and ring pair
 * the gain is their difference over the measured gate step. The curvature of
 * each ring's tuning curve adds nearly the same small term to both means, so
 * it cancels in the offset. Each ring is timed over the whole periods that
-* fit in its window, which keeps the slow corner in the same runs.
+* fit in its window, about six in HR and four in LP at typ.
 .param hr = 1
 .param pol = 1
 .param vmic = 37.5m
-.param shifter_side = 1.95u
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
@@ -24,18 +25,11 @@ xmout iref pref vdda vdda sg13_lv_pmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4
 iref pref 0 0.5u
 cpref pref vdda 1p
 
-* mode and settle through kit buffers
+* mode and settle through a source impedance
 vmode mode_s 0 {hr*vddd}
 rmode mode_s mode_l 1k
-xbmode mode mode_l vddd 0 sg13g2_buf_1
 vsettle settle_s 0 pwl(0 {hr*vddd} 50n {hr*vddd} 55n 0)
 rsettle settle_s settle_l 1k
-xbsettle settle settle_l vddd 0 sg13g2_buf_1
-
-* bias and both gate holds
-xbias iref mode bias vdda vddd 0 biasgen
-xprp bias gp settle vddd 0 pseudores
-xprn bias gn settle vddd 0 pseudores
 
 * microphones, each from its own source, stepped in opposite directions
 * A shared membrane node behind a source resistance couples the two gates at
@@ -47,67 +41,12 @@ cmicn micn gn 1.5p
 cpadp gp 0 0.3p
 cpadn gn 0 0.3p
 
-* followers and rings
-xcore gp gn
+* bias, gate holds, followers and rings, each tap loaded with its two shifter
+* inputs and wire
+xdut gp gn iref settle_l mode_l
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19 tp20
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 tn20
-+ vrp vrn vdda 0 vco_core
-
-* wire loads, shifter outputs grounded
-xwires gp gn 0
-+ tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19 tp20
-+ tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 tn20
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 vcoadc_wires
-
-* Each tap drives one input of each of two shifters. A kit capacitor per tap
-* draws the charge of those two inputs over one swing, with the neighbouring
-* tap swinging the other way: about 6.0 fF at the HR swing of 0.57 V and
-* 3.8 fF at the LP swing of 0.34 V. The 42 real shifters would triple the
-* device count and the run time.
-xcsp0 tp0 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsp1 tp1 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsp2 tp2 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsp3 tp3 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsp4 tp4 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsp5 tp5 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsp6 tp6 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsp7 tp7 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsp8 tp8 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsp9 tp9 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsp10 tp10 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsp11 tp11 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsp12 tp12 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsp13 tp13 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsp14 tp14 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsp15 tp15 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsp16 tp16 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsp17 tp17 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsp18 tp18 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsp19 tp19 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsp20 tp20 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsn0 tn0 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsn1 tn1 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsn2 tn2 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsn3 tn3 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsn4 tn4 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsn5 tn5 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsn6 tn6 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsn7 tn7 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsn8 tn8 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsn9 tn9 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsn10 tn10 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsn11 tn11 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsn12 tn12 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsn13 tn13 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsn14 tn14 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsn15 tn15 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsn16 tn16 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsn17 tn17 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsn18 tn18 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsn19 tn19 0 cap_cmim w={shifter_side} l={shifter_side}
-xcsn20 tn20 0 cap_cmim w={shifter_side} l={shifter_side}
++ vrp vrn vdda vddd 0 vcoadc_analog
 
 * rings start decided
 .ic v(tp0)=0 v(tn0)=0
@@ -120,15 +59,15 @@ set num_threads=1
 save v(tp0) v(tn0) v(vrp) v(vrn) v(gp) v(gn)
 
 * HR, microphone P up
-tran 1n 520n
+tran 1n 320n
 let tpa1 = -1
 let tpa2 = -1
 let tpal = -1
 let tna1 = -1
 let tna2 = -1
 let tnal = -1
-meas tran vrpa avg v(vrp) from=110n to=520n
-meas tran vrna avg v(vrn) from=110n to=520n
+meas tran vrpa avg v(vrp) from=110n to=320n
+meas tran vrna avg v(vrn) from=110n to=320n
 let hpa = vrpa / 2
 let hna = vrna / 2
 meas tran tpa1 when v(tp0)=hpa rise=1 td=110n
@@ -154,15 +93,15 @@ end
 * HR, microphone P down
 alterparam pol = -1
 reset
-tran 1n 520n
+tran 1n 320n
 let tpb1 = -1
 let tpb2 = -1
 let tpbl = -1
 let tnb1 = -1
 let tnb2 = -1
 let tnbl = -1
-meas tran vrpb avg v(vrp) from=110n to=520n
-meas tran vrnb avg v(vrn) from=110n to=520n
+meas tran vrpb avg v(vrp) from=110n to=320n
+meas tran vrnb avg v(vrn) from=110n to=320n
 let hpb = vrpb / 2
 let hnb = vrnb / 2
 meas tran tpb1 when v(tp0)=hpb rise=1 td=110n
@@ -185,21 +124,20 @@ if okb = 1
   let fnb = nnb / (tnbl - tnb1)
 end
 
-* LP, microphone P up, shifter inputs at the LP swing
+* LP, microphone P up
 alterparam hr = 0
 alterparam pol = 1
 alterparam vmic = 12.5m
-alterparam shifter_side = 1.53u
 reset
-tran 1n 2.6u
+tran 1n 1.6u
 let tpc1 = -1
 let tpc2 = -1
 let tpcl = -1
 let tnc1 = -1
 let tnc2 = -1
 let tncl = -1
-meas tran vrpc avg v(vrp) from=150n to=2.6u
-meas tran vrnc avg v(vrn) from=150n to=2.6u
+meas tran vrpc avg v(vrp) from=150n to=1.6u
+meas tran vrnc avg v(vrn) from=150n to=1.6u
 let hpc = vrpc / 2
 let hnc = vrnc / 2
 meas tran tpc1 when v(tp0)=hpc rise=1 td=150n
@@ -225,15 +163,15 @@ end
 * LP, microphone P down
 alterparam pol = -1
 reset
-tran 1n 2.6u
+tran 1n 1.6u
 let tpd1 = -1
 let tpd2 = -1
 let tpdl = -1
 let tnd1 = -1
 let tnd2 = -1
 let tndl = -1
-meas tran vrpd avg v(vrp) from=150n to=2.6u
-meas tran vrnd avg v(vrn) from=150n to=2.6u
+meas tran vrpd avg v(vrp) from=150n to=1.6u
+meas tran vrnd avg v(vrn) from=150n to=1.6u
 let hpd = vrpd / 2
 let hnd = vrnd / 2
 meas tran tpd1 when v(tp0)=hpd rise=1 td=150n

@@ -1,20 +1,21 @@
 rest: low-power rest frequency of both rings at zero input
 .include ../spice/vcoadc.sp
 .include ../spice/vco_core.sp
-.include ../spice/flop_load.sp
-.include ../spice/wireload.sp
+.include ../spice/shifter_load.sp
+.include ../spice/vcoadc_analog.sp
 .include ../spice/settled_gate.sp
 
 * The rest state at zero input has each gate where its pseudo-resistor carries
 * the follower's gate current. A shadow channel (bias, pseudo-resistor and
 * follower, with the ring as a DC load as in the follower bench) finds that
 * level, and a switch holds both gates at it through the operating point. Tap 0
-* of each ring is held low there too, so every stage and every shifter starts
-* decided. Gates and rings are released at 1 ns. With the gates free, the
-* operating point does not converge at some corners and starts the run from a
-* wrong state.
+* of each ring is held low there too, so every stage starts decided. Gates and
+* rings are released at 1 ns. With the gates free, the operating point does not
+* converge at some corners and starts the run from a wrong state.
 * A second run holds SETTLE high, so the gates sit at the bias level as they
 * do just after SETTLE falls.
+* Each tap carries its two shifter inputs and wire in place of the shifters,
+* which would triple the device count.
 .param held = 0
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -41,37 +42,38 @@ cmicn 0 inn 1.5p
 cpadp inp 0 0.3p
 cpadn inn 0 0.3p
 
-* logic levels through a source impedance, LP, clock parked
+* logic levels through a source impedance, LP
 vsettle settle_s 0 {held*vddd}
 rsettle settle_s settle_l 1k
 vmode mode_s 0 0
 rmode mode_s mode_l 1k
-vclk clk_s 0 0
-rclk clk_s clk 1k
 
-xdut inp inn iref clk clkb settle_l mode_l
-+ ph_p sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12 sp13 sp14 sp15 sp16 sp17 sp18 sp19 sp20
-+ ph_n sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15 sn16 sn17 sn18 sn19 sn20
-+ vdda vddd 0 vcoadc
+xdut inp inn iref settle_l mode_l
++ tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19 tp20
++ tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 tn20
++ vrp vrn vdda vddd 0 vcoadc_analog
 
-.ic v(xdut.tp0)=0 v(xdut.tn0)=0
+.ic v(tp0)=0 v(tn0)=0
 
 * The default gmin of 1e-12 S would carry more current than the follower's
 * gate at slow, where the pseudo-resistor is nearly open, and the operating
 * point with the extracted core did not converge there.
+* The time step is held to 1 ns. Without the shifters' fast edges the step
+* grows to about 5 ns, a large part of a stage delay, and the rings then read
+* about 5 % slow at typ.
 .option method=gear reltol=1e-3 gmin=1e-15
 .control
 set num_threads=1
-save v(xdut.tp0) v(xdut.tn0) v(xdut.vrp) v(xdut.vrn)
-tran 5n 5u
-meas tran vrp avg v(xdut.vrp) from=1u to=5u
-meas tran vrn avg v(xdut.vrn) from=1u to=5u
+save v(tp0) v(tn0) v(vrp) v(vrn)
+tran 5n 5u 0 1n
+meas tran vrp avg v(vrp) from=1u to=5u
+meas tran vrn avg v(vrn) from=1u to=5u
 let half_p = vrp / 2
 let half_n = vrn / 2
-meas tran tp_start when v(xdut.tp0)=half_p rise=2
-meas tran tp_end when v(xdut.tp0)=half_p rise=7
-meas tran tn_start when v(xdut.tn0)=half_n rise=2
-meas tran tn_end when v(xdut.tn0)=half_n rise=7
+meas tran tp_start when v(tp0)=half_p rise=2
+meas tran tp_end when v(tp0)=half_p rise=7
+meas tran tn_start when v(tn0)=half_n rise=2
+meas tran tn_end when v(tn0)=half_n rise=7
 let lp_rest_p_mhz = 5 / (tp_end - tp_start) / 1e6
 let lp_rest_n_mhz = 5 / (tn_end - tn_start) / 1e6
 echo "lp_rest_p_mhz = $&lp_rest_p_mhz"
@@ -79,12 +81,13 @@ echo "lp_rest_n_mhz = $&lp_rest_n_mhz"
 echo "lp_vring_v = $&vrp"
 alterparam held = 1
 reset
-tran 5n 5u
-meas tran vrp_held avg v(xdut.vrp) from=1u to=5u
+tran 5n 5u 0 1n
+meas tran vrp_held avg v(vrp) from=1u to=5u
 let half_p = vrp_held / 2
-meas tran tp_start when v(xdut.tp0)=half_p rise=2
-meas tran tp_end when v(xdut.tp0)=half_p rise=3
+meas tran tp_start when v(tp0)=half_p rise=2
+meas tran tp_end when v(tp0)=half_p rise=3
 let lp_release_mhz = 1 / (tp_end - tp_start) / 1e6
 echo "lp_release_mhz = $&lp_release_mhz"
+rusage all
 .endc
 .end

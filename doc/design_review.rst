@@ -628,3 +628,105 @@ code and logs for facts. No simulation was run for the review.
      - Quote the aim and list what is over it.
      - README run times
      - fixed in the plan's text.
+
+Review of the converter with its model, and of the third version
+-----------------------------------------------------------------
+
+The converter was read as built after the model, flow and datasheet landed,
+and the changed plan (third version) was read again from the specification
+and the plan. These findings carry the identifiers of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - G1
+     - HR SNDR is 58.6 dB at slow (model). The HR gate settles at 0.730 V
+       against a bias of 0.900 V, so the HR rings run at 3.3 MHz on the foot
+       of their curve.
+     - blocker
+     - A pseudo-resistor whose current is set from IREF through a replica.
+     - follower bench, model bench, noise bench
+     - open. hr_sndr is 59.0 dB at slow (model bench run, tuning on the
+       analog circuit) and pending.
+   * - G2
+     - The same drift raises the LP rings from 2.3 to 3.3 MHz over seconds at
+       typ, and the LP level follows an rppd shunt (0.75 MHz at ss -40 C
+       1.32 V with bcs passives).
+     - major
+     - The set pseudo-resistor current, and an LP level that does not hang on
+       an rppd's ratio to IREF.
+     - rest bench, crossings
+     - open, with G1.
+   * - G3
+     - The mirror-comparator shifter draws 10.8 uA from VDDD in LP at typ,
+       about 13 uW, twice the LP analog power.
+     - major
+     - A cross-coupled shifter with no static current, at most 8 devices.
+     - shifter bench, power bench, rate probe
+     - open. Pending as vddd_power.
+   * - G4
+     - Row agreement ran outside CI, because one whole-circuit LP run of 128
+       clocks took 75 to 139 minutes.
+     - blocker
+     - The agree bench on the analog transistors, ring phases counted at the
+       clock edges, in the converter's sign-off.
+     - agree bench
+     - fixed. The agree bench runs in the sign-off at typ (1.41% in its
+       bench run).
+   * - G5
+     - Row core_lp_rest stays pending because the drawn core's configuration
+       lists the bias cells, which have no layout.
+     - minor
+     - The configuration lists only vco_core, and core_rest includes the
+       bias cells' schematics in its deck.
+     - core_rest bench
+     - fixed.
+   * - G6
+     - The model's amplitude sweep stops at half the mod-168 window, where
+       the SNDR at typ and fast is still rising.
+     - minor
+     - One more period-count bit per ring (mod 336, CODE[8:0]).
+     - logic bench, model bench
+     - open.
+   * - G7
+     - hr_noise is out of reach after three recorded attempts.
+     - note
+     - The locked row carries the records and stays printed as unmet.
+     - noise bench
+     - recorded in the locked row.
+   * - H1
+     - Five whole-circuit agree runs do not fit in CI.
+     - blocker
+     - The agree bench simulates the analog transistors and counts phases
+       at the clock edges. The whole-circuit benches hold the logic to the
+       same arithmetic.
+     - agree bench, agree-full once
+     - fixed. See G4.
+   * - H2
+     - The HR gate current changes sign between corners, so only a set current
+       of about 1.9 to 3.2 pA meets both the drop at fast and the noise at typ.
+     - major
+     - Size per direction from the follower bench at the bias level.
+     - follower bench, noise bench
+     - open, with G1.
+   * - H3
+     - An LP set current of 33 pA makes the gate a 1.27 ms high-pass, which
+       takes 2% of the span from a DC step over the agree record.
+     - major
+     - Size LP from the 33 pA bound and give the model the gate's high-pass.
+     - agree bench, model test
+     - open, with G1.
+   * - H4
+     - A bias line that moves by 0.47 V between modes settles in
+       milliseconds on pA currents.
+     - major
+     - One bias line for both modes, LP's conductance switched in beside it.
+     - settle bench to 1 ms, modechange bench with a tone
+     - open, with G1.
