@@ -98,13 +98,14 @@ design at each corner, with the bench that made each figure. "Extracted core"
 means the drawn vco_core after extraction (capacitance only), with every other
 block as its schematic (xschem leaf cells with junction areas, hand-SPICE
 levels with estimated wire loads). "Model" means the Python model, fed at the
-same corner by block runs of the model bench: the tuning curve of ring P with
-its shifters on the extracted core, one vco_stage's .noise, and the front
+same corner by block runs of the model bench: the tuning curve of ring P on
+the extracted core with each tap loaded by its shifter's input devices and
+wire, one vco_stage's .noise, and the front
 end's .noise through the extracted core. A complete sign-off run also gives
 the table as doc/results.rst (`make results`, vcoadc/results.py). No complete
 sign-off run of this revision exists yet, so that file is not part of it.
 
-The HR SNDR falls short at the slow corner (57.9 dB against 66). There the
+The HR SNDR falls short at the slow corner (59.0 dB against 66). There the
 pseudo-resistor carries the follower's gate current with a drop of 170 mV, so
 the HR gate settles at 0.73 V, about the LP level, and the rings run at
 3.3 MHz on the steep part of their curve. Second-order distortion that the 3%
@@ -129,20 +130,20 @@ estimated from one stage's .noise. The phase is sampled, quantised to 42
 states a period and differenced exactly as the logic does. Channel N carries
 the 3-sigma bounds that the mismatch rows hold (3% tuning gain, 6 LSB of rest
 offset in HR and 8 LSB in LP), so the model never assumes better matching than
-CI checks. The measured 3-sigma gain mismatch is -0.51 to +0.49% (mismatch
-bench, typ). The tone is 1 kHz, and the HR sweep stops at the signal's half of
+CI checks. The measured 3-sigma gain mismatch is -0.60 to +0.56% (mismatch
+bench, typ, taps loaded by the shifter inputs). The tone is 1 kHz, and the HR sweep stops at the signal's half of
 the code window less the offset bound (-7.4 dBFS). The figures come from the
-model bench of this revision, run alone at each corner with `signoff sim`.
+model bench of this revision, run at each corner with `signoff sim` (make model-runs).
 
 ======================================== ======= ======= =======
 figure (model)                           typ     slow    fast
 ======================================== ======= ======= =======
-HR peak SNDR in 20 kHz, dB               69.7    57.9    70.1
-amplitude at the peak, mV differential   54.8    45.9    65.2
-HR peak SNDR with front-end noise, dB    67.0    57.9    55.4
-LP SNDR, 25 mVp, 10 kHz, dB              62.2    62.2    60.5
-LP SNDR with front-end noise, dB         55.7    61.0    39.5
-HR ring phase noise at 1 MHz, dBc/Hz     -118.7  -108.9  -119.8
+HR peak SNDR in 20 kHz, dB               69.7    59.0    70.2
+amplitude at the peak, mV differential   55.2    60.0    65.3
+HR peak SNDR with front-end noise, dB    67.1    59.0    55.4
+LP SNDR, 25 mVp, 10 kHz, dB              62.9    60.9    60.6
+LP SNDR with front-end noise, dB         56.0    60.4    39.5
+HR ring phase noise at 1 MHz, dBc/Hz     -118.8  -109.0  -119.8
 ======================================== ======= ======= =======
 
 The phase noise is an estimate. ngspice has no periodic noise analysis and
@@ -156,7 +157,8 @@ Tuning curves
 
 .. image:: plots/model_tuning.png
 
-Ring P with its 21 shifters as load, on the extracted core, against the gate
+Ring P with each tap loaded by its shifter's input devices and wire, on the
+extracted core, against the gate
 voltage about its settled level in each mode (model bench, all three
 corners). Ring N is held still so the two rings cannot pull each other. In
 HR the curve is nearly straight at typ and fast. At slow the HR gate settles

@@ -151,7 +151,7 @@ def main():
     with open(corner.folder / "model.json", "w") as handle:
         json.dump(record, handle, indent=1)
     print(f"model: SNDR figures come from the Python model at corner {corner.name}, fed by the tuning curves "
-          "of the extracted core with its shifters, one ring stage's .noise (ring phase noise, an estimate) "
+          "of the extracted core with each tap loaded by its shifter inputs, one ring stage's .noise (ring phase noise, an estimate) "
           "and the front end's .op, .ac and .noise")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
