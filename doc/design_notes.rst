@@ -662,7 +662,17 @@ first difference, P minus N read as -84 to 83). A tap whose event count
 strays from the others by more than two fails the run, so a stuck tap or a
 garbled record cannot pass as a code.
 
-The whole-circuit deck stays as `make agree-full`, outside CI.
+The whole-circuit deck stays as `make agree-full`, outside CI. Its one run at
++60 mV (typ, 128 clocks, 105 minutes with the machine shared) gave 41.91 LSB,
+as in the runs of the earlier revision, where the agree bench gives 39.41 LSB
+and the model 40.51 LSB. The analog bench reads 2.98% of the whole circuit's
+span (83.8 LSB) low, and the model sits between the two, 1.41% of span from
+the agree bench and 1.67% from the whole circuit. With reltol 1e-4, the analog
+circuit and the circuit with its 42 shifters but no logic were 0.8% apart
+over 16 clocks (Tap load of the shifter row), so the tap load accounts for a
+small part of the gap. The rest lies between that run and the whole circuit
+with its logic, which runs with xtrtol 3 and 5 ns steps. It has not been
+isolated, and it stays listed as agree_whole_circuit.
 
 Time step of the ring runs
 --------------------------
@@ -698,7 +708,7 @@ and carries less channel charge on its gate. Each input device of the load now
 has its drain where the cell's own node sits while that device conducts. With
 reltol 1e-4 the analog circuit with this load and the circuit with the 42
 shifters, their flip-flop loads and wires (no logic, clock parked) give 1.215
-and 1.225 MHz of differential frequency at +60 mV (typ, 16 clocks), 0.9%
+and 1.225 MHz of differential frequency at +60 mV (typ, 16 clocks), 0.8%
 apart.
 
 The model's tuning runs on the analog circuit
