@@ -133,8 +133,10 @@ make test
 `make bench BENCH=name CORNER=slow` runs any other bench at one corner,
 `make rate` runs the time-point rate probe, and `make signoff` runs the whole
 sign-off of the converter as CI does (CI also runs `signoff run
-signoff/vco_core.toml` for the drawn core). `make agree` runs the agree bench
-at typ, outside CI, and `make crossings` the crossing runs.
+signoff/vco_core.toml` for the drawn core, beside it). `make agree` runs the
+agree bench at typ as the sign-off does, `make agree-full` the same five
+inputs on the whole circuit with its logic (hours, outside CI), and `make
+crossings` the crossing runs.
 
 The project needs these tools on the path: `signoff` (the sign-off command),
 ngspice 45 with its d_cosim and Icarus link, xschem, Magic, Icarus Verilog,
@@ -163,7 +165,7 @@ datasheet's results table, doc/results.rst, is written by `make results`
 | folder | contents |
 |---|---|
 | cells/ | leaf cells in xschem, with their symbols |
-| spice/ | hand-SPICE levels: vco_core, vcoadc, the flip-flop loads, the estimated wire loads and the settled-gate channel copy that the rest and power benches use |
+| spice/ | hand-SPICE levels: vco_core, vcoadc and its analog part vcoadc_front, vcoadc_analog (the analog part with each tap loaded by its shifter inputs and wire), the shifter-row tap load, the flip-flop loads, the estimated wire loads and the settled-gate channel copy that the rest and power benches use |
 | layout/ | the Magic Tcl script that draws vco_core, and its plot script |
 | rtl/ | the logic in SystemVerilog, and its d_cosim top |
 | benches/ | ngspice benches, one deck each, and the rate probe |
