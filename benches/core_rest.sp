@@ -65,11 +65,11 @@ xloadn
 .control
 set num_threads=1
 save v(tp0) v(tn0) v(vrp) v(vrn) v(gp) v(gn)
-tran 5n 16u 0 1n
-meas tran vrp avg v(vrp) from=2u to=16u
-meas tran vrn avg v(vrn) from=2u to=16u
-meas tran gate_p avg v(gp) from=2u to=16u
-meas tran gate_n avg v(gn) from=2u to=16u
+tran 5n 6u 0 1n
+meas tran vrp avg v(vrp) from=2u to=6u
+meas tran vrn avg v(vrn) from=2u to=6u
+meas tran gate_p avg v(gp) from=2u to=6u
+meas tran gate_n avg v(gn) from=2u to=6u
 let half_p = vrp / 2
 let half_n = vrn / 2
 meas tran tp_start when v(tp0)=half_p rise=2
