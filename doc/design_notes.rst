@@ -722,3 +722,17 @@ same analog circuit, which the model stands for, and its mean codes at the
 five inputs fall to +-40.51 and +-20.21 LSB, so the error is 1.41% (the same
 five transistor runs). The model bench also runs faster, because the
 staircases no longer simulate the shifters.
+
+Minutes limits set from lighter loads
+-------------------------------------
+
+The first clean-clone CI with the agree bench in the sign-off was stopped
+after 20 minutes, because core_rest had already timed out at typ and slow
+after its 5-minute limit. The limits had been set at one and a half times
+runs measured with six to ten simulations on the machine, but CI runs seven
+sign-off slots, the agree bench's five runs inside one of them and the drawn
+core's sign-off beside them, about thirteen runs on eight cores. In that CI
+rest took up to 4.9 minutes (limit 5), power 11.3 (limit 12) and the model
+bench 6.8 (limit 8). The limits now come from that CI's own run times, at one
+and a half to two times, and core_rest times its rings over 6 us instead of
+16, which leaves its figure unchanged (2.275 MHz at typ).
