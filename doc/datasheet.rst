@@ -100,10 +100,12 @@ block as its schematic (xschem leaf cells with junction areas, hand-SPICE
 levels with estimated wire loads). "Model" means the Python model, fed at the
 same corner by block runs of the model bench: the tuning curve of ring P on
 the extracted core with each tap loaded by its shifter's input devices and
-wire, one vco_stage's .noise, and the front
-end's .noise through the extracted core. A complete sign-off run also gives
-the table as doc/results.rst (`make results`, vcoadc/results.py). No complete
-sign-off run of this revision exists yet, so that file is not part of it.
+wire, one vco_stage's .noise, and the front end's .noise through the
+extracted core. The table below is written by `make results`
+(vcoadc/results.py) from the clean-clone CI run of this revision, whose run
+times are in the README.
+
+.. include:: results.rst
 
 The HR SNDR falls short at the slow corner (59.0 dB against 66). There the
 pseudo-resistor carries the follower's gate current with a drop of 170 mV, so

@@ -736,3 +736,18 @@ rest took up to 4.9 minutes (limit 5), power 11.3 (limit 12) and the model
 bench 6.8 (limit 8). The limits now come from that CI's own run times, at one
 and a half to two times, and core_rest times its rings over 6 us instead of
 16, which leaves its figure unchanged (2.275 MHz at typ).
+
+CI wall time with the agree bench
+---------------------------------
+
+The clean-clone CI of this revision passed in 64.4 minutes, over the 60 that
+CI may take, with one to three simulations of a shifter redesign sharing the
+machine. signoff starts the benches in the order of the locked rows, so the
+model, agree, rest, noise, power and the 30 mismatch samples run first and
+the whole-circuit benches start about 33 minutes in. The 30 mismatch samples
+cost 145 core-minutes (4.8 minutes each), the largest share, and modechange at
+typ (25.5 minutes) ends the run. The mismatch runs were shortened to 0.32 us
+in HR and 1.6 us in LP, about six and four periods, which left the nominal
+figures within 0.02% (HR rest 29.315 MHz, gain 91.48 MHz/V, LP rest
+3.222 MHz). The next levers are the mismatch bench's HR runs, which take about
+three quarters of each sample, and the agree bench's five runs in one slot.

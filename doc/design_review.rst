@@ -678,8 +678,9 @@ and the plan. These findings carry the identifiers of that review.
      - The agree bench on the analog transistors, ring phases counted at the
        clock edges, in the converter's sign-off.
      - agree bench
-     - fixed. The agree bench runs in the sign-off at typ (1.41% in its
-       bench run).
+     - fixed. The agree bench runs in the sign-off at typ (1.41% in the
+       clean-clone CI, 27.5 minutes). The whole circuit reads 2.98% of span
+       above it at +60 mV, listed as agree_whole_circuit.
    * - G5
      - Row core_lp_rest stays pending because the drawn core's configuration
        lists the bias cells, which have no layout.

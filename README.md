@@ -32,7 +32,7 @@ modes in the Datasheet, all in doc/.
 ## Results
 
 Benches that instantiate the drawn core (rest, power, system, system_hr,
-modechange, mismatch, noise, core_rest) simulate its extracted layout
+modechange, mismatch, noise, core_rest, agree and the model's block runs) simulate its extracted layout
 (capacitance only) with every other block as its schematic (xschem leaf cells
 with junction areas, hand-SPICE levels with estimated wire loads outside the
 core), so signoff reports them as schematic figures. The bias, follower,
@@ -43,35 +43,35 @@ sign-off run listed under Run times.
 
 | row | limit | typ | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| LP function: mean-code step, -10 to +10 mV | at least 2 LSB | 27.3 | 30.3 | 22.3 | system | met |
+| LP function: mean-code step, -10 to +10 mV | at least 2 LSB | 26.3 | 30.3 | 23.0 | system | met |
 | LP function: codes more than 3 LSB off | 0 | 0 | 0 | 0 | system | met |
 | LP start-up, supply ramp to first valid code | at most 250 us | 20.2 | 20.2 | 20.2 | system | met |
 | HR function: mean-code step, -20 to +20 mV | at least 4 LSB | 47.5 | | | system_hr | met |
 | HR function: codes more than 3 LSB off | 0 | 0 | | | system_hr | met |
 | LP to HR change, to valid codes | at most 100 us | 4.64 | 4.64 | 4.64 | modechange | met |
 | HR codes after the settle window, more than 3 LSB off | 0 | 0 | 0 | 0 | modechange | met |
-| LP rest frequency, ring P and N | at least 1.6 MHz | 3.42, 3.43 | 3.69, 3.70 | 2.55, 2.55 | rest | met |
+| LP rest frequency, ring P and N | at least 1.6 MHz | 3.41, 3.41 | 3.61, 3.61 | 2.58, 2.58 | rest | met |
 | HR noise at 1 kHz, differential at the microphone | at most 60 nV/rtHz | 299 | 181 | 1872 | noise | unmet after three attempts, pending |
 | HR analog supply power | at most 350 uW | 104.1 | | | power | met |
 | LP analog supply power, settled gates | at most 10 uW (stretch 6) | 6.07 | | | power | met; stretch missed, pending |
-| HR rest offset between rings, 3 sigma of 30 samples | within 6 LSB | -3.07, +3.13 | | | mismatch | met |
-| LP rest offset between rings, 3 sigma of 30 samples | within 8 LSB | -3.98, +4.33 | | | mismatch | met |
-| HR tuning-gain mismatch, 3 sigma of 30 samples | within 3 % | -0.51, +0.49 | | | mismatch | met |
+| HR rest offset between rings, 3 sigma of 30 samples | within 6 LSB | -3.09, +3.12 | | | mismatch | met |
+| LP rest offset between rings, 3 sigma of 30 samples | within 8 LSB | -3.97, +4.29 | | | mismatch | met |
+| HR tuning-gain mismatch, 3 sigma of 30 samples | within 3 % | -0.56, +0.57 | | | mismatch | met |
 | logic self-checking bench, failed checks | 0 | 0 | | | logic | met |
 | logic reset test, unknown output bits | 0 | 0 | | | logic | met |
-| LP rest of the slower ring, extracted core (1) | at least 1.6 MHz | 2.28 | | | core_rest | met |
+| LP rest of the slower ring, extracted core (1) | at least 1.6 MHz | 2.28 | 2.21 | 2.02 | core_rest | met |
 | HR peak SNDR in 20 kHz, 3-sigma mismatch bounds (model) (2) | at least 66 dB (stretch 72) | 69.7 | 59.0 | 70.2 | model | unmet at slow, pending |
 | LP SNDR in 10 kHz, 25 mVp at 1 kHz (model) (2) | at least 44 dB | 62.9 | 60.9 | 60.6 | model | met |
 | model agreement, LP mean code at five DC inputs (3) | within 2 % of span | 1.41 | | | agree | met |
-| logic flow: routing violations | 0 | 0 | | | flow | met (bench run, and the stopped CI's spec check) |
-| logic flow: setup and hold slack, slow library corner | at least 0 ns | 0.45, 0.35 | | | flow | met (bench run, and the stopped CI's spec check) |
-| logic flow: setup and hold slack, fast library corner | at least 0 ns | 0.78, 0.12 | | | flow | met (bench run, and the stopped CI's spec check) |
+| logic flow: routing violations | 0 | 0 | | | flow | met |
+| logic flow: setup and hold slack, slow library corner | at least 0 ns | 0.45, 0.35 | | | flow | met |
+| logic flow: setup and hold slack, fast library corner | at least 0 ns | 0.78, 0.12 | | | flow | met |
 
 Rows of this design beside the specification's:
 
 | row | limit | typ | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| LP rest just after SETTLE falls | at least 1.6 MHz | 2.28 | 2.23 | 1.99 | rest | met |
+| LP rest just after SETTLE falls | at least 1.6 MHz | 2.28 | 2.21 | 2.02 | rest | met |
 | HR bias tap | at most 0.93 V at slow | 0.874 | 0.900 | 0.805 | bias | met |
 | IREF mirror drain-source voltage, HR | at least 0.1 V | 0.724 | 0.380 | 1.089 | bias | met |
 | pseudo-resistor drop, LP | within 50 mV | -38.1 | -37.5 | -24.4 | follower | met |
@@ -158,7 +158,8 @@ corner and `make model-plots` draws them from its saved results
 (model/plots.py). doc/plots/vco_core_layout.png is the drawn core (`make
 layout-plot` runs layout/plot.py on the GDS that `make layout` draws). The
 datasheet's results table, doc/results.rst, is written by `make results`
-(vcoadc/results.py) from the last sign-off run's tables.
+(vcoadc/results.py) from the last sign-off run's tables, here the clean-clone
+CI run under Run times.
 
 ## Files
 
@@ -178,30 +179,38 @@ datasheet's results table, doc/results.rst, is written by `make results`
 
 ## Run times
 
-Each ngspice run uses one thread. The transistor figures above come from one
-`signoff run signoff/vcoadc.toml` on this machine (8 cores, 46 minutes of wall
-time and about 274 minutes of ngspice run time) with the extracted core,
-before the model, agree and flow benches were added, except the power bench's,
-which come from its rerun at typ once its LP run had moved to the settled gate
-level, and from one `signoff run signoff/vco_core.toml` (about 1.5 minutes).
-No circuit, deck or cell of those benches has changed since.
+Each ngspice run uses one thread. The figures above come from one clean-clone
+`.ci/run` of this revision on this machine (8 cores), which ran `signoff run
+signoff/vcoadc.toml` on seven cores with `signoff run signoff/vco_core.toml`
+beside it on one, and took 64.4 minutes of wall time (3,861 s, exit 0, both
+configurations SIGNOFF OPEN or PASS). Simulations of a shifter redesign shared
+the machine, one to three at a time, through the whole run, so about thirteen
+runs shared the eight cores while the agree bench ran.
+The run order follows the locked rows, so the 30 mismatch samples come before
+the whole-circuit benches, which start about 33 minutes in and end the run
+with the flow. CI's wall time is over its 60-minute limit and is listed as
+ci_time.
 
-CI is not green in this revision. A clean clone's `.ci/run` of the first
-revision with the model and flow benches ran for 73 minutes before it
-was stopped. Its spec check failed, because three runs timed out with the
-machine overloaded (the model bench at slow after 20 minutes, system and
-system_hr at typ after 30), while two agree runs and the model bench's own
-second simulation ran beside CI's eight. The model bench now runs one
-simulation at a time, its HR staircase at slow takes a coarser step, and the
-model and system benches have 45-minute limits. A clean-clone CI of this
-revision was started and its result was not read before this revision was
-written.
+Run time of each run in that CI, from its run folders' file times:
 
-| bench | run time |
-|---|---|
-| model, alone | 3.8 min at typ, 6.8 min at slow (loaded machine), 2.5 min at fast |
-| flow | 14 min of wall time on two threads |
-| agree, one 128-clock LP run | 75 to 139 min with the machine shared |
+| bench | simulated time | typ | slow | fast |
+|---|---|---|---|---|
+| agree (five LP runs of 128 clocks and the model's block runs, one slot) | 5 x 109 us | 27.5 min | | |
+| system (LP from the supply ramp, xtrtol 3) | 25.6 us | 16.0 min | 10.1 min | 12.6 min |
+| system_hr (HR from a settled start) | 3.35 us | 19.6 min | | |
+| modechange (LP start, HR settle window) | 5.7 us | 25.5 min | 16.6 min | 24.9 min |
+| mismatch, one of 30 samples | 2 x 0.32 us HR, 2 x 1.6 us LP | 4.8 min mean, 6.9 at most | | |
+| power (three runs) | 11 us | 16.5 min | | |
+| model (block runs and numpy) | | 7.0 min | 9.4 min | 6.3 min |
+| rest (two runs of 5 us) | 10 us | 5.2 min | 5.0 min | 4.3 min |
+| core_rest (drawn core's configuration) | 6 us | 5.6 min | 3.1 min | 5.0 min |
+| shifter | 5 us | 1.4 min | 1.3 min | 1.3 min |
+| bias, follower, noise, settle | | under 2 min each | | |
+| logic (Icarus benches) | | 0.8 min | | |
+| flow (two threads) | | 11.4 min | | |
+
+The whole-circuit agree deck (`make agree-full`) took 105 minutes for one
+input with the machine shared.
 
 The whole converter holds about 380 PSP devices, and each device evaluation
 takes about 12 us, so run time is set by devices times time points. The rate
@@ -222,17 +231,3 @@ so it is not used. With the logic in d_cosim the whole circuit runs at about
 26 s a microsecond in LP and about 300 s in HR (system and system_hr at typ
 with the schematic core, run alone).
 
-Run time of each run in the sign-off run above, each on one thread, with
-eight runs sharing the machine:
-
-| bench | simulated time | typ | slow | fast |
-|---|---|---|---|---|
-| system (LP from the supply ramp) | 25.6 us | 22.8 min | 15.4 min | 18.3 min |
-| system_hr (HR from a settled start) | 3.35 us | 20.7 min | | |
-| modechange (LP start, HR settle window) | 5.7 us | 26.3 min | 16.9 min | 25.8 min |
-| mismatch, one of 30 samples | 2 x 0.9 us HR, 2 x 3 us LP | about 3 min | | |
-| rest (two runs of 5 us) | 10 us | 5.7 min | 5.6 min | 3.8 min |
-| power (three runs, alone) | 11 us | 7.5 min | | |
-| shifter | 5 us | 1.9 min | 1.8 min | 1.4 min |
-| bias, follower, noise, settle | | under 40 s each | | |
-| logic (Icarus benches) | | about 1 min | | |
