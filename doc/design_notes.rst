@@ -751,3 +751,34 @@ in HR and 1.6 us in LP, about six and four periods, which left the nominal
 figures within 0.02% (HR rest 29.315 MHz, gain 91.48 MHz/V, LP rest
 3.222 MHz). The next levers are the mismatch bench's HR runs, which take about
 three quarters of each sample, and the agree bench's five runs in one slot.
+
+Benches on the shifter inputs
+-----------------------------
+
+Rest and mismatch now load each tap with its shifter's input devices and wire
+(vcoadc_analog) instead of the 42 shifters with their flip-flop and wire loads
+(rest) or a kit capacitor for each tap (mismatch), and system runs with
+xtrtol 3. Without the shifters' fast edges the rest bench's time step grew to
+its 5 ns maximum and the rings read about 5% slow (3.22 MHz at typ against
+3.42), so rest and core_rest now hold the step to 1 ns. Figures at typ, the
+earlier sign-off run against the clean-clone CI of this revision:
+
+=================================== ================ ================
+figure (typ)                        before           now
+=================================== ================ ================
+lp_rest_p_mhz, lp_rest_n_mhz        3.42, 3.43       3.41, 3.41
+lp_release_mhz                      2.28             2.28
+hr_rest_offset_lsb, 3 sigma         -3.07, +3.13     -3.09, +3.12
+lp_rest_offset_lsb, 3 sigma         -3.98, +4.33     -3.97, +4.29
+hr_gain_mismatch_pct, 3 sigma       -0.51, +0.49     -0.56, +0.57
+lp_step_lsb (system)                27.3             26.3
+startup_us (system)                 20.2             20.2
+lp_rest_min_mhz (core_rest)         2.21             2.28
+=================================== ================ ================
+
+The system step moves in whole LSB, because only one code at +10 mV is kept
+after the glitch filter, and xtrtol 3 moves the ring by 0.08%. core_rest reads
+3% higher with the 1 ns step (2.21 MHz at 5 ns). The rest bench took 5.2
+minutes at typ in CI against 5.7 before, a mismatch sample 4.8 minutes
+against about 3, because the tap load adds 84 devices to a core that was
+loaded by capacitors before, and system 16.0 minutes at typ against 22.8.
