@@ -117,10 +117,10 @@ against 60), the pseudo-resistor's HR drop itself, and the level shifters'
 VDDD current (10.8 uA in LP at typ). The LP analog supply power is 6.07 uW at
 typ with the gates settled, against the stretch goal of 6 uW.
 
-Just after SETTLE falls the LP rings run at 2.28, 2.23 and 1.99 MHz at typ,
+Just after SETTLE falls the LP rings run at 2.28, 2.21 and 2.02 MHz at typ,
 slow and fast (rest bench). They speed up as the gates drift by the
-pseudo-resistor's drop, over milliseconds at typ and seconds at slow, to 3.42,
-3.69 and 2.55 MHz. With cold slow transistors, 1.32 V and the resistors at
+pseudo-resistor's drop, over milliseconds at typ and seconds at slow, to 3.41,
+3.61 and 2.58 MHz. With cold slow transistors, 1.32 V and the resistors at
 their low corner, the rings run at 0.75 MHz just after SETTLE falls (crossing
 runs, Crossing runs document).
 
