@@ -782,3 +782,37 @@ after the glitch filter, and xtrtol 3 moves the ring by 0.08%. core_rest reads
 minutes at typ in CI against 5.7 before, a mismatch sample 4.8 minutes
 against about 3, because the tap load adds 84 devices to a core that was
 loaded by capacitors before, and system 16.0 minutes at typ against 22.8.
+
+Cross-coupled shifter attempts
+------------------------------
+
+The mirror-comparator shifter draws about 160 nA with OUT low (shifter bench,
+typ), so the 42 shifters take 10.8 uA from VDDD in LP. Three cross-coupled
+shifters were tried, on shortened copies of the shifter bench (400 ns HR,
+2 us LP) unless noted. None of them is in the design yet.
+
+1. A weak latch of six devices (inputs 1.0/0.3 um, latch PMOS 0.15/12 um)
+   toggled in LP at every corner, but its LP falls took 79 to 116 ns, it drew
+   0.2 to 1.1 uA, and OUT never toggled in HR. A PMOS weak enough to lose to a
+   0.21 V input at fast puts 1.8 um2 of gate on the opposite latch node.
+2. One shared 0.15/16 um header for both latch PMOS (seven devices) toggled in
+   LP, but in HR the header node sagged to 0.58 to 0.90 V, OUT stuck at typ,
+   and the skew was -20 ns at slow, because both sides' HR demand is the
+   header's whole current.
+3. One header a side with asymmetric inputs (eight devices) gave HR skews of
+   -0.42 to -0.09 ns at the corners and crossings, LP toggling everywhere and
+   2.8 to 3.0 uA of VDDD in LP (about 9.5 uW with VDDA, from runs that stopped
+   early). The shifter bench stopped at typ on 'timestep too small', the
+   power bench in five of seven option sets, and the rate probe ran 3.3 times
+   slower in LP and 2.6 times in HR. The long header's channel is a charge
+   reservoir behind a 0.13 um switch, which makes the circuit stiff, and its
+   fast HR edge relies on the channel charge moving faster than a 16 um
+   channel allows. Resistor headers remove the stiffness but give HR falls of
+   5 to 11 ns and skews of -4.5 to -9.1 ns.
+
+The latch pull-up must lose to a 0.21 V input at fast, which needs a W/L near
+1/100 and about 2 um2 of channel. Driven, that area loads a latch node; held,
+it makes the stiff reservoir; replaced by a resistor, it gives HR edges of
+5 to 11 ns. The present cell stays, and the LP power of VDDA and the 42
+shifters together is 18.99 uW at typ (power bench with a total figure, not
+yet in the design) against the 10 uW that the architecture asks.
