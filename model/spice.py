@@ -15,7 +15,7 @@ from model.curves import ModelError, TuningCurve
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
-# taps of ring P inside the converter's subcircuit
+# taps of ring P, nodes of the tuning deck
 TAPS = [f"v(tp{index})" for index in range(21)]
 
 # Gate sweeps about the settled bias level. A step settles for a fixed time

@@ -15,7 +15,6 @@ from vcoadc import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = {"analog": ROOT / "benches" / "agree.sp", "whole": ROOT / "benches" / "agree_full.sp"}
-DECK = DECKS["analog"]
 
 # Differential inputs at the microphone. The LP step from -20 to +20 mV is
 # about 27 LSB at typ, so these reach about 41 LSB each side and leave the
@@ -154,7 +153,9 @@ def phase_window_mean(waves, vin, start, clocks=CLOCKS, wait=WAIT_CODES):
     return float(np.mean(phase_codes(phases["p"], phases["n"])))
 
 
-def deck_text(vin, header, netlist, clocks=CLOCKS, template=DECK, root=ROOT, circuit="analog"):
+def deck_text(vin, header, netlist, clocks=CLOCKS, template=None, root=ROOT, circuit="analog"):
+    """The circuit's deck with its fields filled; template replaces the circuit's own deck."""
+    template = DECKS[circuit] if template is None else template
     text = pathlib.Path(template).read_text()
     fields = {
         "{header}": str(header),
@@ -322,7 +323,7 @@ def main(argv=None):
             for folder, vin in zip(folders, inputs):
                 folder.mkdir(parents=True, exist_ok=True)
                 text = deck_text(vin, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], args.clocks,
-                                 template=DECKS[args.circuit], circuit=args.circuit)
+                                 circuit=args.circuit)
                 (folder / "agree.sp").write_text(text)
 
         # five transistor runs and the model's block runs side by side
