@@ -114,7 +114,7 @@ the HR gate settles at 0.73 V, about the LP level, and the rings run at
 gain bound leaves uncancelled (-64 dBc) and ring noise then set the peak.
 The other known shortfalls are the HR noise at 1 kHz (299 nV/rtHz at typ
 against 60), the pseudo-resistor's HR drop itself, and the level shifters'
-VDDD current (10.8 uA in LP at typ). The LP analog supply power is 6.07 uW at
+VDDD current (10.8 uA in LP at typ, power bench of the same CI run). The LP analog supply power is 6.07 uW at
 typ with the gates settled, against the stretch goal of 6 uW.
 
 Just after SETTLE falls the LP rings run at 2.28, 2.21 and 2.02 MHz at typ,
@@ -198,7 +198,7 @@ drawn by a Magic Tcl script, passes DRC and LVS, and measures 4,217 um2, with
 
 The logic (sampling registers, period counters, decode, mode and settle
 control) goes through the stock OpenROAD flow on sg13g2_stdcell. The flow
-bench gives 1,642 cells, 23,243 um2 of cells, no routing violation, and setup
+bench of the clean-clone CI run (README, Run times) gives 1,642 cells, 23,243 um2 of cells, no routing violation, and setup
 and hold slacks of 0.45 and 0.35 ns at the slow library corner and 0.78 and
 0.12 ns at the fast one, with a 5% derate. PH_P and PH_N are timed as 60 MHz
 clocks of their own. The taps are asynchronous to CLK and PH, so they are

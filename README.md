@@ -90,10 +90,10 @@ after SETTLE falls.
 sim` (make model-runs), its tuning curves swept on the analog transistors with
 the shifter inputs as tap load. With the front end's noise added, the model
 gives 67.1, 59.0 and 55.4 dB in HR and 56.0, 60.4 and 39.5 dB in LP. The datasheet gives the model's other figures.
-The flow rows come from one flow bench run of this revision (830 s of flow
-time, 1,642 cells, 23,243 um2 of cells).
+The flow rows come from the clean-clone CI run under Run times (682 s of
+flow time, 1,642 cells, 23,243 um2 of cells).
 
-(3) The agree bench at typ: five LP runs of 128 clocks on the analog
+(3) The agree bench at typ in the clean-clone CI run under Run times: five LP runs of 128 clocks on the analog
 transistors (bias, pseudo-resistors, extracted core, each tap loaded by its
 shifter's input devices and wire), with each ring's phase counted at every
 clock edge as the logic decodes it, against the model at the same inputs. At
@@ -103,13 +103,13 @@ and +39.41 LSB over 128 clocks and the model -40.51, -20.21, 0.00, +20.21 and
 (`make agree-full`), is compared in Design notes, Agree bench on the analog
 transistors.
 
-Further figures from the same runs. Follower gate current (follower bench) in
+Further figures from the same CI run. Follower gate current (follower bench) in
 LP -3.9, +0.0008, -127 pA and in HR +1.1, +0.48, -7.3 pA at typ, slow and fast,
 with the gate node's own leakage at -0.59, -0.02, -7.5 pA (LP). HR noise terms
 at typ (noise bench, extracted core) of 124 nV/rtHz from gate-current shot
 noise, 180 from the follower's channel, 204 from the pseudo-resistors and 7.4
 from rsil; the rings, held still, add 0.13. VDDD current at typ (power bench)
-of 10.8 uA in LP and 77.3 uA in HR, most of it the shifters' mirror current.
+of 10.8 uA in LP and 77.2 uA in HR, most of it the shifters' mirror current.
 LP analog supply power with the gates at the bias level, as just after SETTLE
 falls (power bench), 3.93 uW at typ.
 Settled LP ring current of one channel (bias bench) 2.3, 4.4 and 1.7 uA. HR
