@@ -178,5 +178,34 @@ foreach start 0 1
   echo "lp_idd_na = $&lp_idd_na"
 end
 echo "lp_toggles = $lp_toggles"
+
+* Static VDDD current with the ring held at the LP level
+* The hold is never released, so OUT stays high (start_high=1, taps 10 and 11
+* at VRING and 0) or low, and the current is read once the supply ramp has
+* settled. Results go to shell variables, since each run opens a new plot.
+alterparam t_release=1
+set lp_static_held = 1
+foreach start 0 1
+  alterparam start_high=$start
+  reset
+  tran 1n 400n
+  meas tran held_out find v(out) at=400n
+  meas tran held_idd avg i(vddd_dut) from=300n to=400n
+  let held_na = -held_idd*1e9
+  let out_high = held_out gt 0.9*vecmax(v(vddd))
+  if $start eq 1
+    set lp_static_high_na = "$&held_na"
+    let held_ok = out_high
+  else
+    set lp_static_low_na = "$&held_na"
+    let held_ok = 1 - out_high
+  end
+  if held_ok eq 0
+    set lp_static_held = 0
+  end
+end
+echo "lp_static_high_na = $lp_static_high_na"
+echo "lp_static_low_na = $lp_static_low_na"
+echo "lp_static_held = $lp_static_held"
 .endc
 .end
