@@ -1,5 +1,6 @@
 """Command bench: block simulations at one corner, then the model's SNDR figures."""
 
+import argparse
 import json
 import math
 import sys
@@ -22,7 +23,7 @@ SEED = 1
 
 def converters(blocks, mode, mismatch="n", ring_noise=True, front_noise=False):
     front = blocks.front[mode]
-    return converter.build(mode, front.gate_v, front.mic_gain, blocks.curves[mode], mismatch,
+    return converter.build(mode, blocks.gate(mode), front.mic_gain, blocks.curves[mode], mismatch,
                            blocks.stage[mode].relative if ring_noise else None,
                            front.density if front_noise else None)
 
@@ -76,10 +77,11 @@ def evaluate(blocks):
     for mode in ("hr", "lp"):
         curve = blocks.curves[mode]
         front = blocks.front[mode]
-        rest = float(curve(front.gate_v))
-        figures[f"{mode}_bias_v"] = front.gate_v
+        gate = blocks.gate(mode)
+        rest = float(curve(gate))
+        figures[f"{mode}_bias_v"] = gate
         figures[f"{mode}_rest_mhz"] = rest / 1e6
-        figures[f"{mode}_gain_mhz_per_v"] = float(curve.gain(front.gate_v)) / 1e6
+        figures[f"{mode}_gain_mhz_per_v"] = float(curve.gain(gate)) / 1e6
         figures[f"{mode}_mic_gain"] = front.mic_gain
         figures[f"{mode}_fit_residual_ppm"] = float(np.max(np.abs(curve.residual / curve.frequency))) * 1e6
         figures[f"{mode}_fe_noise_1k_nv"] = float(front.density(1e3)) * 1e9
@@ -96,6 +98,7 @@ def evaluate(blocks):
 def to_dict(blocks):
     return {
         "corner": blocks.corner,
+        "level": blocks.level,
         "front": {mode: {"gate_v": front.gate_v, "vring_v": front.vring_v, "bias_v": front.bias_v,
                          "mic_gain": front.mic_gain, "noise_frequency_hz": front.noise_frequency.tolist(),
                          "noise_density_v": front.noise_density.tolist()} for mode, front in blocks.front.items()},
@@ -116,7 +119,8 @@ def from_dict(data):
         stage = {mode: StageNoise(mode, item["white_a2"], item["flicker_a2"], item["current_a"])
                  for mode, item in data["stage"].items()}
         curves = {mode: TuningCurve.from_dict(item) for mode, item in data["curves"].items()}
-        blocks = BlockResults(data["corner"], front, stage, curves, data.get("rest_hz", {}), data.get("seconds", {}))
+        blocks = BlockResults(data["corner"], front, stage, curves, data.get("rest_hz", {}), data.get("seconds", {}),
+                              data.get("level", "settled"))
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise ModelError(f"garbled block results: {error!r}") from None
     for mode in ("hr", "lp"):
@@ -136,11 +140,15 @@ def load(path):
     return data, from_dict(data["blocks"])
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--level", choices=("settled", "bias"), default="settled",
+                        help="gate level of both modes: settled across the pseudo-resistor, or the bias level")
+    options = parser.parse_args(arguments)
     started = time.monotonic()
     try:
         corner = Corner.from_environment()
-        blocks = simulate(corner, jobs=1)
+        blocks = simulate(corner, jobs=1, level=options.level)
         simulated = time.monotonic() - started
         figures, record = evaluate(blocks)
     except ModelError as error:
@@ -150,7 +158,7 @@ def main():
     figures["model_total_s"] = time.monotonic() - started
     with open(corner.folder / "model.json", "w") as handle:
         json.dump(record, handle, indent=1)
-    print(f"model: SNDR figures come from the Python model at corner {corner.name}, fed by the tuning curves "
+    print(f"model: SNDR figures come from the Python model at corner {corner.name}, gates at the {options.level} level, fed by the tuning curves "
           "of the extracted core with each tap loaded by its shifter inputs, one ring stage's .noise (ring phase noise, an estimate) "
           "and the front end's .op, .ac and .noise")
     for name, value in figures.items():
