@@ -580,6 +580,30 @@ rings, do not move the gate level, so the row waits on the pseudo-resistor
 drop at slow, which has three recorded attempts (Pseudo-resistor drop when
 cold).
 
+The model was then run at slow with both gates held at the bias level instead
+of the settled level (`make model-bias`, outside CI, on the schematic cells and
+the extracted core), to see what a pseudo-resistor that keeps the gate at its
+bias can give. The front end is held at the bias level through 1 GOhm there,
+so that the stage noise is taken at the ring supply that goes with it.
+
+========================= ================ =================
+model figure, slow        gate settled     gate at bias
+========================= ================ =================
+HR gate                   0.729 V          0.900 V
+HR rest frequency         3.22 MHz         15.4 MHz
+HR tuning gain            41.2 MHz/V       93.3 MHz/V
+HR peak SNDR              59.0 dB          67.3 dB
+peak amplitude            60.0 mV          42.2 mV (-10 dBFS)
+without ring noise        61.7 dB          72.9 dB
+without the gain bound    62.6 dB          68.0 dB
+with front-end noise      59.0 dB          65.9 dB
+LP SNDR                   60.9 dB          63.6 dB
+========================= ================ =================
+
+At the bias level the row is met at slow with 1.3 dB to spare. Ring noise now
+sets the peak (72.9 dB without it), and the sweep still stops at half the
+mod-168 window, so the doubled window can move the peak further.
+
 XSPICE lowers trtol
 -------------------
 

@@ -148,7 +148,7 @@ def main(arguments=None):
     started = time.monotonic()
     try:
         corner = Corner.from_environment()
-        blocks = simulate(corner, jobs=1, level=options.level)
+        blocks = simulate(corner, jobs=1, level=options.level, front_at_bias=options.level == "bias")
         simulated = time.monotonic() - started
         figures, record = evaluate(blocks)
     except ModelError as error:

@@ -202,13 +202,15 @@ def settled_level(corner, mode):
     lines = deck_head(corner, f"model: settled gate level in {mode.upper()}")
     lines += [f".param hr={1 if mode == 'hr' else 0} rring={RING_LOAD[mode]}",
               f".include {ROOT / 'benches/model/settled.sp'}",
-              ".control", "set num_threads=1", "op", f"let {mode}_level_v = v(gate)",
-              f"echo \"{mode}_level_v = $&{mode}_level_v\"", ".endc", ".end"]
+              ".control", "set num_threads=1", "op", f"let {mode}_level_v = v(gate)", f"let {mode}_source_v = v(bias)",
+              f"echo \"{mode}_level_v = $&{mode}_level_v\"", f"echo \"{mode}_source_v = $&{mode}_source_v\"",
+              ".endc", ".end"]
     text, seconds = run_ngspice(write(corner.folder / f"settled_{mode}.sp", lines), corner.folder)
-    return figures(text, [f"{mode}_level_v"])[f"{mode}_level_v"], seconds
+    values = figures(text, [f"{mode}_level_v", f"{mode}_source_v"])
+    return values[f"{mode}_level_v"], values[f"{mode}_source_v"], seconds
 
 
-def front_end_deck(corner, mode, level):
+def front_end_deck(corner, mode, level, hold_ohm=1e12):
     """The noise bench's circuit in one mode: .op, .ac at 1 kHz and .noise."""
     source = (ROOT / "benches" / "noise.sp").read_text()
     body = source.split("\n", 1)[1].split(".control", 1)[0]
@@ -222,7 +224,8 @@ def front_end_deck(corner, mode, level):
     # followers off. Both gates are therefore held at the settled level of
     # the schematic channel through 1 TOhm, which is noiseless and far above
     # the gate node's 88 MOhm at 1 kHz.
-    hold = [f"Vlevel level 0 {level:.6g}", "Rhold_p level gate_p 1e12 noisy=0", "Rhold_n level gate_n 1e12 noisy=0"]
+    hold = [f"Vlevel level 0 {level:.6g}", f"Rhold_p level gate_p {hold_ohm:g} noisy=0",
+            f"Rhold_n level gate_n {hold_ohm:g} noisy=0"]
     control = [f".param hr={1 if mode == 'hr' else 0} rring={RING_LOAD[mode]}",
                ".control", "set num_threads=1", "set filetype=ascii",
                "op",
@@ -243,9 +246,16 @@ def front_end_deck(corner, mode, level):
     return write(corner.folder / f"frontend_{mode}.sp", lines + [body] + hold + control)
 
 
-def front_end(corner, mode):
-    level, seconds_level = settled_level(corner, mode)
-    text, seconds = run_ngspice(front_end_deck(corner, mode, level), corner.folder)
+def front_end(corner, mode, at_bias=False):
+    """Front end with both gates held at their settled level, or at the bias level.
+
+    At the bias level the hold must carry the follower's gate current, so it
+    drops to 1 GOhm (0.5 mV for 0.5 pA), still 11 times the gate node's
+    impedance at 1 kHz, which lowers the microphone gain by about 0.4 %."""
+    level, bias, seconds_level = settled_level(corner, mode)
+    if at_bias:
+        level = bias
+    text, seconds = run_ngspice(front_end_deck(corner, mode, level, 1e9 if at_bias else 1e12), corner.folder)
     front = read_front_end(corner, mode, text)
     if abs(front.gate_v - level) > 0.01:
         raise ModelError(f"the {mode} gate settles at {front.gate_v:.4f} V, 10 mV or more from the held {level:.4f} V")
@@ -422,18 +432,20 @@ def sweep_centre(front, level):
     return front.gate_v if level == "settled" else front.bias_v
 
 
-def simulate(corner, modes=("hr", "lp"), stage_noise=True, jobs=2, level="settled"):
+def simulate(corner, modes=("hr", "lp"), stage_noise=True, jobs=2, level="settled", front_at_bias=False):
     """Front end first (it sets the sweep centres and the ring supplies), then the rest two at a time.
 
     level "settled" centres the sweeps on the gate level that the follower's
     gate current leaves across the pseudo-resistor, and "bias" on the bias
-    level itself, which the gates hold for milliseconds after SETTLE falls."""
+    level itself, which the gates hold for milliseconds after SETTLE falls.
+    front_at_bias also holds the front end there, so that the ring supply
+    behind the stage noise is the one at the bias level."""
     if level not in ("settled", "bias"):
         raise ModelError(f"unknown gate level {level!r}")
     seconds = {}
     front = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = {mode: pool.submit(front_end, corner, mode) for mode in ("hr", "lp")}
+        runs = {mode: pool.submit(front_end, corner, mode, front_at_bias) for mode in ("hr", "lp")}
         for mode, run in runs.items():
             front[mode], seconds[f"frontend_{mode}"] = run.result()
 
