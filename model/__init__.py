@@ -14,11 +14,14 @@ def lp_blocks(folder, level="bias"):
     return simulate(Corner.from_environment(folder), modes=("lp",), stage_noise=False, jobs=1, level=level)
 
 
-def mean_code(blocks, v_mic_diff, mode="lp", clocks=128, seed=1):
-    """Mean code over clocks for a DC differential microphone voltage, nominal channels, no noise.
+def mean_code(blocks, v_mic_diff, mode="lp", clocks=128, seed=1, lead=0.0):
+    """Mean code over clocks for a DC differential microphone step, nominal channels, no noise.
 
-    The gates sit at the level the curve was swept about, plus the step. A
-    positive input speeds up ring P and gives a positive code, as in the logic."""
+    The step arrives lead seconds before the record's first phase sample and
+    decays through the gate's high-pass from then on. The gates sit at the
+    level the curve was swept about, plus the step. A positive input speeds up
+    ring P and gives a positive code, as in the logic."""
     front = blocks.front[mode]
-    converter = build(mode, blocks.gate(mode), front.mic_gain, blocks.curves[mode], mismatch=None)
-    return converter.mean_code(v_mic_diff, clocks, seed)
+    converter = build(mode, blocks.gate(mode), front.passband_gain, blocks.curves[mode], mismatch=None,
+                      highpass_hz=front.highpass_hz)
+    return converter.mean_code(v_mic_diff, clocks, seed, lead)

@@ -23,9 +23,9 @@ SEED = 1
 
 def converters(blocks, mode, mismatch="n", ring_noise=True, front_noise=False):
     front = blocks.front[mode]
-    return converter.build(mode, blocks.gate(mode), front.mic_gain, blocks.curves[mode], mismatch,
+    return converter.build(mode, blocks.gate(mode), front.passband_gain, blocks.curves[mode], mismatch,
                            blocks.stage[mode].relative if ring_noise else None,
-                           front.density if front_noise else None)
+                           front.density if front_noise else None, highpass_hz=front.highpass_hz)
 
 
 def tone_sndr(model, amplitude, seed=SEED):
@@ -83,6 +83,9 @@ def evaluate(blocks):
         figures[f"{mode}_rest_mhz"] = rest / 1e6
         figures[f"{mode}_gain_mhz_per_v"] = float(curve.gain(gate)) / 1e6
         figures[f"{mode}_mic_gain"] = front.mic_gain
+        figures[f"{mode}_highpass_hz"] = front.highpass_hz
+        figures[f"{mode}_gate_conductance_ps"] = front.gate_conductance_s * 1e12
+        figures[f"{mode}_gate_capacitance_pf"] = front.gate_capacitance_f * 1e12
         figures[f"{mode}_fit_residual_ppm"] = float(np.max(np.abs(curve.residual / curve.frequency))) * 1e6
         figures[f"{mode}_fe_noise_1k_nv"] = float(front.density(1e3)) * 1e9
         # ring phase noise at 1 MHz offset, L = S_f / (2 fm^2), an estimate from one stage's .noise
@@ -101,7 +104,9 @@ def to_dict(blocks):
         "level": blocks.level,
         "front": {mode: {"gate_v": front.gate_v, "vring_v": front.vring_v, "bias_v": front.bias_v,
                          "mic_gain": front.mic_gain, "noise_frequency_hz": front.noise_frequency.tolist(),
-                         "noise_density_v": front.noise_density.tolist()} for mode, front in blocks.front.items()},
+                         "noise_density_v": front.noise_density.tolist(),
+                         "gate_conductance_s": front.gate_conductance_s,
+                         "gate_capacitance_f": front.gate_capacitance_f} for mode, front in blocks.front.items()},
         "stage": {mode: {"white_a2": stage.white, "flicker_a2": stage.flicker, "current_a": stage.current}
                   for mode, stage in blocks.stage.items()},
         "curves": {mode: curve.to_dict() for mode, curve in blocks.curves.items()},
@@ -114,7 +119,8 @@ def from_dict(data):
     """Block results back from a bench's model.json; anything missing or garbled raises."""
     try:
         front = {mode: FrontEnd(mode, item["gate_v"], item["vring_v"], item["bias_v"], item["mic_gain"],
-                                np.array(item["noise_frequency_hz"], float), np.array(item["noise_density_v"], float))
+                                np.array(item["noise_frequency_hz"], float), np.array(item["noise_density_v"], float),
+                                item["gate_conductance_s"], item["gate_capacitance_f"])
                  for mode, item in data["front"].items()}
         stage = {mode: StageNoise(mode, item["white_a2"], item["flicker_a2"], item["current_a"])
                  for mode, item in data["stage"].items()}
@@ -160,7 +166,7 @@ def main(arguments=None):
         json.dump(record, handle, indent=1)
     print(f"model: SNDR figures come from the Python model at corner {corner.name}, gates at the {options.level} level, fed by the tuning curves "
           "of the extracted core with each tap loaded by its shifter inputs, one ring stage's .noise (ring phase noise, an estimate) "
-          "and the front end's .op, .ac and .noise")
+          "and the front end's .op, .ac and .noise, the gate's high-pass corner among them")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -2,12 +2,15 @@
 
 import dataclasses
 
+import math
+
 import numpy as np
+from scipy import signal as filters
 
 from model.curves import ModelError
 
 STATES = 42            # tap events in one ring period
-PHASES = 4 * STATES    # ring phase mod 4 periods
+PHASES = 8 * STATES    # ring phase mod 8 periods
 HALF = PHASES // 2
 
 MODES = {
@@ -45,8 +48,39 @@ class Channel:
         return rest + self.gain_scale * (nominal - rest) + self.offset_hz
 
 
+def gate_highpass(microphone, rate, corner, onset=None):
+    """The microphone signal as the gate sees it through its first-order high-pass.
+
+    With no onset the input is a steady, periodic record: the samples but the
+    last span whole periods, the last repeats the first, and the filter is
+    applied bin by bin. With an onset (at or before the first sample) the
+    input was zero until then and held its first value up to the first
+    sample, and the filter runs forward in time, exact for a linear ramp
+    between samples."""
+    microphone = np.asarray(microphone, float)
+    if onset is None:
+        scale = max(float(np.max(np.abs(microphone))), 1e-12)
+        if abs(microphone[-1] - microphone[0]) > 1e-6 * scale:
+            raise ModelError("a steady input must be periodic over the record")
+        period = microphone[:-1]
+        frequency = np.fft.rfftfreq(len(period), 1.0 / rate)
+        response = 1j * frequency / corner / (1 + 1j * frequency / corner)
+        filtered = np.fft.irfft(np.fft.rfft(period) * response, len(period))
+        return np.append(filtered, filtered[0])
+
+    if onset > 0:
+        raise ModelError(f"the input's onset at {onset:.4g} s falls after the record starts")
+    tau = 1 / (2 * math.pi * corner)
+    step = 1 / rate
+    decay = math.exp(-step / tau)
+    slope_gain = tau / step * (1 - decay)
+    first = microphone[0] * math.exp(onset / tau)
+    rest, _ = filters.lfilter([slope_gain], [1, -decay], np.diff(microphone), zi=[decay * first])
+    return np.concatenate([[first], rest])
+
+
 def ring_states(channel, gates, clock, rng, start_phase):
-    """Sampled ring phase in 1/42 of a period, mod 168.
+    """Sampled ring phase in 1/42 of a period, mod 336.
 
     gates holds the gate level at every half clock, one more than twice the
     samples, and the phase advance over each clock is Simpson's rule on them."""
@@ -60,7 +94,7 @@ def ring_states(channel, gates, clock, rng, start_phase):
 
 
 def codes_from_states(states_p, states_n):
-    """First difference of each ring's phase mod 168, then P minus N read as -84 to 83."""
+    """First difference of each ring's phase mod 336, then P minus N read as -168 to 167."""
     advance_p = np.mod(np.diff(states_p), PHASES)
     advance_n = np.mod(np.diff(states_n), PHASES)
     return np.mod(advance_p - advance_n + HALF, PHASES) - HALF
@@ -68,10 +102,13 @@ def codes_from_states(states_p, states_n):
 
 @dataclasses.dataclass
 class Converter:
-    """Pseudo-differential input: +v/2 on P and -v/2 on N at the microphone."""
+    """Pseudo-differential input: +v/2 on P and -v/2 on N at the microphone.
+
+    mic_gain is the microphone-to-gate gain above the gate's high-pass corner."""
     mode: str
     bias: float
     mic_gain: float
+    highpass_hz: float
     p: Channel
     n: Channel
     front_noise: object = None          # density at the differential microphone, V/rtHz
@@ -102,34 +139,46 @@ class Converter:
         return 2 * min(room) / self.mic_gain
 
     def full_scale(self):
-        """Differential microphone amplitude that spans the code window of +-84 LSB, at the bias slope."""
+        """Differential microphone amplitude that spans the code window of +-168 LSB, at the bias slope."""
         slope = self.mic_gain / 2 * (self.p.curve.gain(self.bias) * self.p.gain_scale
                                      + self.n.curve.gain(self.bias) * self.n.gain_scale)
         return HALF * self.lsb_hz / slope
 
-    def run(self, signal, samples, seed=1):
-        """Codes for samples + 1 clocks of signal(t), the differential microphone voltage; the first is dropped."""
+    def run(self, signal, samples, seed=1, onset=None):
+        """Codes for samples + 1 clocks of signal(t), the differential microphone voltage; the first is dropped.
+
+        Without an onset the signal is steady and periodic over the record. With
+        one, the signal starts at onset (at or before t = 0) and the gate's
+        high-pass decays from there."""
         # one stream for each source, so adding one leaves the others as they were
         start, noise_p, noise_n, noise_front = (np.random.default_rng(stream)
                                                 for stream in np.random.SeedSequence(seed).spawn(4))
         time = np.arange(2 * samples + 1) / (2 * self.clock)
         microphone = np.asarray(signal(time), float) * np.ones_like(time)
+
+        # The front end's noise is referred to the microphone through the whole
+        # front end, so it passes the high-pass too. It is made periodic over
+        # the record for the steady case.
         if self.front_noise is not None:
-            microphone = microphone + coloured_noise(lambda f: self.front_noise(f) ** 2, len(time), 2 * self.clock,
-                                                     noise_front)
-        gate_p, gate_n = self.gates(microphone)
+            noise = coloured_noise(lambda f: self.front_noise(f) ** 2, len(time) - 1, 2 * self.clock, noise_front)
+            microphone = microphone + np.append(noise, noise[0])
+
+        gate_p, gate_n = self.gates(gate_highpass(microphone, 2 * self.clock, self.highpass_hz, onset))
         phase_p, phase_n = start.random(2)
         states_p = ring_states(self.p, gate_p, self.clock, noise_p, phase_p)
         states_n = ring_states(self.n, gate_n, self.clock, noise_n, phase_n)
         return codes_from_states(states_p, states_n)
 
-    def mean_code(self, microphone, clocks=128, seed=1):
-        codes = self.run(lambda time: np.full_like(time, microphone), clocks, seed)
+    def mean_code(self, microphone, clocks=128, seed=1, lead=0.0):
+        """Mean code for a DC step at the microphone that arrives lead seconds before the record's first phase sample."""
+        codes = self.run(lambda time: np.full_like(time, microphone), clocks, seed, onset=-lead)
         return float(np.mean(codes))
 
 
-def build(mode, bias, mic_gain, curve, mismatch="n", ring_noise=None, front_noise=None):
+def build(mode, bias, mic_gain, curve, mismatch="n", ring_noise=None, front_noise=None, *, highpass_hz):
     """A converter with both rings on one measured curve.
+
+    mic_gain is the gain above the gate's high-pass corner, highpass_hz.
 
     mismatch names the channel that carries the three-sigma bounds (tuning gain
     +3 %, rest offset of 6 LSB in HR and 8 LSB in LP), "p", "n" or None.
@@ -139,10 +188,16 @@ def build(mode, bias, mic_gain, curve, mismatch="n", ring_noise=None, front_nois
         raise ModelError(f"unknown mode {mode!r}")
     if mismatch not in ("p", "n", None):
         raise ModelError(f"mismatch goes on 'p', 'n' or None, not {mismatch!r}")
+    try:
+        corner = float(highpass_hz)
+    except (TypeError, ValueError):
+        raise ModelError(f"no usable high-pass corner: {highpass_hz!r}") from None
+    if not (math.isfinite(corner) and corner > 0):
+        raise ModelError(f"the gate's high-pass corner must be a positive frequency, not {highpass_hz!r}")
     rest = float(curve(bias))
     noise = None if ring_noise is None else (lambda frequency: rest ** 2 * ring_noise(frequency))
     nominal = dict(curve=curve, pivot=bias, frequency_noise=noise)
     bounded = dict(nominal, gain_scale=1 + GAIN_MISMATCH, offset_hz=MODES[mode]["offset_lsb"] * MODES[mode]["clock"] / STATES)
     p = Channel(**(bounded if mismatch == "p" else nominal))
     n = Channel(**(bounded if mismatch == "n" else nominal))
-    return Converter(mode, bias, mic_gain, p, n, front_noise)
+    return Converter(mode, bias, mic_gain, corner, p, n, front_noise)

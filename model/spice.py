@@ -42,6 +42,15 @@ RING_LOAD = {"hr": "14.3k", "lp": "215k"}
 
 NOISE_FREQUENCIES = (10.0, 1e7)
 
+# frequency of the front end's microphone-to-gate gain
+GAIN_HZ = 1e3
+
+# gate admittance probe, low enough that the follower input is a plain capacitance
+ADMITTANCE_HZ = 1e-3
+
+# holds both gates at the settled level for the operating point
+HOLD_OHMS = 1e12
+
 # stage transitions in one ring period
 TRANSITIONS = 42
 
@@ -72,7 +81,11 @@ class Corner:
 
 @dataclasses.dataclass
 class FrontEnd:
-    """Settled operating point and noise of the front end in one mode."""
+    """Settled operating point, gate high-pass and noise of the front end in one mode.
+
+    mic_gain is measured at GAIN_HZ. The gate node is a conductance to the bias
+    level in parallel with a capacitance (the microphone's among them), so the
+    microphone reaches the gate through a first-order high-pass."""
     mode: str
     gate_v: float
     vring_v: float
@@ -80,6 +93,23 @@ class FrontEnd:
     mic_gain: float
     noise_frequency: np.ndarray
     noise_density: np.ndarray
+    gate_conductance_s: float
+    gate_capacitance_f: float
+
+    def __post_init__(self):
+        for name in ("gate_conductance_s", "gate_capacitance_f"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and np.isfinite(value) and value > 0):
+                raise ModelError(f"{self.mode} {name} must be a positive number, not {value!r}")
+
+    @property
+    def highpass_hz(self):
+        return self.gate_conductance_s / (2 * np.pi * self.gate_capacitance_f)
+
+    @property
+    def passband_gain(self):
+        """Microphone-to-gate gain above the high-pass corner."""
+        return self.mic_gain * np.hypot(1.0, self.highpass_hz / GAIN_HZ)
 
     def density(self, frequency):
         """Input-referred density at the differential microphone, V/rtHz, log-log interpolated."""
@@ -209,7 +239,7 @@ def settled_level(corner, mode):
 
 
 def front_end_deck(corner, mode, level):
-    """The noise bench's circuit in one mode: .op, .ac at 1 kHz and .noise."""
+    """The noise bench's circuit in one mode: .op, the microphone's gain, the gate's admittance and .noise."""
     source = (ROOT / "benches" / "noise.sp").read_text()
     body = source.split("\n", 1)[1].split(".control", 1)[0]
     if "Vmode mode 0 {vddd}" not in body or body.count(" 14.3k noisy=0") != 2:
@@ -221,8 +251,13 @@ def front_end_deck(corner, mode, level):
     # slow, where the pseudo-resistors all but open, and lands with the
     # followers off. Both gates are therefore held at the settled level of
     # the schematic channel through 1 TOhm, which is noiseless and far above
-    # the gate node's 88 MOhm at 1 kHz.
-    hold = [f"Vlevel level 0 {level:.6g}", "Rhold_p level gate_p 1e12 noisy=0", "Rhold_n level gate_n 1e12 noisy=0"]
+    # the gate node's 88 MOhm at 1 kHz. Its conductance is taken off the gate's.
+    hold = [f"Vlevel level 0 {level:.6g}", f"Rhold_p level gate_p {HOLD_OHMS:g} noisy=0",
+            f"Rhold_n level gate_n {HOLD_OHMS:g} noisy=0"]
+
+    # Opposite currents into the two gates leave the bias node still, as the
+    # differential signal does.
+    probe = ["Iprobe_p 0 gate_p dc 0 ac 0", "Iprobe_n gate_n 0 dc 0 ac 0"]
     control = [f".param hr={1 if mode == 'hr' else 0} rring={RING_LOAD[mode]}",
                ".control", "set num_threads=1", "set filetype=ascii",
                "op",
@@ -232,15 +267,27 @@ def front_end_deck(corner, mode, level):
                f"echo \"{mode}_gate_v = $&{mode}_gate_v\"",
                f"echo \"{mode}_vring_v = $&{mode}_vring_v\"",
                f"echo \"{mode}_bias_v = $&{mode}_bias_v\"",
-               "ac lin 1 1k 1k",
+               f"ac lin 1 {GAIN_HZ:g} {GAIN_HZ:g}",
                f"let {mode}_mic_gain = mag(v(gate_p)) / 0.5",
                f"echo \"{mode}_mic_gain = $&{mode}_mic_gain\"",
+               "alter @vin[acmag] = 0",
+               "alter @iprobe_p[acmag] = 1",
+               "alter @iprobe_n[acmag] = 1",
+               f"ac lin 1 {ADMITTANCE_HZ:g} {ADMITTANCE_HZ:g}",
+               "let admittance = 1 / v(gate_p)",
+               f"let {mode}_gate_conductance_s = real(admittance) - {1 / HOLD_OHMS:g}",
+               f"let {mode}_gate_capacitance_f = imag(admittance) / (2 * pi * {ADMITTANCE_HZ:g})",
+               f"echo \"{mode}_gate_conductance_s = $&{mode}_gate_conductance_s\"",
+               f"echo \"{mode}_gate_capacitance_f = $&{mode}_gate_capacitance_f\"",
+               "alter @iprobe_p[acmag] = 0",
+               "alter @iprobe_n[acmag] = 0",
+               "alter @vin[acmag] = 1",
                f"noise v(vring_p, vring_n) Vin dec 5 {low:g} {high:g}",
                "setplot previous",
                f"wrdata frontend_{mode}_noise.txt inoise_spectrum",
                ".endc", ".end"]
     lines = deck_head(corner, f"model: front end of both channels in {mode.upper()}, operating point, gain and noise")
-    return write(corner.folder / f"frontend_{mode}.sp", lines + [body] + hold + control)
+    return write(corner.folder / f"frontend_{mode}.sp", lines + [body] + hold + probe + control)
 
 
 def front_end(corner, mode):
@@ -253,7 +300,8 @@ def front_end(corner, mode):
 
 
 def read_front_end(corner, mode, text):
-    values = figures(text, [f"{mode}_{name}" for name in ("gate_v", "vring_v", "bias_v", "mic_gain")])
+    names = ("gate_v", "vring_v", "bias_v", "mic_gain", "gate_conductance_s", "gate_capacitance_f")
+    values = figures(text, [f"{mode}_{name}" for name in names])
     frequency, density = read_columns(corner.folder / f"frontend_{mode}_noise.txt", 1)
     density = density[:, 0]
     if np.any(density <= 0) or np.any(np.diff(frequency) <= 0):
@@ -262,7 +310,7 @@ def read_front_end(corner, mode, text):
     if not 0 < gain < 1:
         raise ModelError(f"microphone-to-gate gain of {gain:.3g} in {mode}")
     return FrontEnd(mode, values[f"{mode}_gate_v"], values[f"{mode}_vring_v"], values[f"{mode}_bias_v"], gain,
-                    frequency, density)
+                    frequency, density, values[f"{mode}_gate_conductance_s"], values[f"{mode}_gate_capacitance_f"])
 
 
 def stage_noise_deck(corner, front):

@@ -185,6 +185,7 @@ class FakeModel:
     def __init__(self, fail=False):
         self.fail = fail
         self.folders = []
+        self.leads = []
 
     def lp_blocks(self, folder):
         self.folders.append(folder)
@@ -192,8 +193,9 @@ class FakeModel:
             raise self.ModelError("no tuning curve")
         return "blocks"
 
-    def mean_code(self, blocks, v_mic_diff, mode="lp", clocks=128):
+    def mean_code(self, blocks, v_mic_diff, mode="lp", clocks=128, lead=0.0):
         assert blocks == "blocks" and mode == "lp"
+        self.leads.append(lead)
         return 1000 * v_mic_diff + clocks
 
 
@@ -202,6 +204,14 @@ def test_model_means_asks_once_for_blocks(monkeypatch, tmp_path):
     monkeypatch.setitem(sys.modules, "model", fake)
     assert agree.model_means([-0.03, 0.03], tmp_path) == pytest.approx([98.0, 158.0])
     assert fake.folders == [tmp_path]
+    assert fake.leads == [agree.record_lead()] * 2
+
+
+def test_record_lead_is_the_benchs():
+    # step at 50 ns + 8.5 clocks, its first phase sample at 9.5 clocks, two codes waited
+    assert agree.record_lead() == pytest.approx((11.5 - 8.5) * PERIOD - 50e-9, rel=1e-9)
+    edges = agree.clock_edges(agree.stop_time())
+    assert edges[agree.first_code(edges, agree.step_time())] - agree.step_time() == pytest.approx(agree.record_lead())
 
 
 def test_model_failure_fails(monkeypatch, tmp_path):
@@ -293,11 +303,28 @@ def test_phase_count_of_one_ring():
 
 
 def test_phase_codes_wrap_as_the_logic():
-    # P gains 100 events a clock on N, past the window's 83, and reads 100 - 168
+    # P gains 200 events a clock on N, past the window's 167, and reads 200 - 336
+    phase_p = np.arange(5) * 300
+    phase_n = np.arange(5) * 100
+    assert list(agree.phase_codes(phase_p, phase_n)) == [-136] * 4
+    assert list(agree.phase_codes(phase_n, phase_p)) == [136] * 4
+
+
+def test_phase_codes_hold_what_a_mod_168_window_wraps():
+    # 100 events a clock would read 100 - 168 in a window of half the size
     phase_p = np.arange(5) * 180
     phase_n = np.arange(5) * 80
-    assert list(agree.phase_codes(phase_p, phase_n)) == [-68] * 4
-    assert list(agree.phase_codes(phase_n, phase_p)) == [68] * 4
+    assert list(agree.phase_codes(phase_p, phase_n)) == [100] * 4
+    assert list(agree.phase_codes(phase_n, phase_p)) == [-100] * 4
+    assert agree.PHASES == 336
+
+
+def test_phase_codes_window_edges():
+    assert list(agree.phase_codes(np.array([0, 167]), np.array([0, 0]))) == [167]
+    assert list(agree.phase_codes(np.array([0, 168]), np.array([0, 0]))) == [-168]
+    assert list(agree.phase_codes(np.array([0, 0]), np.array([0, 169]))) == [167]
+    # a ring phase beyond eight periods folds as the counters do
+    assert list(agree.phase_codes(np.array([330, 340]), np.array([0, 0]))) == [10]
 
 
 def test_phase_window_follows_the_step():
@@ -353,7 +380,7 @@ def test_phase_garbled_time_fails():
 def test_phase_modulus_is_the_logic():
     # the decoder's phase modulus in the RTL, as a count of ring periods
     text = (agree.ROOT / "rtl" / "vcoadc_f2d.sv").read_text()
-    match = re.search(r"PHASES\s*=\s*(\d+)\s*\*\s*PERIOD", text)
+    match = re.search(r"localparam int PHASES\s*=\s*(\d+)\s*\*\s*PERIOD\s*;", text)
     assert match and int(match.group(1)) == agree.PERIOD_COUNTS
 
 

@@ -1,5 +1,6 @@
 import json
 import math
+import types
 
 import numpy as np
 import pytest
@@ -7,6 +8,7 @@ import pytest
 import model
 from model import bench, converter, spectrum, spice
 from model.curves import ModelError, TuningCurve
+from vcoadc import agree
 
 HR_REST = 27.1234567e6
 HR_GAIN = 80e6
@@ -14,6 +16,8 @@ LP_REST = 2.2345678e6
 LP_GAIN = 60e6
 BIAS = {"hr": 0.85, "lp": 0.5}
 MIC_GAIN = 0.8
+# a gate high-pass far below every tone and record here
+CORNER = 1e-3
 
 
 def linear(mode, half_span=None):
@@ -36,7 +40,9 @@ def test_ideal_ring_meets_first_order_shaping(mode):
     # A first-order quantiser's noise is not white: it moves by up to 2 dB with
     # the amplitude and the start phase, so four amplitudes and two starts are
     # averaged.
-    ideal = converter.build(mode, BIAS[mode], MIC_GAIN, linear(mode), mismatch=None)
+    # curves wide enough for 0.8 of the full scale
+    curve = linear(mode, half_span=0.12 if mode == "hr" else 0.036)
+    ideal = converter.build(mode, BIAS[mode], MIC_GAIN, curve, mismatch=None, highpass_hz=CORNER)
     noise = []
     for fraction in (0.3, 0.5, 0.7, 0.8):
         amplitude = fraction * ideal.full_scale()
@@ -58,10 +64,10 @@ def test_shaping_theory_numbers():
 # the logic's code convention
 
 def test_codes_follow_the_logic():
-    states_p = np.array([160, 2, 2, 100, 40])
+    states_p = np.array([330, 4, 4, 200, 40])
     states_n = np.array([0, 3, 3, 3, 40])
-    # advances P: 10, 0, 98, 108; N: 3, 0, 0, 37
-    assert codes_from(states_p, states_n) == [7, 0, -70, 71]
+    # advances P: 10, 0, 196, 176; N: 3, 0, 0, 37
+    assert codes_from(states_p, states_n) == [7, 0, -140, 139]
 
 
 def codes_from(states_p, states_n):
@@ -69,25 +75,42 @@ def codes_from(states_p, states_n):
 
 
 def test_code_window_edges():
-    assert codes_from(np.array([0, 83]), np.array([0, 0])) == [83]
-    assert codes_from(np.array([0, 84]), np.array([0, 0])) == [-84]
-    assert codes_from(np.array([0, 0]), np.array([0, 84])) == [-84]
-    assert codes_from(np.array([0, 0]), np.array([0, 85])) == [83]
+    assert codes_from(np.array([0, 167]), np.array([0, 0])) == [167]
+    assert codes_from(np.array([0, 168]), np.array([0, 0])) == [-168]
+    assert codes_from(np.array([0, 0]), np.array([0, 168])) == [-168]
+    assert codes_from(np.array([0, 0]), np.array([0, 169])) == [167]
+
+
+def test_codes_that_only_the_doubled_window_holds():
+    # a mod-168 window would read these as -68, 68 and 0
+    assert codes_from(np.array([0, 100]), np.array([0, 0])) == [100]
+    assert codes_from(np.array([0, 0]), np.array([0, 100])) == [-100]
+    assert codes_from(np.array([300, 132]), np.array([0, 0])) == [168 - 336]
+
+
+def test_ring_phase_wraps_at_eight_periods():
+    # 7.5 ring periods a clock: the phase steps by 315 mod 336
+    ring = converter.Channel(TuningCurve.linear(7.5e6, 1e6, 0.5, 0.1), 0.5)
+    gates = np.full(2 * 6 + 1, 0.5)
+    states = converter.ring_states(ring, gates, 1e6, None, 0.01)
+    assert states.max() < 336
+    assert np.mod(np.diff(states), 336).tolist() == [315] * 6
 
 
 def test_swapped_channels_flip_the_code():
     rng = np.random.default_rng(3)
-    states_p = np.cumsum(rng.integers(0, 60, 200)) % 168
-    states_n = np.cumsum(rng.integers(0, 60, 200)) % 168
+    states_p = np.cumsum(rng.integers(0, 120, 200)) % 336
+    states_n = np.cumsum(rng.integers(0, 120, 200)) % 336
     forward = converter.codes_from_states(states_p, states_n)
     backward = converter.codes_from_states(states_n, states_p)
-    inside = forward != -84
+    inside = forward != -168
     assert np.array_equal(backward[inside], -forward[inside])
+    assert np.any(np.abs(forward) > 84)
 
 
 @pytest.mark.parametrize("microphone", [0.02, -0.03])
 def test_mean_code_known_answer(microphone):
-    ideal = converter.build("lp", BIAS["lp"], MIC_GAIN, linear("lp"), mismatch=None)
+    ideal = converter.build("lp", BIAS["lp"], MIC_GAIN, linear("lp"), mismatch=None, highpass_hz=CORNER)
     expected = converter.STATES * LP_GAIN * MIC_GAIN * microphone / 1.28e6
     assert ideal.mean_code(microphone) == pytest.approx(expected, abs=2 / 128)
     assert np.sign(ideal.mean_code(microphone)) == np.sign(microphone)
@@ -102,7 +125,7 @@ def test_mean_code_of_blocks():
 def test_mean_code_at_the_bias_level():
     # the same curve swept about a bias level 20 mV below the settled one
     front = spice.FrontEnd("lp", BIAS["lp"] + 0.02, 0.5, BIAS["lp"], MIC_GAIN, np.array([10.0, 1e3]),
-                           np.array([1e-6, 3e-7]))
+                           np.array([1e-6, 3e-7]), *QUIET_GATE)
     curve = TuningCurve.linear(LP_REST, LP_GAIN, BIAS["lp"], 0.03, mode="lp")
     blocks = spice.BlockResults("typ", {"lp": front}, {}, {"lp": curve}, {}, {}, level="bias")
     expected = converter.STATES * LP_GAIN * MIC_GAIN * 0.05 / 1.28e6
@@ -118,20 +141,20 @@ def test_mean_code_at_the_bias_level():
 def test_mismatch_on_either_channel():
     levels = []
     for side in ("p", "n"):
-        bounded = converter.build("hr", BIAS["hr"], MIC_GAIN, bent(), mismatch=side)
+        bounded = converter.build("hr", BIAS["hr"], MIC_GAIN, bent(), mismatch=side, highpass_hz=CORNER)
         levels.append(bench.tone_sndr(bounded, 0.5 * bounded.full_scale()).sndr_db)
     assert levels[0] == pytest.approx(levels[1], abs=0.5)
 
 
 def test_mismatch_offset_is_the_locked_bound():
-    bounded = converter.build("hr", BIAS["hr"], MIC_GAIN, linear("hr"), mismatch="n")
+    bounded = converter.build("hr", BIAS["hr"], MIC_GAIN, linear("hr"), mismatch="n", highpass_hz=CORNER)
     assert bounded.mean_code(0.0, clocks=4096) == pytest.approx(-6, abs=0.05)
-    bounded = converter.build("lp", BIAS["lp"], MIC_GAIN, linear("lp"), mismatch="p")
+    bounded = converter.build("lp", BIAS["lp"], MIC_GAIN, linear("lp"), mismatch="p", highpass_hz=CORNER)
     assert bounded.mean_code(0.0, clocks=4096) == pytest.approx(8, abs=0.05)
 
 
 def test_gain_mismatch_scales_about_the_bias():
-    bounded = converter.build("hr", BIAS["hr"], MIC_GAIN, linear("hr"), mismatch="n")
+    bounded = converter.build("hr", BIAS["hr"], MIC_GAIN, linear("hr"), mismatch="n", highpass_hz=CORNER)
     assert bounded.n.frequency(BIAS["hr"] + 0.1) - bounded.n.frequency(BIAS["hr"]) == pytest.approx(1.03 * HR_GAIN * 0.1)
 
 
@@ -173,7 +196,7 @@ def test_curve_fit_and_range():
     with pytest.raises(ModelError):
         curve(BIAS["hr"] + 0.13)
     with pytest.raises(ModelError):
-        converter.build("hr", BIAS["hr"], MIC_GAIN, curve).run(lambda time: 0.4 + 0 * time, 1000)
+        converter.build("hr", BIAS["hr"], MIC_GAIN, curve, highpass_hz=CORNER).mean_code(0.4)
 
 
 @pytest.mark.parametrize("gate, frequency", [
@@ -239,9 +262,13 @@ def test_white_and_flicker_fit():
     assert flicker == pytest.approx(1e-20, rel=1e-3)
 
 
-def front_end(mode):
+# gate conductance and capacitance of a corner at CORNER
+QUIET_GATE = (2 * math.pi * CORNER * 2e-12, 2e-12)
+
+
+def front_end(mode, gate=QUIET_GATE):
     frequency = np.array([10.0, 1e3, 1e5])
-    return spice.FrontEnd(mode, BIAS[mode], 0.5, 0.5, MIC_GAIN, frequency, np.array([1e-6, 3e-7, 1e-7]))
+    return spice.FrontEnd(mode, BIAS[mode], 0.5, 0.5, MIC_GAIN, frequency, np.array([1e-6, 3e-7, 1e-7]), *gate)
 
 
 def test_block_record_round_trip_and_garbled(tmp_path):
@@ -255,6 +282,11 @@ def test_block_record_round_trip_and_garbled(tmp_path):
     assert loaded.front["hr"].density(1e3) == pytest.approx(3e-7)
     data = bench.to_dict(blocks)
     del data["stage"]["lp"]
+    path.write_text(json.dumps({"blocks": data}))
+    with pytest.raises(ModelError):
+        bench.load(path)
+    data = bench.to_dict(blocks)
+    del data["front"]["hr"]["gate_conductance_s"]
     path.write_text(json.dumps({"blocks": data}))
     with pytest.raises(ModelError):
         bench.load(path)
@@ -275,7 +307,7 @@ def test_white_ring_noise_known_answer():
     # white FM of S_f gives each channel a white code density of (42 / fs)^2 S_f
     density = 1e3
     noisy = converter.build("hr", BIAS["hr"], MIC_GAIN, linear("hr"), mismatch=None,
-                            ring_noise=lambda f: np.full_like(f, density / HR_REST ** 2))
+                            ring_noise=lambda f: np.full_like(f, density / HR_REST ** 2), highpass_hz=CORNER)
     result = bench.tone_sndr(noisy, 0.5 * noisy.full_scale())
     expected = 2 * (converter.STATES / 5.12e6) ** 2 * density * 20e3
     assert 10 * np.log10(result.other / expected) == pytest.approx(0, abs=1.0)
@@ -287,9 +319,9 @@ def test_stage_flicker_enters_at_the_duty_factor():
 
 
 def test_front_noise_lowers_sndr():
-    quiet = converter.build("hr", BIAS["hr"], MIC_GAIN, linear("hr"), mismatch=None)
+    quiet = converter.build("hr", BIAS["hr"], MIC_GAIN, linear("hr"), mismatch=None, highpass_hz=CORNER)
     noisy = converter.build("hr", BIAS["hr"], MIC_GAIN, linear("hr"), mismatch=None,
-                            front_noise=lambda f: np.full_like(f, 1e-6))
+                            front_noise=lambda f: np.full_like(f, 1e-6), highpass_hz=CORNER)
     amplitude = 0.5 * quiet.full_scale()
     # 1 uV/rtHz over 20 kHz is 141 uV rms against the tone's rms
     expected = 20 * math.log10(amplitude / math.sqrt(2) / (1e-6 * math.sqrt(20e3)))
@@ -299,8 +331,154 @@ def test_front_noise_lowers_sndr():
 
 def test_sweep_keeps_to_the_signals_half_of_the_window(monkeypatch):
     # a curve wide enough that the window, not the curve, bounds the sweep
-    wide = converter.build("hr", BIAS["hr"], MIC_GAIN, linear("hr", half_span=0.25), mismatch=None)
+    wide = converter.build("hr", BIAS["hr"], MIC_GAIN, linear("hr", half_span=0.25), mismatch=None, highpass_hz=CORNER)
     monkeypatch.setattr(bench, "tone_sndr", lambda model, amplitude: type("R", (), {"sndr_db": 0.0})())
     amplitudes, _, full = bench.hr_sweep(wide)
-    assert amplitudes.max() <= (42 - 6) / 84 * full
+    assert amplitudes.max() <= (84 - 6) / 168 * full
     assert amplitudes.max() > 0.3 * full
+    # full scale is +-168 LSB at the bias slope
+    assert full == pytest.approx(168 * 5.12e6 / 42 / (MIC_GAIN * HR_GAIN), rel=1e-6)
+
+
+def test_sweep_keeps_to_the_measured_curve(monkeypatch):
+    narrow = converter.build("hr", BIAS["hr"], MIC_GAIN, linear("hr", half_span=0.04), mismatch=None,
+                             highpass_hz=CORNER)
+    monkeypatch.setattr(bench, "tone_sndr", lambda model, amplitude: type("R", (), {"sndr_db": 0.0})())
+    amplitudes, _, full = bench.hr_sweep(narrow)
+    assert narrow.input_range() == pytest.approx(2 * 0.04 / MIC_GAIN)
+    assert amplitudes.max() <= narrow.input_range() < (84 - 6) / 168 * full
+    assert amplitudes.max() > 10 ** (-2 / 20) * narrow.input_range()
+
+
+# the gate's high-pass
+
+LP_CLOCK = 1.28e6
+H3_TAU = 1.27e-3
+
+
+def corner_of(tau):
+    return 1 / (2 * math.pi * tau)
+
+
+def test_highpass_step_decays_with_its_time_constant():
+    rate = 2 * LP_CLOCK
+    time = np.arange(257) / rate
+    lead = 2e-6
+    gate = converter.gate_highpass(np.full_like(time, 0.05), rate, corner_of(H3_TAU), onset=-lead)
+    assert gate == pytest.approx(0.05 * np.exp(-(time + lead) / H3_TAU), rel=1e-9)
+    negative = converter.gate_highpass(np.full_like(time, -0.05), rate, corner_of(H3_TAU), onset=-lead)
+    assert negative == pytest.approx(-gate, rel=1e-12)
+
+
+def test_highpass_follows_a_ramp():
+    # a ramp of slope s settles to s * tau
+    rate = 1e6
+    time = np.arange(20001) / rate
+    tau = 1e-3
+    gate = converter.gate_highpass(3.0 * time, rate, corner_of(tau), onset=0.0)
+    assert gate == pytest.approx(3.0 * tau * (1 - np.exp(-time / tau)), rel=1e-9, abs=1e-15)
+
+
+def test_highpass_steady_tone_at_the_corner():
+    # at the corner a tone keeps 1/sqrt(2) of its amplitude and leads by 45 degrees
+    rate, count = 1e6, 10000
+    time = np.arange(count + 1) / rate
+    tone = np.sin(2 * np.pi * 1e3 * time)
+    gate = converter.gate_highpass(tone, rate, 1e3)
+    expected = np.sin(2 * np.pi * 1e3 * time + np.pi / 4) / np.sqrt(2)
+    assert gate == pytest.approx(expected, abs=1e-9)
+    assert converter.gate_highpass(tone, rate, 2e3) != pytest.approx(expected, abs=1e-3)
+
+
+def test_highpass_steady_input_must_be_periodic():
+    with pytest.raises(ModelError):
+        converter.gate_highpass(np.linspace(0, 1, 101), 1e6, 10.0)
+    with pytest.raises(ModelError):
+        converter.gate_highpass(np.ones(101), 1e6, 10.0, onset=1e-6)
+
+
+def step_ratio(tau, lead):
+    curve = linear("lp")
+    flat = converter.STATES * LP_GAIN * MIC_GAIN * 0.05 / LP_CLOCK
+    decaying = converter.build("lp", BIAS["lp"], MIC_GAIN, curve, mismatch=None, highpass_hz=corner_of(tau))
+    return decaying.mean_code(0.05, lead=lead) / flat
+
+
+def test_step_through_the_gate_time_constant():
+    # 1.27 ms loses 4 % of a step over the 128-clock record that starts as
+    # long after the step as the agree bench's does
+    lead = agree.record_lead()
+    assert lead == pytest.approx(2.29375e-6, rel=1e-9)
+    assert step_ratio(H3_TAU, lead) == pytest.approx(0.960, abs=0.001)
+    assert step_ratio(H3_TAU, 0.0) == pytest.approx(0.9616, abs=0.001)
+    assert step_ratio(H3_TAU / 2, lead) == pytest.approx(0.922, abs=0.001)
+    assert step_ratio(H3_TAU, lead) * -1 == pytest.approx(-step_ratio(H3_TAU, lead))
+
+
+def test_step_of_blocks_sees_the_front_ends_corner():
+    # the corner and the gain above it come from the front end
+    gate = (2e-12 / H3_TAU, 2e-12)
+    blocks = spice.BlockResults("typ", {"lp": front_end("lp", gate)}, {}, {"lp": linear("lp")}, {}, {})
+    front = blocks.front["lp"]
+    assert front.highpass_hz == pytest.approx(corner_of(H3_TAU))
+    assert front.passband_gain == pytest.approx(MIC_GAIN * math.hypot(1, corner_of(H3_TAU) / 1e3))
+    flat = converter.STATES * LP_GAIN * front.passband_gain * 0.05 / LP_CLOCK
+    assert model.mean_code(blocks, 0.05, lead=agree.record_lead()) / flat == pytest.approx(0.960, abs=0.001)
+    assert model.mean_code(blocks, -0.05, lead=agree.record_lead()) / flat == pytest.approx(-0.960, abs=0.001)
+
+
+def test_bench_converters_carry_the_corner():
+    gate = (2e-12 / H3_TAU, 2e-12)
+    stage = spice.StageNoise("lp", 1e-24, 1e-20, 1e-6)
+    blocks = spice.BlockResults("typ", {"lp": front_end("lp", gate)}, {"lp": stage}, {"lp": linear("lp")}, {}, {})
+    lp = bench.converters(blocks, "lp")
+    assert lp.highpass_hz == pytest.approx(corner_of(H3_TAU))
+    assert lp.mic_gain == pytest.approx(blocks.front["lp"].passband_gain)
+
+
+@pytest.mark.parametrize("corner", [None, "fast", float("nan"), float("inf"), -10.0, 0.0])
+def test_missing_or_garbled_corner_fails(corner):
+    with pytest.raises(ModelError):
+        converter.build("lp", BIAS["lp"], MIC_GAIN, linear("lp"), mismatch=None, highpass_hz=corner)
+
+
+def test_build_without_a_corner_fails():
+    with pytest.raises(TypeError):
+        converter.build("lp", BIAS["lp"], MIC_GAIN, linear("lp"), mismatch=None)
+
+
+@pytest.mark.parametrize("gate", [(None, 2e-12), (1e-12, "x"), (float("nan"), 2e-12), (1e-12, 0.0), (-1e-12, 2e-12)])
+def test_garbled_gate_admittance_fails(gate):
+    with pytest.raises(ModelError):
+        front_end("lp", gate)
+
+
+FRONT_LOG = """lp_gate_v = 0.5
+lp_vring_v = 0.36
+lp_bias_v = 0.48
+lp_mic_gain = 0.8
+lp_gate_conductance_s = 1.57e-09
+lp_gate_capacitance_f = 2.0e-12
+"""
+
+
+def test_front_end_corner_from_its_log(tmp_path):
+    corner = types.SimpleNamespace(folder=tmp_path)
+    (tmp_path / "frontend_lp_noise.txt").write_text("10 1e-6\n1000 3e-7\n100000 1e-7\n")
+    front = spice.read_front_end(corner, "lp", FRONT_LOG)
+    assert front.highpass_hz == pytest.approx(1.57e-9 / (2 * math.pi * 2e-12))
+    for garbled in ("lp_gate_conductance_s = nan", "lp_gate_conductance_s = -1.57e-09", ""):
+        text = FRONT_LOG.replace("lp_gate_conductance_s = 1.57e-09", garbled)
+        with pytest.raises(ModelError):
+            spice.read_front_end(corner, "lp", text)
+    with pytest.raises(ModelError):
+        spice.read_front_end(corner, "lp", FRONT_LOG.replace("lp_gate_capacitance_f = 2.0e-12\n", ""))
+
+
+def test_front_end_deck_probes_the_gate_admittance(tmp_path):
+    corner = spice.Corner("typ", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    text = spice.front_end_deck(corner, "lp", 0.5).read_text()
+    assert "Iprobe_p 0 gate_p dc 0 ac 0" in text and "Iprobe_n gate_n 0 dc 0 ac 0" in text
+    assert text.index("alter @vin[acmag] = 0") < text.index("lp_gate_conductance_s") < text.index("noise v(")
+    assert text.index("alter @vin[acmag] = 1") < text.index("noise v(")
+    assert "- 1e-12" in text and "Rhold_p level gate_p 1e+12" in text

@@ -17,8 +17,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = {"analog": ROOT / "benches" / "agree.sp", "whole": ROOT / "benches" / "agree_full.sp"}
 
 # Differential inputs at the microphone. The LP step from -20 to +20 mV is
-# about 27 LSB at typ, so these reach about 41 LSB each side and leave the
-# mod-168 window (-84 to 83) twice the room the codes need.
+# about 27 LSB at typ, so these reach about 41 LSB each side, well inside the
+# mod-336 window (-168 to 167).
 INPUTS_V = (-0.06, -0.03, 0.0, 0.03, 0.06)
 CLOCKS = 128
 
@@ -30,9 +30,9 @@ STEP_EDGE = 20e-9
 # codes skipped once both phase samples of a code see the new input
 WAIT_CODES = 2
 
-# the logic's phase: 42 tap events a ring period, counters of four periods
+# the logic's phase: 42 tap events a ring period, counters of eight periods
 TAP_EVENTS = 42
-PERIOD_COUNTS = 4
+PERIOD_COUNTS = 8
 PHASES = PERIOD_COUNTS * TAP_EVENTS
 
 # A tap has switched once it passes these shares of its ring supply, and its
@@ -63,6 +63,12 @@ def stop_time(clocks=CLOCKS, circuit="analog"):
         return float(edges[first_code(edges, step_time()) + clocks]) + 50e-9
     last_edge = STEP_CLOCKS + measure.LATENCY + 1 + WAIT_CODES + clocks + 1
     return RELEASE + last_edge * PERIOD + 50e-9
+
+
+def record_lead():
+    """Time from the input step to the first phase sample of the window, which the model's step needs."""
+    edges = clock_edges(step_time() + (WAIT_CODES + 2) * PERIOD)
+    return float(edges[first_code(edges, step_time())] - step_time())
 
 
 def clock_edges(stop):
@@ -119,8 +125,8 @@ def ring_phase(time_axis, taps, supply, instants):
 
 
 def phase_codes(phase_p, phase_n):
-    """Codes as the logic forms them: each ring's phase mod 168, its first
-    difference mod 168, and P minus N read as -84 to 83."""
+    """Codes as the logic forms them: each ring's phase mod 336, its first
+    difference mod 336, and P minus N read as -168 to 167."""
     states_p = np.mod(phase_p, PHASES)
     states_n = np.mod(phase_n, PHASES)
     advance_p = np.mod(np.diff(states_p), PHASES)
@@ -247,7 +253,8 @@ def agree_error_pct(transistor_means, model_means):
 
 
 def model_means(inputs, folder, clocks=CLOCKS):
-    """The model's LP mean codes at the corner that signoff sets.
+    """The model's LP mean codes at the corner that signoff sets, for a step
+    that arrives as long before the window as the bench's does.
 
     Both of the model's calls are made here and nowhere else.
     """
@@ -260,7 +267,8 @@ def model_means(inputs, folder, clocks=CLOCKS):
             raise AgreeError(f"the model has no {name}")
     try:
         blocks = model.lp_blocks(folder)
-        return [float(model.mean_code(blocks, vin, mode="lp", clocks=clocks)) for vin in inputs]
+        lead = record_lead()
+        return [float(model.mean_code(blocks, vin, mode="lp", clocks=clocks, lead=lead)) for vin in inputs]
     except model.ModelError as error:
         raise AgreeError(f"model: {error}") from error
 
