@@ -224,11 +224,27 @@ two rings at the same frequency pull each other.
 Each ring is then a PFM encoder. Its phase is the integral of f(v_gate(t)),
 with the tuning curve fitted to the staircase and never extrapolated, plus
 frequency noise estimated from the stage's .noise. The phase is sampled on
-every clock, quantised to 42 states a period, taken mod 168, first-differenced
+every clock, quantised to 42 states a period, taken mod 336, first-differenced
 and subtracted as the logic does. Channel N carries the 3-sigma bounds that
 CI checks (3% tuning gain, 6 LSB of rest offset in HR, 8 LSB in LP). The tone
-is 1 kHz on a whole FFT bin. HR takes the peak over an amplitude sweep, LP one
-25 mVp tone, each with and without the front end's noise.
+is 1 kHz on a whole FFT bin. HR takes the peak over an amplitude sweep in 2 dB
+steps, LP one 25 mVp tone, each with and without the front end's noise. The
+sweep stops at half the code window less the offset bound (84 - 6 of 168 LSB
+in HR), because sound present when SETTLE falls stays in the code as an
+offset of up to its peak, and it stops earlier where the gate would leave the
+measured curve.
+
+The microphone reaches each gate through a first-order high-pass, formed by
+the gate node's capacitance (the microphone's 1.5 pF among it) and the
+pseudo-resistor's conductance. The front-end run drives opposite AC currents
+into the two gates at 1 mHz, which leaves the bias node still, and takes the
+conductance and capacitance of the gate from the admittance, less the 1 TOhm
+that holds the gate for the operating point. The corner is their ratio over
+2 pi, printed as hr_highpass_hz and lp_highpass_hz. The model applies it to
+the microphone signal in both modes: a tone in its steady state, and a DC step
+of the agree bench from the moment the step arrives, 2.29 us before the
+record's first phase sample. The microphone-to-gate gain is measured at
+1 kHz and scaled to the gain above the corner.
 
 The gates sit at their settled level for the SNDR figures, since audio is
 converted long after SETTLE falls. The agree bench puts them at the bias

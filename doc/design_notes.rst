@@ -657,8 +657,8 @@ extracted core and each tap loaded by its shifter's input devices and wire
 counts each ring's phase at every rising edge of the bench clock. A tap has
 switched once it passes 70% (or 30%) of its ring supply, its event is timed
 where it crossed half the supply, and the 42 events of a period are summed
-over the 21 taps. The phases then go through the logic's arithmetic (mod 168,
-first difference, P minus N read as -84 to 83). A tap whose event count
+over the 21 taps. The phases then go through the logic's arithmetic (mod 336,
+first difference, P minus N read as -168 to 167). A tap whose event count
 strays from the others by more than two fails the run, so a stuck tap or a
 garbled record cannot pass as a code.
 
@@ -816,3 +816,76 @@ it makes the stiff reservoir; replaced by a resistor, it gives HR edges of
 5 to 11 ns. The present cell stays, and the LP power of VDDA and the 42
 shifters together is 18.99 uW at typ (power bench with a total figure, not
 yet in the design) against the 10 uW that the architecture asks.
+
+Code window of the HR sweep
+---------------------------
+
+The model's HR amplitude sweep stops at half the code window less the offset
+bound, because sound present when SETTLE falls stays in the code as an offset
+of up to its peak. With the mod-168 window that was 42 - 6 of 84 LSB, and at
+typical and fast the model's SNDR was still rising at the last point of the
+sweep, so the window and not the circuit set the peak. The period counters now
+run mod 8, the phase and its first difference mod 336, and the code is read as
+-168 to 167. The sweep's last point doubles (-8 dB of a full scale that
+doubles), and the HR tuning staircase of +-120 mV already covers it at every
+corner, because the gate swing at the last point is 45 mV at typical, 50 mV
+at fast and 97 mV at slow, where the curve's own range allows 295 mV at the
+microphone. Model bench runs of this revision, against runs of the code
+before the change (the same circuit):
+
+======================== ============== ============== ==============
+model figure             typ            slow           fast
+======================== ============== ============== ==============
+hr_peak_sndr_db, before  69.72          59.00          70.21
+hr_peak_sndr_db, now     69.98          58.98          71.57
+peak amplitude, before   55.2 mV, -8    60.0 mV, -14   65.3 mV, -8
+peak amplitude, now      69.6 mV, -12   60.2 mV, -20   97.6 mV, -10
+sweep's last point, now  110 mV         240 mV         123 mV
+SNDR there, now          65.3           46.2           70.6
+======================== ============== ============== ==============
+
+Amplitudes are differential at the microphone with dBFS of the window in use.
+The peak now lies inside the sweep at every corner, so it is set by the
+circuit: at typical and fast by distortion (hr_peak_sndr_quiet_db 73.4 and
+76.8 dB at the new peaks) and at slow, as before, by the foot of the HR curve
+(Architecture, Noise and SNDR). The gain over the old peak is 0.3 dB at typical and
+1.4 dB at fast, so the window was not what kept slow below 66 dB.
+
+Gate high-pass in the model
+---------------------------
+
+The microphone capacitance and the pseudo-resistor form a first-order
+high-pass at each gate, and the model did not carry it, so a DC step held its
+full size over the agree record however fast the gate leaked. The front-end
+run now takes the gate's conductance and capacitance from its admittance
+(Architecture, Model), and the converter filters the microphone signal with it. A tone is
+filtered in its steady state, and the front end's noise goes through the same
+filter, because its input-referred density already holds the high-pass. A DC
+step is filtered from its arrival at the microphone, 2.29 us before the agree
+record's first phase sample. With a 1.27 ms time constant the model's mean
+code over the 128-clock LP record is 0.960 of the step. The model's corners
+with the present pseudo-resistor cell:
+
+=============================== ========= ========= =========
+model figure                    typ       slow      fast
+=============================== ========= ========= =========
+hr_highpass_hz                  4.84      1.84      362.6
+lp_highpass_hz                  16.0      0.093     582.8
+gate conductance HR, LP (pS)    56, 185   21, 1.1   4204, 6748
+gate capacitance (pF)           1.84      1.84      1.85
+mean of a DC step, LP record    0.995     1.000     0.830
+=============================== ========= ========= =========
+
+The last row follows from lp_highpass_hz and the record's timing. At fast the
+gate current flows on the exponential side of the diode-connected pair, so
+the HR corner is 18 times the 20 Hz that the gate bias allows, and a DC step
+loses 17% over the agree record. The model's agree means now carry that
+decay. lp_sndr_db at fast moved from 60.64 to 60.04 dB only
+through the tone's phase at the gate (30 degrees at 583 Hz), which moves the
+first-order quantisation pattern: the flat model with the tone shifted by the
+same phase gives 60.04 dB, and the seed-to-seed scatter of the figure is
+about 1 dB. lp_sndr_fe_db at fast rose from 39.5 to 43.7 dB, because the
+front end's low-frequency noise now passes the high-pass, as it does at the
+gate. The corners must be taken again once the pseudo-resistor's current is
+set by its bias line.
+

@@ -1,7 +1,6 @@
 """Two rings as PFM encoders, sampled and differenced as the frequency-to-digital logic does."""
 
 import dataclasses
-
 import math
 
 import numpy as np
@@ -73,7 +72,7 @@ def gate_highpass(microphone, rate, corner, onset=None):
     tau = 1 / (2 * math.pi * corner)
     step = 1 / rate
     decay = math.exp(-step / tau)
-    slope_gain = tau / step * (1 - decay)
+    slope_gain = -tau / step * math.expm1(-step / tau)
     first = microphone[0] * math.exp(onset / tau)
     rest, _ = filters.lfilter([slope_gain], [1, -decay], np.diff(microphone), zi=[decay * first])
     return np.concatenate([[first], rest])
