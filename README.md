@@ -20,8 +20,8 @@ extractor. The supply range is 1.08 to 1.32 V and the temperature range -40 to
        |               |                                                |
    mic |               +-- biasgen (IREF, MODE_A)                        +--> logic: sampling register,
        |               |                                                |    period counters, decode,
- INN --+-- pseudores --+-- follower(N) --rsil-- ring(N) --21 lvlshift --+    mod-168 difference
-                                                                             -> CODE[7:0], VALID
+ INN --+-- pseudores --+-- follower(N) --rsil-- ring(N) --21 lvlshift --+    mod-336 difference
+                                                                             -> CODE[8:0], VALID
  CLK --> kit buffer --> logic          ctrl --> MODE_A, SETTLE --> kit buffers
 ```
 
