@@ -12,14 +12,14 @@ XMH iref_hr nref vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=
 * HR tap, unloaded, with the ladder's VDDA draw apart
 Vmode_hr mode_hr 0 {vddd}
 Vladder_hr vdda vdda_hr 0
-xbias_hr iref_hr mode_hr bias_hr vdda_hr vddd 0 biasgen
+xbias_hr iref_hr mode_hr bias_hr prbias_hr vdda_hr vddd 0 biasgen
 
 * one LP channel, settled
 Vmode_lp mode_lp 0 0
 Vsettle settle 0 0
 Vladder_lp vdda vdda_lp 0
-xbias_lp iref_lp mode_lp bias_lp vdda_lp vddd 0 biasgen
-xres bias_lp gate settle vddd 0 pseudores
+xbias_lp iref_lp mode_lp bias_lp prbias_lp vdda_lp vddd 0 biasgen
+xres bias_lp gate prbias_lp settle mode_lp vddd 0 pseudores
 Vmic mic 0 0
 Cmic mic gate 1.5p
 Cpad gate 0 0.3p

@@ -6,11 +6,11 @@ core_rest: LP rest frequency of both rings of the drawn core, gates at the LP bi
 * their xschem netlists, which are written as top cells, so we wrap each in
 * its subcircuit here with the ports of its symbol. The bias generator's
 * netlist carries the vco_stage that its replica uses.
-.subckt biasgen IREF MODE BIAS VDDA VDDD VSS
+.subckt biasgen IREF MODE BIAS PRBIAS VDDA VDDD VSS
 .include ../build/cells/biasgen.spice
 .ends biasgen
 
-.subckt pseudores BIAS GATE SETTLE VDDD VSS
+.subckt pseudores BIAS GATE PRBIAS SETTLE MODE VDDD VSS
 .include ../build/cells/pseudores.spice
 .ends pseudores
 
@@ -33,9 +33,9 @@ vsettle settle_s 0 {vddd}
 rsettle settle_s settle 1k
 
 * bias and both gate holds
-xbias iref mode bias vdda vddd 0 biasgen
-xprp bias gp settle vddd 0 pseudores
-xprn bias gn settle vddd 0 pseudores
+xbias iref mode bias prbias vdda vddd 0 biasgen
+xprp bias gp prbias settle mode vddd 0 pseudores
+xprn bias gn prbias settle mode vddd 0 pseudores
 
 * microphone at rest, with its pad capacitance
 cmicp 0 gp 1.5p

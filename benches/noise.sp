@@ -7,7 +7,7 @@ Iref nref 0 0.5u
 XMR nref nref vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMO iref nref vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Vmode mode 0 {vddd}
-xbias iref mode bias vdda vddd 0 biasgen
+xbias iref mode bias prbias vdda vddd 0 biasgen
 Vsettle settle 0 0
 
 * differential microphone source
@@ -18,10 +18,10 @@ Esrc_n mic_n 0 src 0 -0.5
 * both backplates and their pseudo-resistors
 Cmic_p mic_p gate_p 1.5p
 Cpad_p gate_p 0 0.3p
-xres_p bias gate_p settle vddd 0 pseudores
+xres_p bias gate_p prbias settle mode vddd 0 pseudores
 Cmic_n mic_n gate_n 1.5p
 Cpad_n gate_n 0 0.3p
-xres_n bias gate_n settle vddd 0 pseudores
+xres_n bias gate_n prbias settle mode vddd 0 pseudores
 
 * the drawn core: both followers with their rsil, and both rings
 xcore gate_p gate_n

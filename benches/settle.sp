@@ -6,7 +6,7 @@ Vddd vddd 0 {vddd}
 Iref nref 0 0.5u
 XMR nref nref vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMO iref nref vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbias iref mode bias vdda vddd 0 biasgen
+xbias iref mode bias prbias vdda vddd 0 biasgen
 
 * MODE_A and SETTLE from the logic, through kit buffers
 * The operating point is taken in LP with SETTLE high, and SETTLE falls at 0.5 us. MODE_A rises at
@@ -22,12 +22,12 @@ xbsettle settle settle_s vddd 0 sg13g2_buf_1
 Vmic_p mic_p 0 0
 Cmic_p mic_p gate_p 1.5p
 Cpad_p gate_p 0 0.3p
-xres_p bias gate_p settle vddd 0 pseudores
+xres_p bias gate_p prbias settle mode vddd 0 pseudores
 xfol_p vdda gate_p vring_p 0 follower
 Vmic_n mic_n 0 0
 Cmic_n mic_n gate_n 1.5p
 Cpad_n gate_n 0 0.3p
-xres_n bias gate_n settle vddd 0 pseudores
+xres_n bias gate_n prbias settle mode vddd 0 pseudores
 xfol_n vdda gate_n vring_n 0 follower
 
 * ring equivalents

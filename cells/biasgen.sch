@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {The LP level is the gate of a follower replica stacked on ring-stage replicas, fed by IREF alone.} -600 -620 0 0 0.3 0.3 {}
+T {The LP level is the gate of a follower replica stacked on ring-stage replicas, fed by a copy of IREF.} -600 -620 0 0 0.3 0.3 {}
 T {The stage replica alone would move nearly twice as far as the ring's thresholds, so the rppd shunt takes most of IREF} -600 -590 0 0 0.3 0.3 {}
 T {at the typical and slow corners and leaves the stages to pull the level down at the fast corner.} -600 -560 0 0 0.3 0.3 {}
 T {The HR level is a ladder from VDDA onto a fourfold copy of the LP replica, both switched on in HR only, so it draws} -600 -530 0 0 0.3 0.3 {}
@@ -16,11 +16,12 @@ C {devices/opin.sym} -600 -340 0 0 {name=p3 lab=BIAS}
 C {devices/iopin.sym} -600 -310 0 0 {name=p4 lab=VDDA}
 C {devices/iopin.sym} -600 -280 0 0 {name=p5 lab=VDDD}
 C {devices/iopin.sym} -600 -250 0 0 {name=p6 lab=VSS}
+C {devices/opin.sym} -600 -220 0 0 {name=p7 lab=PRBIAS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M1 l=0.5u w=30u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=10.2p ad=10.2p ps=61.36u pd=61.36u}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l1 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l2 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l1 sig_type=std_logic lab=LPREF}
+C {devices/lab_pin.sym} 20 -330 0 1 {name=l2 sig_type=std_logic lab=LPREF}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l3 sig_type=std_logic lab=SR}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l4 sig_type=std_logic lab=SR}
 T {the follower's own device, so the replica's VGS tracks it} 70 -310 0 0 0.25 0.25 {}
@@ -79,7 +80,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -380 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 mo
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {devices/lab_pin.sym} 1180 -380 0 0 {name=l33 sig_type=std_logic lab=MODE_B}
-C {devices/lab_pin.sym} 1220 -410 0 1 {name=l34 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1220 -410 0 1 {name=l34 sig_type=std_logic lab=LPREF}
 C {devices/lab_pin.sym} 1220 -380 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 -350 0 1 {name=l36 sig_type=std_logic lab=BIAS}
 T {LP tap switch. The NMOS passes the 0.2 V fast-corner level} 1270 -390 0 0 0.25 0.25 {}
@@ -89,7 +90,7 @@ as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {devices/lab_pin.sym} 1180 -280 0 0 {name=l37 sig_type=std_logic lab=MODE}
 C {devices/lab_pin.sym} 1220 -310 0 1 {name=l38 sig_type=std_logic lab=BIAS}
 C {devices/lab_pin.sym} 1220 -280 0 1 {name=l39 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1220 -250 0 1 {name=l40 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1220 -250 0 1 {name=l40 sig_type=std_logic lab=LPREF}
 T {LP tap switch. The PMOS passes the 0.6 V slow-corner level} 1270 -290 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -40 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -133,3 +134,53 @@ C {sg13g2_pr/rppd.sym} 1720 40 0 0 {name=R6 w=0.5e-6 l=345.4e-6 model=rppd body=
 C {devices/lab_pin.sym} 1720 10 0 1 {name=l63 sig_type=std_logic lab=HV}
 C {devices/lab_pin.sym} 1720 70 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {180 kOhm shunt, set with the ladder for the HR tap} 1790 30 0 0 0.25 0.25 {}
+T {IREF now ends in an NMOS diode, so the pseudo-resistors' line can take a fixed fraction of it. The LP replica gets} 2200 -620 0 0 0.3 0.3 {}
+T {IREF back through a 2:25 PMOS mirror, which costs 40 nA from VDDA.} 2200 -590 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -460 0 0 {name=M12 l=10u w=0.5u ng=1 m=25 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 2280 -460 0 0 {name=l65 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 2320 -490 0 1 {name=l66 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 2320 -460 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2320 -430 0 1 {name=l68 sig_type=std_logic lab=VSS}
+T {IREF diode, 20 nA a unit. The narrow long unit keeps the diode saturated at ff 85 C, where 1/2 um units sat at 66 mV in triode and their copies ran high} 2370 -470 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -340 0 0 {name=M13 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 2280 -340 0 0 {name=l69 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 2320 -370 0 1 {name=l70 sig_type=std_logic lab=PRBIAS}
+C {devices/lab_pin.sym} 2320 -340 0 1 {name=l71 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2320 -310 0 1 {name=l72 sig_type=std_logic lab=VSS}
+T {20 nA for the line replica. One unit keeps it saturated at the 0.15 V that the line reaches at ff 85 C in LP} 2370 -350 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -220 0 0 {name=M14 l=10u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 2280 -220 0 0 {name=l73 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 2320 -250 0 1 {name=l74 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 2320 -220 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2320 -190 0 1 {name=l76 sig_type=std_logic lab=VSS}
+T {40 nA into the PMOS mirror} 2370 -230 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -100 0 0 {name=M15 l=10u w=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 2280 -100 0 0 {name=l77 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 2320 -130 0 1 {name=l78 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2320 -100 0 1 {name=l79 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2320 -70 0 1 {name=l80 sig_type=std_logic lab=PD}
+T {PMOS mirror input, the same unit as the NMOS for the same reason} 2370 -110 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 20 0 0 {name=M16 l=10u w=0.5u ng=1 m=25 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 2280 20 0 0 {name=l81 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 2320 -10 0 1 {name=l82 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2320 20 0 1 {name=l83 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2320 50 0 1 {name=l84 sig_type=std_logic lab=LPREF}
+T {0.5 uA into the LP replica, as IREF gave it before} 2370 10 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 140 0 0 {name=M17 l=2u w=0.15u ng=1 m=300 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {devices/lab_pin.sym} 2280 140 0 0 {name=l85 sig_type=std_logic lab=PRBIAS}
+C {devices/lab_pin.sym} 2320 110 0 1 {name=l86 sig_type=std_logic lab=BIAS}
+C {devices/lab_pin.sym} 2320 140 0 1 {name=l87 sig_type=std_logic lab=BIAS}
+C {devices/lab_pin.sym} 2320 170 0 1 {name=l88 sig_type=std_logic lab=PRBIAS}
+T {line replica, 300 copies of the hold devices' width at a fiftieth of the HR hold's length, so the 20 nA gives the HR hold about 2.6 pA. The length tracks the hold within 5% over corners, where 1 um gave 12%. Its gate charge sits on BIAS, so the line follows a mode change within microseconds} 2370 130 0 0 0.25 0.25 {}

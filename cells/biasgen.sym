@@ -17,6 +17,9 @@ T {MODE} -55 15 0 0 0.15 0.15 {}
 L 4 60 0 80 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=BIAS dir=out}
 T {BIAS} 55 -5 0 1 0.15 0.15 {}
+L 4 60 20 80 20 {}
+B 5 77.5 17.5 82.5 22.5 {name=PRBIAS dir=out}
+T {PRBIAS} 55 15 0 1 0.15 0.15 {}
 L 4 -80 40 -60 40 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=VDDA dir=inout}
 T {VDDA} -55 35 0 0 0.15 0.15 {}

@@ -2,8 +2,8 @@
 * and follower, with the ring as the follower bench's DC load
 .subckt settled_gate PREF LEVEL VSUP VDIG VSS
 xmirror iref PREF VSUP VSUP sg13_lv_pmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbias iref VSS bias VSUP VDIG VSS biasgen
-xres bias gate VSS VDIG VSS pseudores
+xbias iref VSS bias prbias VSUP VDIG VSS biasgen
+xres bias gate prbias VSS VSS VDIG VSS pseudores
 xfol VSUP gate vring VSS follower
 rring vring VSS 215k
 elevel LEVEL VSS gate VSS 1

@@ -12,9 +12,9 @@ xbset SETTLE SETTLE_L VDDD VSS sg13g2_buf_1
 xbmode MODE_A MODE_L VDDD VSS sg13g2_buf_1
 
 * bias and gate hold
-xbias IREF MODE_A BIAS VDDA VDDD VSS biasgen
-xprp BIAS INP SETTLE VDDD VSS pseudores
-xprn BIAS INN SETTLE VDDD VSS pseudores
+xbias IREF MODE_A BIAS PRBIAS VDDA VDDD VSS biasgen
+xprp BIAS INP PRBIAS SETTLE MODE_A VDDD VSS pseudores
+xprn BIAS INN PRBIAS SETTLE MODE_A VDDD VSS pseudores
 
 * followers and rings
 xcore INP INN
