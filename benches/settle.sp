@@ -1,4 +1,4 @@
-Mode changes LP to HR and HR to LP: gate error when SETTLE falls, release step and hold drift
+Mode changes LP to HR and HR to LP: gate error when SETTLE falls, release step, hold drift, and the line error and hold conductance when VALID rises
 
 * supplies, IREF mirror and bias
 Vdda vdda 0 {vdd}
@@ -11,7 +11,7 @@ xbias iref mode bias prbias vdda vddd 0 biasgen
 * MODE_A and SETTLE from the logic, through kit buffers
 * The operating point is taken in LP with SETTLE high, and SETTLE falls at 0.5 us. MODE_A rises at
 * 1 us with SETTLE, held for 16 HR clocks (3.125 us). After a 1 ms hold in HR, MODE_A falls at
-* 1.01 ms with SETTLE, held for 16 LP clocks (12.5 us).
+* 1.01 ms with SETTLE, held for 16 LP clocks (12.5 us), and LP is held for 1 ms.
 Vmode_s mode_s 0 pwl(0 0 1u 0 1.0001u {vddd} 1.01m {vddd} 1.0100001m 0)
 Vsettle_s settle_s 0 pwl(0 {vddd} 0.5u {vddd} 0.5001u 0 1u 0 1.0001u {vddd}
 + 4.125u {vddd} 4.1251u 0 1.01m 0 1.0100001m {vddd} 1.0225m {vddd} 1.0225001m 0)
@@ -38,12 +38,20 @@ xfol_n vdda gate_n vring_n 0 follower
 XMRP 0 0 vring_p vring_p sg13_lv_pmos w=13u l=0.5u ng=1 m=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u
 XMRN 0 0 vring_n vring_n sg13_lv_pmos w=13u l=0.5u ng=1 m=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u
 
+* hold conductance at gate P: two copies with their settle switches open, 5 mV either side of the gate
+Eprobe_hi probe_hi_e 0 gate_p 0 1
+Vprobe_hi probe_hi_e probe_hi -5m
+xres_hi bias probe_hi prbias 0 mode vddd 0 pseudores
+Eprobe_lo probe_lo_e 0 gate_p 0 1
+Vprobe_lo probe_lo_e probe_lo 5m
+xres_lo bias probe_lo prbias 0 mode vddd 0 pseudores
+
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save v(bias) v(gate_p) v(gate_n) v(settle) v(vddd)
-tran 10n 1.04m 0 0.1u
+save v(bias) v(prbias) v(gate_p) v(gate_n) v(settle) v(vddd) i(Vprobe_hi) i(Vprobe_lo)
+tran 10n 2.03m 0 0.1u
 
 * release instants from the buffered SETTLE
 meas tran vddd_level find v(vddd) at=0.1u
@@ -52,6 +60,11 @@ meas tran t_rel_hr when v(settle)=$&half fall=2
 meas tran t_rel_lp when v(settle)=$&half fall=3
 let t_after_hr = t_rel_hr + 1u
 let t_hold_hr = t_rel_hr + 1m
+let t_hold_lp = t_rel_lp + 1m
+
+* VALID rises 4 clocks of the new mode after SETTLE falls
+let t_valid_hr = t_rel_hr + 4 / 5.12e6
+let t_valid_lp = t_rel_lp + 4 / 1.28e6
 
 * final levels: LP before the first change, HR at the end of the HR hold
 meas tran lp_final find v(bias) at=0.99u
@@ -66,6 +79,22 @@ meas tran gate_p_hold find v(gate_p) at=$&t_hold_hr
 meas tran gate_n_hold find v(gate_n) at=$&t_hold_hr
 meas tran gate_p_lp find v(gate_p) at=$&t_rel_lp
 meas tran gate_n_lp find v(gate_n) at=$&t_rel_lp
+meas tran gate_p_lp_hold find v(gate_p) at=$&t_hold_lp
+meas tran gate_n_lp_hold find v(gate_n) at=$&t_hold_lp
+meas tran gate_p_lp_after find v(gate_p) at=$&t_valid_lp
+meas tran gate_n_lp_after find v(gate_n) at=$&t_valid_lp
+
+* line and hold conductance when VALID rises and at the end of each hold
+let line = v(bias) - v(prbias)
+let conductance = (i(Vprobe_hi) - i(Vprobe_lo)) / 10m
+meas tran line_valid_hr find line at=$&t_valid_hr
+meas tran line_final_hr find line at=$&t_hold_hr
+meas tran line_valid_lp find line at=$&t_valid_lp
+meas tran line_final_lp find line at=$&t_hold_lp
+meas tran g_valid_hr find conductance at=$&t_valid_hr
+meas tran g_final_hr find conductance at=$&t_hold_hr
+meas tran g_valid_lp find conductance at=$&t_valid_lp
+meas tran g_final_lp find conductance at=$&t_hold_lp
 
 * worst side of each figure
 * ngspice takes > in a let for a redirection, so the larger value comes from arithmetic
@@ -84,8 +113,19 @@ let hold_drift_mv = 1e3 * (drift_p + drift_n + abs(drift_p - drift_n)) / 2
 let error_lp_p = abs(gate_p_lp - lp_final)
 let error_lp_n = abs(gate_n_lp - lp_final)
 let lp_settle_error_mv = 1e3 * (error_lp_p + error_lp_n + abs(error_lp_p - error_lp_n)) / 2
+let lp_drift_p = abs(gate_p_lp_hold - gate_p_lp_after)
+let lp_drift_n = abs(gate_n_lp_hold - gate_n_lp_after)
+let lp_hold_drift_mv = 1e3 * (lp_drift_p + lp_drift_n + abs(lp_drift_p - lp_drift_n)) / 2
+let hr_line_error_mv = 1e3 * (line_valid_hr - line_final_hr)
+let lp_line_error_mv = 1e3 * (line_valid_lp - line_final_lp)
+let hr_valid_ps = 1e12 * g_valid_hr
+let hr_settled_ps = 1e12 * g_final_hr
+let lp_valid_ps = 1e12 * g_valid_lp
+let lp_settled_ps = 1e12 * g_final_lp
 let hr_level_v = hr_final
 let lp_level_v = lp_final
 print settle_error_mv release_step_mv hold_drift_mv error_3us_mv lp_settle_error_mv hr_level_v lp_level_v
+print lp_hold_drift_mv hr_line_error_mv lp_line_error_mv hr_valid_ps hr_settled_ps lp_valid_ps lp_settled_ps
+rusage all
 .endc
 .end

@@ -135,16 +135,16 @@ C {devices/lab_pin.sym} 1720 10 0 1 {name=l63 sig_type=std_logic lab=HV}
 C {devices/lab_pin.sym} 1720 70 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {180 kOhm shunt, set with the ladder for the HR tap} 1790 30 0 0 0.25 0.25 {}
 T {IREF now ends in an NMOS diode, so the pseudo-resistors' line can take a fixed fraction of it. The LP replica gets} 2200 -620 0 0 0.3 0.3 {}
-T {IREF back through a 2:25 PMOS mirror, which costs 40 nA from VDDA.} 2200 -590 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -460 0 0 {name=M12 l=10u w=0.5u ng=1 m=25 model=sg13_lv_nmos spiceprefix=X
+T {IREF back through a 2:23 PMOS mirror, which costs 40 nA from VDDA.} 2200 -590 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -460 0 0 {name=M12 l=20u w=0.5u ng=1 m=25 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {devices/lab_pin.sym} 2280 -460 0 0 {name=l65 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 2320 -490 0 1 {name=l66 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 2320 -460 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2320 -430 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {IREF diode, 20 nA a unit. The narrow long unit keeps the diode saturated at ff 85 C, where 1/2 um units sat at 66 mV in triode and their copies ran high} 2370 -470 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -340 0 0 {name=M13 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {IREF diode, 20 nA a unit. The narrow long unit keeps the diode saturated at ff 85 C, where 1/2 um units sat at 66 mV in triode and their copies ran high. The extra length halves the copies' rise with drain voltage} 2370 -470 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -340 0 0 {name=M13 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {devices/lab_pin.sym} 2280 -340 0 0 {name=l69 sig_type=std_logic lab=IREF}
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 2320 -370 0 1 {name=l70 sig_type=std_logic lab=PRBIAS}
 C {devices/lab_pin.sym} 2320 -340 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2320 -310 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {20 nA for the line replica. One unit keeps it saturated at the 0.15 V that the line reaches at ff 85 C in LP} 2370 -350 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -220 0 0 {name=M14 l=10u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -220 0 0 {name=M14 l=20u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {devices/lab_pin.sym} 2280 -220 0 0 {name=l73 sig_type=std_logic lab=IREF}
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 2320 -250 0 1 {name=l74 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 2320 -220 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2320 -190 0 1 {name=l76 sig_type=std_logic lab=VSS}
 T {40 nA into the PMOS mirror} 2370 -230 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -100 0 0 {name=M15 l=10u w=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -100 0 0 {name=M15 l=20u w=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {devices/lab_pin.sym} 2280 -100 0 0 {name=l77 sig_type=std_logic lab=PD}
@@ -168,14 +168,14 @@ C {devices/lab_pin.sym} 2320 -130 0 1 {name=l78 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 2320 -100 0 1 {name=l79 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 2320 -70 0 1 {name=l80 sig_type=std_logic lab=PD}
 T {PMOS mirror input, the same unit as the NMOS for the same reason} 2370 -110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 20 0 0 {name=M16 l=10u w=0.5u ng=1 m=25 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 20 0 0 {name=M16 l=20u w=0.5u ng=1 m=23 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {devices/lab_pin.sym} 2280 20 0 0 {name=l81 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 2320 -10 0 1 {name=l82 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 2320 20 0 1 {name=l83 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 2320 50 0 1 {name=l84 sig_type=std_logic lab=LPREF}
-T {0.5 uA into the LP replica, as IREF gave it before} 2370 10 0 0 0.25 0.25 {}
+T {IREF into the LP replica, as the IREF pin gave it before. The ratio is 23 rather than 25 because both copies run at a higher drain voltage than their diodes, which adds 8% at typical} 2370 10 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 140 0 0 {name=M17 l=2u w=0.15u ng=1 m=300 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
