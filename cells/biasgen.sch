@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 2280 -340 0 0 {name=l69 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 2320 -370 0 1 {name=l70 sig_type=std_logic lab=PRBIAS}
 C {devices/lab_pin.sym} 2320 -340 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2320 -310 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {20 nA for the line replica. One unit keeps it saturated at the 0.15 V that the line reaches at ff 85 C in LP} 2370 -350 0 0 0.25 0.25 {}
+T {20 nA for the line replica. One unit keeps it saturated at the 0.2 V that the line reaches at ff 85 C in LP} 2370 -350 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -220 0 0 {name=M14 l=20u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -183,4 +183,4 @@ C {devices/lab_pin.sym} 2280 140 0 0 {name=l85 sig_type=std_logic lab=PRBIAS}
 C {devices/lab_pin.sym} 2320 110 0 1 {name=l86 sig_type=std_logic lab=BIAS}
 C {devices/lab_pin.sym} 2320 140 0 1 {name=l87 sig_type=std_logic lab=BIAS}
 C {devices/lab_pin.sym} 2320 170 0 1 {name=l88 sig_type=std_logic lab=PRBIAS}
-T {line replica, 300 copies of the hold devices' width at a fiftieth of the HR hold's length, so the 20 nA gives the HR hold about 2.6 pA. The length tracks the hold within 5% over corners, where 1 um gave 12%. Its gate charge sits on BIAS, so the line follows a mode change within microseconds} 2370 130 0 0 0.25 0.25 {}
+T {line replica, 300 copies of the hold devices' width at a fiftieth of the HR hold's length, so the 20 nA gives the HR hold about 1.8 pA. The length tracks the hold within 5% over corners, where 1 um gave 12%. Its gate charge sits on BIAS, so the line follows a mode change within microseconds} 2370 130 0 0 0.25 0.25 {}
