@@ -134,53 +134,69 @@ C {sg13g2_pr/rppd.sym} 1720 40 0 0 {name=R6 w=0.5e-6 l=345.4e-6 model=rppd body=
 C {devices/lab_pin.sym} 1720 10 0 1 {name=l63 sig_type=std_logic lab=HV}
 C {devices/lab_pin.sym} 1720 70 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {180 kOhm shunt, set with the ladder for the HR tap} 1790 30 0 0 0.25 0.25 {}
-T {IREF now ends in an NMOS diode, so the pseudo-resistors' line can take a fixed fraction of it. The LP replica gets} 2200 -620 0 0 0.3 0.3 {}
-T {IREF back through a 2:23 PMOS mirror, which costs 40 nA from VDDA.} 2200 -590 0 0 0.3 0.3 {}
+T {IREF now ends in two stacked NMOS diodes, so the pseudo-resistors' line can take a fixed fraction of it. The LP replica gets} 2200 -620 0 0 0.3 0.3 {}
+T {IREF back through a cascoded NMOS copy and a PMOS mirror, which cost 40 nA from VDDA.} 2200 -590 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -460 0 0 {name=M12 l=20u w=0.5u ng=1 m=25 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 2280 -460 0 0 {name=l65 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 2320 -490 0 1 {name=l66 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 2280 -460 0 0 {name=l65 sig_type=std_logic lab=NGATE}
+C {devices/lab_pin.sym} 2320 -490 0 1 {name=l66 sig_type=std_logic lab=NGATE}
 C {devices/lab_pin.sym} 2320 -460 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2320 -430 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {IREF diode, 20 nA a unit. The narrow long unit keeps the diode saturated at ff 85 C, where 1/2 um units sat at 66 mV in triode and their copies ran high. The extra length halves the copies' rise with drain voltage} 2370 -470 0 0 0.25 0.25 {}
+T {IREF diode, 20 nA a unit. The narrow long unit keeps the diode saturated at ff 85 C, where 1/2 um units sat at 66 mV in triode and their copies ran high} 2370 -470 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -580 0 0 {name=M18 l=20u w=0.5u ng=1 m=25 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 2280 -580 0 0 {name=l69 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 2320 -610 0 1 {name=l70 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 2320 -580 0 1 {name=l71 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2320 -550 0 1 {name=l72 sig_type=std_logic lab=NGATE}
+T {second diode, the cascode's gate} 2370 -590 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -340 0 0 {name=M13 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 2280 -340 0 0 {name=l69 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 2320 -370 0 1 {name=l70 sig_type=std_logic lab=PRBIAS}
-C {devices/lab_pin.sym} 2320 -340 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2320 -310 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {20 nA for the line replica. One unit keeps it saturated at the 0.2 V that the line reaches at ff 85 C in LP} 2370 -350 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 2280 -340 0 0 {name=l73 sig_type=std_logic lab=NGATE}
+C {devices/lab_pin.sym} 2320 -370 0 1 {name=l74 sig_type=std_logic lab=PRBIAS}
+C {devices/lab_pin.sym} 2320 -340 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2320 -310 0 1 {name=l76 sig_type=std_logic lab=VSS}
+T {20 nA for the line replica, not cascoded, so it stays saturated at the 0.2 V that the line reaches at ff 85 C in LP} 2370 -350 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -220 0 0 {name=M14 l=20u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 2280 -220 0 0 {name=l73 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 2320 -250 0 1 {name=l74 sig_type=std_logic lab=PD}
-C {devices/lab_pin.sym} 2320 -220 0 1 {name=l75 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2320 -190 0 1 {name=l76 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2280 -220 0 0 {name=l77 sig_type=std_logic lab=NGATE}
+C {devices/lab_pin.sym} 2320 -250 0 1 {name=l78 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 2320 -220 0 1 {name=l79 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2320 -190 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {40 nA into the PMOS mirror} 2370 -230 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -220 0 0 {name=M19 l=20u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 2680 -220 0 0 {name=l81 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 2720 -250 0 1 {name=l82 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 2720 -220 0 1 {name=l83 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2720 -190 0 1 {name=l84 sig_type=std_logic lab=PC}
+T {cascode, so M14 sees the diode's drain voltage. Without it M14 ran 14% high at VDDA = 1.2 V and the LP level followed VDDA} 2770 -230 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -100 0 0 {name=M15 l=20u w=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 2280 -100 0 0 {name=l77 sig_type=std_logic lab=PD}
-C {devices/lab_pin.sym} 2320 -130 0 1 {name=l78 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2320 -100 0 1 {name=l79 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2320 -70 0 1 {name=l80 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 2280 -100 0 0 {name=l85 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 2320 -130 0 1 {name=l86 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2320 -100 0 1 {name=l87 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2320 -70 0 1 {name=l88 sig_type=std_logic lab=PD}
 T {PMOS mirror input, the same unit as the NMOS for the same reason} 2370 -110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 20 0 0 {name=M16 l=20u w=0.5u ng=1 m=23 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 20 0 0 {name=M16 l=20u w=0.5u ng=1 m=26 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 2280 20 0 0 {name=l81 sig_type=std_logic lab=PD}
-C {devices/lab_pin.sym} 2320 -10 0 1 {name=l82 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2320 20 0 1 {name=l83 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2320 50 0 1 {name=l84 sig_type=std_logic lab=LPREF}
-T {IREF into the LP replica, as the IREF pin gave it before. The ratio is 23 rather than 25 because both copies run at a higher drain voltage than their diodes, which adds 8% at typical} 2370 10 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 2280 20 0 0 {name=l89 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 2320 -10 0 1 {name=l90 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2320 20 0 1 {name=l91 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2320 50 0 1 {name=l92 sig_type=std_logic lab=LPREF}
+T {IREF into the LP replica, as the IREF pin gave it before. The 26th unit returns the 20 nA that the line replica draws from BIAS in LP} 2370 10 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 140 0 0 {name=M17 l=2u w=0.15u ng=1 m=300 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {devices/lab_pin.sym} 2280 140 0 0 {name=l85 sig_type=std_logic lab=PRBIAS}
-C {devices/lab_pin.sym} 2320 110 0 1 {name=l86 sig_type=std_logic lab=BIAS}
-C {devices/lab_pin.sym} 2320 140 0 1 {name=l87 sig_type=std_logic lab=BIAS}
-C {devices/lab_pin.sym} 2320 170 0 1 {name=l88 sig_type=std_logic lab=PRBIAS}
+C {devices/lab_pin.sym} 2280 140 0 0 {name=l93 sig_type=std_logic lab=PRBIAS}
+C {devices/lab_pin.sym} 2320 110 0 1 {name=l94 sig_type=std_logic lab=BIAS}
+C {devices/lab_pin.sym} 2320 140 0 1 {name=l95 sig_type=std_logic lab=BIAS}
+C {devices/lab_pin.sym} 2320 170 0 1 {name=l96 sig_type=std_logic lab=PRBIAS}
 T {line replica, 300 copies of the hold devices' width at a fiftieth of the HR hold's length, so the 20 nA gives the HR hold about 1.8 pA. The length tracks the hold within 5% over corners, where 1 um gave 12%. Its gate charge sits on BIAS, so the line follows a mode change within microseconds} 2370 130 0 0 0.25 0.25 {}
