@@ -48,10 +48,6 @@ Vset_lp bias_lp set_lp 0.1
 xres_hr_set bias_hr set_hr prbias_hr settle mode_hr vddd 0 pseudores
 Vset_hr bias_hr set_hr 0.1
 
-* The default gmin of 1e-12 S would carry about as much current as the
-* follower's gate at slow.
-.option gmin=1e-15
-
 .control
 set num_threads=1
 op

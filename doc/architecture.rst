@@ -46,9 +46,12 @@ block        kind        contents
 vco_stage    xschem      ring inverter, NMOS 6.5/0.5 um and PMOS 13/0.5 um (about 10 um2 of gate)
 ring         xschem      21 vco_stage, supply pin VRING, taps T0 to T20
 follower     xschem      NMOS 30/0.5 um, body tied to source, rsil of about 1 kOhm to VRING
-pseudores    xschem      anti-parallel diode-connected PMOS from bias to gate, settle switch
-biasgen      xschem      IREF through a follower replica on two stage replicas (LP level), and
-                         an HR-only ladder from VDDA onto an HR replica of four follower copies
+pseudores    xschem      PMOS hold from bias to gate whose current is set by the line PRBIAS,
+                         a parallel hold that MODE switches in for LP, settle switch across both
+biasgen      xschem      IREF into stacked NMOS diodes and back through a cascoded copy and a
+                         PMOS mirror into a follower replica on two stage replicas (LP level),
+                         an HR-only ladder from VDDA onto an HR replica of four follower copies,
+                         and the line PRBIAS from a 20 nA replica of the hold devices
 lvlshift     xschem      six devices: tap k pulls a node down, tap k+1 pulls it up through an
                          8:1 PMOS mirror, and an inverter drives VDDD levels
 vco_core     SPICE       both followers, their resistors and both rings, the block that is drawn
@@ -149,8 +152,8 @@ fastest length there.
 The LP level comes from a replica vco_stage fed by IREF, so that VRING tracks
 the ring's own thresholds and the slow corner keeps at least 1.6 MHz. Its rppd
 shunt, which carries most of IREF at the typical and slow corners, is sized so
-that the level itself, as just after SETTLE falls, keeps 1.6 MHz; the
-pseudo-resistor's drop then raises the LP gates further. The HR
+that the level itself, as just after SETTLE falls, keeps 1.6 MHz. The
+pseudo-resistor holds the gate within a few millivolts of it. The HR
 gate must stay at or below 0.93 V at the slow corner, which is VDDA less the
 IREF mirror's compliance. With the follower's body tied to its source, VGS is
 about 0.25 to 0.3 V.
@@ -174,6 +177,29 @@ not a lever for HR SNDR. More area raises the node capacitance, and LP power
 grows with it past 10 uW before flicker improves enough. The HR SNDR is closed
 instead by lower distortion at a node of about 200 fF, shown at every corner
 on the model before layout. If that fails, LP gets its own smaller rings.
+
+Gate hold
+---------
+
+Each gate is held at the bias level by a PMOS whose n-well and source side
+sit on BIAS and whose gate is the line PRBIAS. The bias generator keeps PRBIAS
+a fixed source-gate voltage below BIAS with a replica of the hold devices (300
+copies of their 0.15 um width at 2 um length) that carries 20 nA copied from
+IREF, so the 100 um HR hold passes about 1.8 pA from BIAS to the gate in
+saturation and an exponentially growing current the other way. The follower's
+gate current changes sign between corners, so the hold is sized per
+direction: the positive HR current at typical and slow flows on the saturated
+side, the fast corner's negative current on the exponential side, and the set
+current is kept low because its shot noise adds to the HR noise. LP switches
+in a second hold of about 23 times the conductance through a PMOS on the BIAS
+side, for the fast corner's -120 pA. One line serves both modes. It moves with
+BIAS at each mode change, and because the replica's gate charge sits on BIAS
+it settles in well under a microsecond.
+
+The microphone and the hold form a first-order high-pass at the gate, which
+the model takes from its own front-end run. In HR its corner stays below 20 Hz
+(time constant above 8 ms) except at ff 85 C, where the follower's own gate
+current leaves the node too little resistance (see Design notes).
 
 Modes, start-up and settling
 ----------------------------

@@ -816,3 +816,81 @@ it makes the stiff reservoir; replaced by a resistor, it gives HR edges of
 5 to 11 ns. The present cell stays, and the LP power of VDDA and the 42
 shifters together is 18.99 uW at typ (power bench with a total figure, not
 yet in the design) against the 10 uW that the architecture asks.
+
+Set-current pseudo-resistor
+---------------------------
+
+The diode-connected PMOS pair passed its own zero-bias current, which falls
+about 2,100 times from typical to ss -40 C while the HR gate current only
+halves, so the HR gate sat 170 mV below its bias level at slow (follower
+bench, schematic). The hold is now a PMOS with its n-well and source side on
+BIAS and its gate on the line PRBIAS, which the bias generator keeps a fixed
+source-gate voltage below BIAS through a replica fed by 20 nA copied from
+IREF. The hold saturates at its set current when current flows from BIAS to
+the gate, and its current grows as exp(V/VT) the other way, so each mode was
+sized from the follower bench with the gate at its bias level. A replica at
+the hold's own 0.15 um width tracked the 100 um hold within 5% from slow to
+fast at L = 2 um and within 12% at L = 1 um, while a 4 um wide replica of a
+0.3 um wide hold moved by a factor of two over the same corners (sweeps of a
+hold and its replica alone, schematic). The hold's length also keeps its
+zero-bias leakage at ff 85 C (0.65 pA) below the set current, because the line
+cannot rise above BIAS. The first sizing set about 2.7 pA in HR and gave
+309.7 nV/rtHz at typ (noise bench, extracted core), with 220.7 from the
+pseudo-resistors, two thirds of it from the HR hold and a quarter from the
+settle switches. The HR set current is now about
+1.8 pA, which gives the figures below (follower bench, schematic) and
+285.2 nV/rtHz at typ, 264.7 at slow and 504.1 at fast (noise bench, extracted
+core; pseudo-resistors 185.6, 196.6 and 354.4).
+
+=================== ========= ========= ========= ========= ========= =========
+corner              LP drop   HR drop   LP gate   HR gate   LP time   HR time
+                    (mV)      (mV)      (pA)      (pA)      constant  constant
+                                                            (ms)      (ms)
+=================== ========= ========= ========= ========= ========= =========
+typ                 -3.0      +26.6     -4.67     +1.08     0.98      52.6
+slow                -0.0      +11.9     -0.02     +0.78     0.84      34.4
+fast                -38.1     -33.6     -121.3    -5.13     0.29      5.6
+ss -40 C 1.32 V wcs -0.1      +14.3     -0.27     +0.91     0.82      36.5
+ss -40 C 1.32 V bcs -0.2      +14.7     -0.44     +0.93     0.84      37.2
+ff 85 C 1.08 V bcs  -22.3     -13.4     -51.6     -1.52     0.49      7.5
+ff 85 C 1.08 V wcs  -21.7     -16.3     -49.8     -1.90     0.50      7.3
+=================== ========= ========= ========= ========= ========= =========
+
+With the gates at the bias level, the LP rings run at 2.34 MHz settled and
+2.27 MHz just after SETTLE falls at typ (rest bench, extracted core), where
+they ran at 3.41 and 2.28 MHz with the pair, so the LP gain no longer drifts
+after a release. At slow they run at 2.16 MHz in both states. The line moves
+with BIAS at each mode change, and its replica's gate charge sits on BIAS, so
+it is within 2 uV of its final value when VALID rises after either change, at
+every corner (settle bench, schematic).
+
+IREF copies for the line
+------------------------
+
+The line needs a copy of IREF referred to VSS, so IREF now ends in NMOS diodes
+and the LP replica gets IREF back through an NMOS copy and a PMOS mirror. With
+1/2 um units the diode sat at 66 mV at ff 85 C, below saturation, and its
+copies ran high. With 0.5/10 um units the NMOS copy, at 0.78 V of drain
+against the diode's 0.21 V, ran 20% high at typ, which raised the LP level by
+33 mV and the released LP rings from 2.28 to 3.21 MHz (rest bench, typ,
+extracted core). Trimming the PMOS mirror ratio to 2:23 fixed typ but left the
+copy 6% low at slow and 4% high at fast, because the copy's drain voltage follows VDDA, and
+the slow LP rings fell to 1.60 MHz. The diodes are now stacked, so the copy
+has a cascode at the diode's own drain voltage, and 20 um units bring it
+within 0.3% at every corner and supply. A 26th PMOS unit returns the 20 nA that
+the line replica draws from BIAS in LP. The LP level is 0.476 V at typ and
+0.699 V at slow, as with IREF fed straight in (bias bench, schematic).
+
+HR time constant at ff 85 C
+---------------------------
+
+The HR high-pass corner stays below 20 Hz (time constant above 8 ms) at typ,
+slow and both slow crossings, but not at ff 85 C, where the follower bench
+gives 5.6 ms at 1.32 V and 7.3 to 7.5 ms at 1.08 V. The follower's own gate
+current sets a floor on the node's conductance there. Its -5.1 pA gives 0.17
+nS on the hold's exponential side even as the set current goes to zero, and
+the gate current itself falls by 70 pS as the gate rises (-7.29 pA at 0.807 V
+with the pair against -5.13 pA at 0.838 V now), so the node of about 1.85 pF cannot
+exceed about 7.8 ms. A set current low enough to approach that leaves the HR
+drop at the 50 mV limit at fast. Less gate current at the follower is the
+lever, which the follower cell does not yet provide.
