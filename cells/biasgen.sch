@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} 2280 -340 0 0 {name=l73 sig_type=std_logic lab=NGATE}
 C {devices/lab_pin.sym} 2320 -370 0 1 {name=l74 sig_type=std_logic lab=PRBIAS}
 C {devices/lab_pin.sym} 2320 -340 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2320 -310 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {20 nA for the line replica, not cascoded, so it stays saturated at the 0.2 V that the line reaches at ff 85 C in LP} 2370 -350 0 0 0.25 0.25 {}
+T {20 nA for the line replica, not cascoded, so it stays saturated at the 0.19 V that the line reaches at ff 85 C in LP} 2370 -350 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -220 0 0 {name=M14 l=20u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 2680 -220 0 0 {name=l81 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 2720 -250 0 1 {name=l82 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 2720 -220 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2720 -190 0 1 {name=l84 sig_type=std_logic lab=PC}
-T {cascode, so M14 sees the diode's drain voltage. Without it M14 ran 14% high at VDDA = 1.2 V and the LP level followed VDDA} 2770 -230 0 0 0.25 0.25 {}
+T {cascode, so M14 sees the diode's drain voltage. Without it M14 ran 12% high at VDDA = 1.2 V and the LP level followed VDDA} 2770 -230 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -100 0 0 {name=M15 l=20u w=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}

@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} -20 -60 0 0 {name=l9 sig_type=std_logic lab=MODE}
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l10 sig_type=std_logic lab=BIAS}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l11 sig_type=std_logic lab=BIAS}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l12 sig_type=std_logic lab=LP}
-T {LP switch on the BIAS side, so no junction of it sits on GATE. It passes the 0.25 V fast-corner LP level} 70 -70 0 0 0.25 0.25 {}
+T {LP switch on the BIAS side, so no junction of it sits on GATE. It passes the 0.23 V fast-corner LP level} 70 -70 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
