@@ -859,7 +859,9 @@ ff 85 C 1.08 V wcs  -21.7     -16.3     -49.8     -1.90     0.50      7.3
 With the gates at the bias level, the LP rings run at 2.34 MHz settled and
 2.27 MHz just after SETTLE falls at typ (rest bench, extracted core), where
 they ran at 3.41 and 2.28 MHz with the pair, so the LP gain no longer drifts
-after a release. At slow they run at 2.16 MHz in both states. The line moves
+after a release. At slow they run at 2.16 MHz in both states. At fast they
+still run at 2.94 MHz settled against 2.01 MHz after a release, because the
+fast corner's -121 pA holds the LP gate 38 mV above its bias level. The line moves
 with BIAS at each mode change, and its replica's gate charge sits on BIAS, so
 it is within 2 uV of its final value when VALID rises after either change, at
 every corner (settle bench, schematic).
