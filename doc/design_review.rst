@@ -731,3 +731,131 @@ and the plan. These findings carry the identifiers of that review.
      - One bias line for both modes, LP's conductance switched in beside it.
      - settle bench to 1 ms, modechange bench with a tone
      - open, with G1.
+
+Review of the gate hold and the doubled window
+----------------------------------------------
+
+The plan was changed for the set-current gate hold, the mod-336 code window
+and the model's gate high-pass. One fresh reader, given the specification and
+the changed plan only, worked cases through it by arithmetic. The reader used
+a 2.25 pF gate node and the weak-inversion law for the hold, where the
+simulated circuit has 1.83 pF (model bench) and the hold's own curve.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - J1
+     - The hold's shot noise, 4q times its set current on the saturated
+       side, is about 161 nV/rtHz differential at 1.8 pA, far above the HR
+       noise row of 60 by itself.
+     - blocker
+     - None within this architecture. The row is out of reach after three
+       recorded attempts and stays unmet with its best figure. The set
+       current was lowered from 2.7 to 1.8 pA so that the total stays below
+       the first cells' 294.5 nV/rtHz.
+     - noise bench, pseudo-resistor term printed apart
+     - open, hr_noise pending. 285.2 nV/rtHz at typ with a 185.6 term from
+       the pseudo-resistors (noise bench, extracted core).
+   * - J2
+     - The LP hold puts the LP high-pass near 120 to 370 Hz, so most of the
+       gate node's kT/C noise falls in the LP band, which caps the LP SNR
+       near 45 to 47 dB.
+     - major
+     - The model takes the LP front-end noise from its own LP .noise run and
+       prints lp_sndr_fe_db. Row lp_sndr is judged without it, as the
+       specification states the row.
+     - model bench, lp_sndr_fe_db
+     - open, printed. 47.3 dB at slow (model bench).
+   * - J3
+     - A large HR tone pumps the gate's mean down through the hold's
+       exponential side, about 24 mV at the top of the sweep, which the
+       model's linear high-pass leaves out.
+     - major
+     - A transient of the hold and gate node with a full-size 1 kHz tone,
+       and the shift fed to the model where it matters.
+     - not yet built
+     - open, pending key gate_pumping.
+   * - J4
+     - Mismatch of the two holds gives an HR offset of the settled gates of
+       3.5 to 11 LSB (3 sigma), which the 6 LSB bound of the mismatch bench
+       leaves out.
+     - major
+     - The holds and the line replica in the mismatch bench.
+     - not yet built
+     - open, pending key hold_mismatch.
+   * - J5
+     - The HR whole-circuit benches would take 40 to 74 min a corner from the
+       LP agree rate.
+     - major
+     - None needed. The measured rates are lower (system_hr 19.6 min and
+       modechange 16.6 to 25.5 min in the last clean-clone CI).
+     - CI run times in the README
+     - closed by measurement.
+   * - J6
+     - The hold's size against its 300-device replica gives 1.33 pA by
+       square count, not 1.8 pA.
+     - minor
+     - The 1.8 pA comes from the simulated hold and replica at their own
+       lengths (2 and 100 um), where short-channel effects part from a
+       square count. The cell's notes give both sizes.
+     - follower bench
+     - closed.
+   * - J7
+     - The 20 nA sink may leave saturation where the line sits low in LP.
+     - minor
+     - The sink is one long uncascoded device, which stays saturated at the
+       0.19 V that the line reaches at ff 85 C in LP.
+     - bias and settle benches
+     - closed.
+   * - J8
+     - The plan's LP settled frequency (3.4 MHz) and hold claims are from the
+       diode pair, and the power bench starts at the bias level.
+     - minor
+     - The operating point table follows the rest bench. The power bench
+       already takes the settled level from its shadow channel.
+     - rest and power benches
+     - closed with the table.
+   * - J9
+     - The 1 TOhm hold of the model's front-end operating point would add
+       13.7 nV/rtHz if it were noisy.
+     - minor
+     - It is noiseless in that deck and appears in no row's figure.
+     - model front-end deck
+     - closed.
+   * - J10
+     - The hold is nonlinear, so a DC step of the agree bench decays at a
+       different rate on each side from the model's linear high-pass, about
+       1.5 % of the span by arithmetic.
+     - minor
+     - The agree bench simulates the holds themselves, and its figure shows
+       the difference.
+     - agree bench
+     - open until the CI figure.
+   * - J11
+     - With 3-bit period counters, PH drives more clock pins than the 10 fF
+       tap-0 estimate holds.
+     - minor
+     - Recount the PH load in the whole-circuit deck.
+     - shifter bench with the recounted load
+     - open, pending key ph_load.
+   * - J12
+     - The line settles in about 3 us after a mode change, not well under a
+       microsecond.
+     - note
+     - The settle switch bypasses the holds while SETTLE is high, and the
+       line is within 1.1 uV of its value when VALID rises (settle bench).
+     - settle bench
+     - closed.
+
+The reader found sound: the mod-336 arithmetic and its LSB, the 45-bit logic
+input with the counters inside the logic, VALID four clocks after SETTLE with
+3-bit counters, the HR ladder's settling with the line replica's 20 nA on
+BIAS, the HR high-pass at typical and slow, the LP hold at ff 85 C and the
+small rectification at the LP test tone.
