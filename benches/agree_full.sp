@@ -52,7 +52,7 @@ xdut inp inn iref clk clkb settle_l mode_l
 xlogic
 + ph_p sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12 sp13 sp14 sp15 sp16 sp17 sp18 sp19 sp20
 + ph_n sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15 sn16 sn17 sn18 sn19 sn20
-+ clkb rst_n mode settle_l mode_l valid code0 code1 code2 code3 code4 code5 code6 code7 vddd vcoadc_digital
++ clkb rst_n mode settle_l mode_l valid code0 code1 code2 code3 code4 code5 code6 code7 code8 vddd vcoadc_digital
 
 * ngspice lowers trtol to 1 in a deck with XSPICE devices unless xtrtol is
 * set. We set 3, which keeps the LP ring frequency within 0.1% of trtol 1 and
@@ -63,9 +63,9 @@ set num_threads=1
 set xtrtol=3
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vmp) v(vmn)
+save v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(vmp) v(vmn)
 tran 5n {tstop}
-wrdata agree.dat v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vmp) v(vmn)
+wrdata agree.dat v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(vmp) v(vmn)
 rusage all
 .endc
 .end

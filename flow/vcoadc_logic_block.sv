@@ -13,7 +13,7 @@ module vcoadc_logic_block (
     input  logic        ph_n,
     input  logic [20:1] sp,
     input  logic [20:1] sn,
-    output logic [7:0]  code,
+    output logic [8:0]  code,
     output logic        valid,
     output logic        settle,
     output logic        mode_a

@@ -1,25 +1,25 @@
 // Frequency-to-digital conversion of the two ring oscillators.
 // Each ring's shifted taps are sampled on CLK together with two period
 // counters clocked by its PH, and every sampled bit is registered once more
-// before use. The word is decoded into a phase mod 168 (four ring periods of
+// before use. The word is decoded into a phase mod 336 (eight ring periods of
 // 42 tap delays), and the code is the first difference of the P phase minus
-// that of the N phase, read as -84 to 83.
+// that of the N phase, read as -168 to 167.
 
 `timescale 1ns / 10ps
 
-// Ring periods mod 4, counted on the rising edge of PH. The falling-edge copy
+// Ring periods mod 8, counted on the rising edge of PH. The falling-edge copy
 // takes the rising count half a period after it changed, so the two can only
 // differ by the one rising edge between them.
 module vcoadc_period_count (
     input  logic       ph,
     input  logic       rst_n,
-    output logic [1:0] rising,
-    output logic [1:0] falling
+    output logic [2:0] rising,
+    output logic [2:0] falling
 );
 
   always_ff @(posedge ph or negedge rst_n)
     if (!rst_n) rising <= '0;
-    else rising <= rising + 2'd1;
+    else rising <= rising + 3'd1;
 
   always_ff @(negedge ph or negedge rst_n)
     if (!rst_n) falling <= '0;
@@ -32,12 +32,12 @@ module vcoadc_f2d (
     input  logic        rst_n,
     input  logic [20:0] sp,
     input  logic [20:0] sn,
-    output logic [7:0]  code
+    output logic [8:0]  code
 );
 
   localparam int TAPS = 21;
   localparam int PERIOD = 2 * TAPS;
-  localparam int PHASES = 4 * PERIOD;
+  localparam int PHASES = 8 * PERIOD;
 
   function automatic logic [4:0] count_ones(input logic [TAPS-1:0] word);
     logic [4:0] total;
@@ -75,51 +75,51 @@ module vcoadc_f2d (
     return position;
   endfunction
 
-  // Ring phase mod 168 from one resolved word {falling, rising, taps}.
+  // Ring phase mod 336 from one resolved word {falling, rising, taps}.
   // The rising count changes at position 0 and the falling copy at 21, so we
   // trust the one whose edge lies farther from the sampled position. In the
   // first half period the falling copy still holds the count from before the
   // latest rising edge, so one period is added to it there.
-  function automatic logic [7:0] ring_phase(input logic [24:0] word);
+  function automatic logic [8:0] ring_phase(input logic [26:0] word);
     logic [5:0] position;
-    logic [1:0] rising_count, falling_count, periods;
+    logic [2:0] rising_count, falling_count, periods;
 
     position = tap_position(word[20:0]);
-    rising_count = word[22:21];
-    falling_count = word[24:23];
+    rising_count = word[23:21];
+    falling_count = word[26:24];
 
     if (position >= 6'd11 && position <= 6'd31)
       periods = rising_count;
     else if (position <= 6'd10)
-      periods = falling_count + 2'd1;
+      periods = falling_count + 3'd1;
     else
       periods = falling_count;
 
-    return 8'(periods) * 8'(PERIOD) + 8'(position);
+    return 9'(periods) * 9'(PERIOD) + 9'(position);
   endfunction
 
-  function automatic logic [7:0] phase_advance(input logic [7:0] latest, input logic [7:0] previous);
-    logic [8:0] advance;
+  function automatic logic [8:0] phase_advance(input logic [8:0] latest, input logic [8:0] previous);
+    logic [9:0] advance;
     advance = {1'b0, latest} - {1'b0, previous};
-    if (advance[8]) advance = advance + 9'(PHASES);
-    return advance[7:0];
+    if (advance[9]) advance = advance + 10'(PHASES);
+    return advance[8:0];
   endfunction
 
-  // Difference of the two advances mod 168, read as -84 to 83
-  function automatic logic [7:0] channel_difference(input logic [7:0] advance_p,
-                                                    input logic [7:0] advance_n);
-    logic signed [8:0] difference;
+  // Difference of the two advances mod 336, read as -168 to 167
+  function automatic logic [8:0] channel_difference(input logic [8:0] advance_p,
+                                                    input logic [8:0] advance_n);
+    logic signed [9:0] difference;
     difference = $signed({1'b0, advance_p}) - $signed({1'b0, advance_n});
-    if (difference >= 9'sd84) difference = difference - 9'sd168;
-    else if (difference < -9'sd84) difference = difference + 9'sd168;
-    return difference[7:0];
+    if (difference >= 10'sd168) difference = difference - 10'sd336;
+    else if (difference < -10'sd168) difference = difference + 10'sd336;
+    return difference[8:0];
   endfunction
 
-  logic [1:0] rising_p, falling_p, rising_n, falling_n;
-  logic [24:0] sample_p, sample_n, resolved_p, resolved_n;
-  logic [7:0] phase_p, phase_n;
-  logic [7:0] next_phase_p, next_phase_n;
-  logic [7:0] next_code;
+  logic [2:0] rising_p, falling_p, rising_n, falling_n;
+  logic [26:0] sample_p, sample_n, resolved_p, resolved_n;
+  logic [8:0] phase_p, phase_n;
+  logic [8:0] next_phase_p, next_phase_n;
+  logic [8:0] next_code;
 
   // Period counters on PH_P and PH_N
   vcoadc_period_count u_count_p (

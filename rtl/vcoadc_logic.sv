@@ -9,11 +9,11 @@ module vcoadc_logic #(
     parameter int VALID_DELAY_CLOCKS = 4
 ) (
     input  logic [44:0] din,
-    output logic [10:0] dout
+    output logic [11:0] dout
 );
 
   logic rst_n, mode_a, settle, valid;
-  logic [7:0] code;
+  logic [8:0] code;
 
   vcoadc_ctrl #(
       .SETTLE_HR_CLOCKS(SETTLE_HR_CLOCKS),

@@ -13,7 +13,7 @@ module vcoadc_logic_cosim #(
 ) (
     input  logic [44:32] din_high,
     input  logic [31:0]  din_low,
-    output logic [10:0]  dout
+    output logic [11:0]  dout
 );
 
   logic [44:0] din, din_bridged;

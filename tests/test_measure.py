@@ -5,6 +5,7 @@ from vcoadc import measure
 
 VDDD = 1.2
 PERIOD = 1 / 1.28e6
+BITS = 9
 
 
 def record(codes, valid, source, mode=None, ramp=0.0, points=20):
@@ -16,8 +17,8 @@ def record(codes, valid, source, mode=None, ramp=0.0, points=20):
     input_slot = np.clip(((time - PERIOD / 4) / PERIOD).astype(int), 0, count - 1)
     phase = (time / PERIOD) % 1.0
     waves = {"time": time, "v(clk)": np.where(phase < 0.5, VDDD, 0.0)}
-    word = np.asarray(codes)[slot] % 256
-    for bit in range(8):
+    word = np.asarray(codes)[slot] % 2 ** BITS
+    for bit in range(BITS):
         waves[f"v(code{bit})"] = ((word >> bit) & 1) * VDDD
     waves["v(valid)"] = np.asarray(valid, dtype=float)[slot] * VDDD
     waves["v(vmp)"] = np.asarray(source, dtype=float)[input_slot] / 2
@@ -58,10 +59,18 @@ def test_step_sign_follows_the_input():
     assert figures["lp_step_lsb"] == pytest.approx(-12.0)
 
 
-def test_negative_codes_decode_as_twos_complement():
-    codes, valid, source = lp_case(-84, 83)
+def test_window_ends_decode_as_twos_complement():
+    codes, valid, source = lp_case(-168, 167)
     figures = measure.system_figures(record(codes, valid, source), VDDD, "hr")
-    assert figures["hr_step_lsb"] == pytest.approx(167.0)
+    assert figures["hr_step_lsb"] == pytest.approx(335.0)
+
+
+@pytest.mark.parametrize("low, high", [(-168, -129), (-128, 127), (128, 167), (-100, 100)])
+def test_codes_past_eight_bits(low, high):
+    codes, valid, source = lp_case(low, high)
+    instants, code, valid, source = measure.sample_codes(record(codes, valid, source), VDDD)
+    assert set(code[valid & np.isfinite(source)]) >= {low, high}
+    assert np.all((code >= -168) & (code <= 167))
 
 
 def test_startup_counts_from_the_ramp():
@@ -115,10 +124,11 @@ def test_one_level_only_fails():
         measure.system_figures(record(codes, valid, [0.01] * len(codes)), VDDD, "lp")
 
 
-def test_missing_column_fails():
+@pytest.mark.parametrize("name", ["v(code3)", "v(code8)"])
+def test_missing_column_fails(name):
     codes, valid, source = lp_case(-7, 5)
     waves = record(codes, valid, source)
-    del waves["v(code3)"]
+    del waves[name]
     with pytest.raises(measure.MeasureError):
         measure.system_figures(waves, VDDD, "lp")
 

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-CODE_BITS = 8
+CODE_BITS = 9
 GLITCH_LSB = 3
 LATENCY = 2
 SETTLE_CODES = 1

@@ -23,8 +23,12 @@ vmode mode 0 pwl(0 {vddd} 77246.094n {vddd} 77246.194n 0)
 * there, so each tap of N moves CODE by a different pair of amounts than the
 * taps of P. The decoder counts ones, so taps of one ring with the same
 * parity and in the same half (1 to 10 or 12 to 20) move CODE alike, and a
-* swap among them would change no output.
-vsp0 sp0 0 pwl(0 0 4785.156n 0 4785.256n {vddd} 5175.781n {vddd} 5175.881n 0 38378.906n 0 38379.006n {vddd} 38769.531n {vddd} 38769.631n 0)
+* swap among them would change no output. Four pulses on SP0 between clocks
+* 402 and 403 move ring P on by four periods, so CODE reads -168 once, the
+* one code of the run whose CODE8 and CODE7 differ.
+vsp0 sp0 0 pwl(0 0 4785.156n 0 4785.256n {vddd} 5175.781n {vddd} 5175.881n 0 38378.906n 0 38379.006n {vddd} 38769.531n {vddd} 38769.631n 0
++ 78554.688n 0 78554.788n {vddd} 78569.688n {vddd} 78569.788n 0 78584.688n 0 78584.788n {vddd} 78599.688n {vddd} 78599.788n 0
++ 78614.688n 0 78614.788n {vddd} 78629.688n {vddd} 78629.788n 0 78644.688n 0 78644.788n {vddd} 78659.688n {vddd} 78659.788n 0)
 vsp1 sp1 0 pwl(0 {vddd} 5566.406n {vddd} 5566.506n 0 5957.031n 0 5957.131n {vddd} 39160.156n {vddd} 39160.256n 0 39550.781n 0 39550.881n {vddd})
 vsp2 sp2 0 pwl(0 0 6347.656n 0 6347.756n {vddd} 6738.281n {vddd} 6738.381n 0 39941.406n 0 39941.506n {vddd} 40332.031n {vddd} 40332.131n 0)
 vsp3 sp3 0 pwl(0 {vddd} 7128.906n {vddd} 7129.006n 0 7519.531n 0 7519.631n {vddd} 40722.656n {vddd} 40722.756n 0 41113.281n 0 41113.381n {vddd})
@@ -70,20 +74,20 @@ vsn20 sn20 0 pwl(0 0 36816.406n 0 36816.506n {vddd} 37207.031n {vddd} 37207.131n
 xlogic
 + sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12 sp13 sp14 sp15 sp16 sp17 sp18 sp19 sp20
 + sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15 sn16 sn17 sn18 sn19 sn20
-+ clk rst_n mode settle mode_a valid c0 c1 c2 c3 c4 c5 c6 c7 vddd vcoadc_digital
++ clk rst_n mode settle mode_a valid c0 c1 c2 c3 c4 c5 c6 c7 c8 vddd vcoadc_digital
 
 .control
 set num_threads=1
-save mode_a settle valid c0 c1 c2 c3 c4 c5 c6 c7
+save mode_a settle valid c0 c1 c2 c3 c4 c5 c6 c7 c8
 tran 48.828125n 80.078125u
 
 * Outputs a quarter period after each clock edge. The edge times below
 * are read on the same grid, to a quarter period.
-linearize mode_a settle valid c0 c1 c2 c3 c4 c5 c6 c7
+linearize mode_a settle valid c0 c1 c2 c3 c4 c5 c6 c7 c8
 meas tran mode_a_rise when v(mode_a)=0.6 rise=1
 meas tran settle_fall when v(settle)=0.6 fall=1
 meas tran valid_rise when v(valid)=0.6 rise=1
-let code = (c0 gt 0.6) + 2*(c1 gt 0.6) + 4*(c2 gt 0.6) + 8*(c3 gt 0.6) + 16*(c4 gt 0.6) + 32*(c5 gt 0.6) + 64*(c6 gt 0.6) - 128*(c7 gt 0.6)
+let code = (c0 gt 0.6) + 2*(c1 gt 0.6) + 4*(c2 gt 0.6) + 8*(c3 gt 0.6) + 16*(c4 gt 0.6) + 32*(c5 gt 0.6) + 64*(c6 gt 0.6) + 128*(c7 gt 0.6) - 256*(c8 gt 0.6)
 
 * CODE three clocks after each flip and three clocks after its return, and
 * the tap input flipped (SP0 to SP20 are 0 to 20, SN0 to SN20 are 21 to 41).
@@ -114,14 +118,14 @@ let taps_passed = mean(input_passes eq 2) * 42
 
 * Control inputs on every clock, and CODE outside the walks. After the reset
 * pulse, CODE shows the two rings' phases once, 41 - 52 = -11, since RST_N
-* also clears the period counters.
+* also clears the period counters. The SP0 pulses give 168 = -168 mod 336.
 let control_errors = 0
 let n = 0
 while n < 409
   let want_mode = ((n ge 7) & (n le 370)) | ((n ge 377) & (n le 397))
   let want_settle = (n le 14) | ((n ge 371) & (n le 384)) | ((n ge 398) & (n le 401))
   let want_valid = ((n ge 19) & (n le 370)) | ((n ge 389) & (n le 397)) | (n ge 406)
-  let want_code = -11 * (n eq 377)
+  let want_code = -11 * (n eq 377) - 168 * (n eq 405)
   let i = 4*n + 1
   let fine = ((mode_a[i] gt 0.6) eq want_mode) & ((settle[i] gt 0.6) eq want_settle) & ((valid[i] gt 0.6) eq want_valid)
   if (n lt 27) | (n gt 366)

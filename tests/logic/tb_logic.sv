@@ -27,7 +27,7 @@ module tb_logic;
   logic mode = 1'b0;
   logic rst_n = 1'b0;
   logic [20:0] sp = '0, sn = '0;
-  wire [10:0] dout;
+  wire [11:0] dout;
   real clock_period = LP_PERIOD;
 
   vcoadc_logic dut (
@@ -35,10 +35,10 @@ module tb_logic;
       .dout(dout)
   );
 
-  wire signed [7:0] code = dout[7:0];
-  wire valid = dout[8];
-  wire settle = dout[9];
-  wire mode_a = dout[10];
+  wire signed [8:0] code = dout[8:0];
+  wire valid = dout[9];
+  wire settle = dout[10];
+  wire mode_a = dout[11];
 
   // The half period is read at each edge, so a mode change made just after a
   // falling edge takes effect from the next rising edge.
@@ -60,8 +60,8 @@ module tb_logic;
 
   function automatic int wrapped(input int value);
     int result;
-    result = modulo(value, 168);
-    return result >= 84 ? result - 168 : result;
+    result = modulo(value, 336);
+    return result >= 168 ? result - 336 : result;
   endfunction
 
   function automatic bit coin();
@@ -186,11 +186,11 @@ module tb_logic;
   // bit from before or after it at random. We force that into the sampling
   // register just after the edge, and it stays until the next edge.
 
-  logic [1:0] rising_before[2], rising_now[2], falling_before[2], falling_now[2];
+  logic [2:0] rising_before[2], rising_now[2], falling_before[2], falling_now[2];
   real rising_changed[2] = '{-1.0e9, -1.0e9};
   real falling_changed[2] = '{-1.0e9, -1.0e9};
   int counter_upsets = 0;
-  logic [24:0] upset_word;
+  logic [26:0] upset_word;
 
   always @(dut.u_f2d.rising_p) begin
     rising_before[0] = rising_now[0];
@@ -213,23 +213,23 @@ module tb_logic;
     falling_changed[1] = $realtime;
   end
 
-  function automatic logic [1:0] either(input logic [1:0] earlier, input logic [1:0] later);
-    logic [1:0] pick;
-    pick = 2'($random(seed));
+  function automatic logic [2:0] either(input logic [2:0] earlier, input logic [2:0] later);
+    logic [2:0] pick;
+    pick = 3'($random(seed));
     return (earlier & pick) | (later & ~pick);
   endfunction
 
   task automatic upset_counters(input real edge_time);
-    logic [24:0] word;
+    logic [26:0] word;
     real reach;
     reach = counter_delay + tap_window;
     if (dut.u_f2d.rst_n !== 1'b1) return;
     for (int ring = 0; ring < 2; ring++) begin
       word = ring == 0 ? dut.u_f2d.sample_p : dut.u_f2d.sample_n;
       if (edge_time - rising_changed[ring] < reach)
-        word[22:21] = either(rising_before[ring], word[22:21]);
+        word[23:21] = either(rising_before[ring], word[23:21]);
       if (edge_time - falling_changed[ring] < reach)
-        word[24:23] = either(falling_before[ring], word[24:23]);
+        word[26:24] = either(falling_before[ring], word[26:24]);
       if (word == (ring == 0 ? dut.u_f2d.sample_p : dut.u_f2d.sample_n)) continue;
       counter_upsets++;
       upset_word = word;
@@ -244,15 +244,15 @@ module tb_logic;
   endtask
 
   // Steering: the next sample lands at the offset in force from one of the
-  // eight PH edges of the 168-event circle, seen at the shifter output.
+  // sixteen PH edges of the 336-event circle, seen at the shifter output.
   function automatic real steered(input int ring, input real landing, input int edge_number);
     int edge_position;
     real target, offset;
-    edge_position = edge_number % 8;
-    offset = steer_offsets[(edge_number / 8) % 16];
+    edge_position = edge_number % 16;
+    offset = steer_offsets[(edge_number / 16) % 16];
     target = 21.0 * edge_position + offset
            + (edge_position % 2 == 0 ? rise_delay[ring] : fall_delay[ring]);
-    return landing + (target - landing) - 168.0 * $floor((target - landing) / 168.0 + 0.5);
+    return landing + (target - landing) - 336.0 * $floor((target - landing) / 336.0 + 0.5);
   endfunction
 
   // Sample records, with the checks in force when each was taken
@@ -270,8 +270,8 @@ module tb_logic;
   int wrapped_high = 0, wrapped_low = 0;
   int stale_three = 0, stale_four = 0;
 
-  bit phase_seen[2][168];
-  bit edge_seen[8][2];
+  bit phase_seen[2][336];
+  bit edge_seen[16][2];
 
   always @(posedge clk) begin : model
     real now, tone, advance;
@@ -319,26 +319,26 @@ module tb_logic;
     expected = wrapped(raw);
     if (code !== expected)
       fail($sformatf("code %0d, expected %0d from the visible phases", code, expected));
-    if (raw >= 84) wrapped_high++;
-    if (raw < -84) wrapped_low++;
+    if (raw >= 168) wrapped_high++;
+    if (raw < -168) wrapped_low++;
 
     // The visible phase lags the true one by up to the largest output delay,
     // so a code may miss the true advance by twice that and one quantum.
     advance = (true_phase[0][current] - true_phase[0][prior])
             - (true_phase[1][current] - true_phase[1][prior]);
     limit = tolerance[current] > tolerance[prior] ? tolerance[current] : tolerance[prior];
-    if (advance >= limit - 84 && advance <= 83 - limit
+    if (advance >= limit - 168 && advance <= 167 - limit
         && (code - advance > limit || advance - code > limit))
       fail($sformatf("code %0d, true phase advance %0.2f LSB", code, advance));
 
     for (int ring = 0; ring < 2; ring++) begin
-      phase_seen[ring][modulo(visible_phase[ring][current], 168)] = 1'b1;
+      phase_seen[ring][modulo(visible_phase[ring][current], 336)] = 1'b1;
       if (stale_bits[ring][current] == 3) stale_three++;
       if (stale_bits[ring][current] == 4) stale_four++;
     end
     if (steer_edge[current] >= 0) begin
-      side = steer_offsets[(steer_edge[current] / 8) % 16] > 0.0;
-      edge_seen[steer_edge[current] % 8][side] = 1'b1;
+      side = steer_offsets[(steer_edge[current] / 16) % 16] > 0.0;
+      edge_seen[steer_edge[current] % 16][side] = 1'b1;
     end
   endtask
 
@@ -445,17 +445,17 @@ module tb_logic;
 
   // Cases
 
-  // The sweep steps visit all 168 phases of each ring at several fractions
-  // of a tap delay.
+  // The sweep steps visit all 336 phases of each ring at several fractions
+  // of a tap delay, so every counter state is sampled at both PH levels.
   task automatic all_phases(input real step_p, input real step_n);
     model_defaults();
     allow_delays();
     step = '{step_p, step_n};
     for (int ring = 0; ring < 2; ring++)
-      for (int bin = 0; bin < 168; bin++) phase_seen[ring][bin] = 1'b0;
-    run(500);
+      for (int bin = 0; bin < 336; bin++) phase_seen[ring][bin] = 1'b0;
+    run(1000);
     for (int ring = 0; ring < 2; ring++)
-      for (int bin = 0; bin < 168; bin++)
+      for (int bin = 0; bin < 336; bin++)
         if (!phase_seen[ring][bin]) fail($sformatf("ring %0d never sampled at phase %0d", ring, bin));
   endtask
 
@@ -496,7 +496,7 @@ module tb_logic;
       fail($sformatf("only %0d words with four stale bits", stale_four - four_before));
   endtask
 
-  // Samples steered to either side of each PH edge of the 168-event circle,
+  // Samples steered to either side of each PH edge of the 336-event circle,
   // with the counter outputs late by counter_delay
   task automatic counter_edges(input real skew, input real window, input real late);
     for (int ring = 0; ring < 2; ring++) begin
@@ -507,53 +507,119 @@ module tb_logic;
       counter_delay = late;
       allow_delays();
       step = '{HR_STEP, HR_STEP - 3.3};
-      for (int position = 0; position < 8; position++)
+      for (int position = 0; position < 16; position++)
         for (int side = 0; side < 2; side++) edge_seen[position][side] = 1'b0;
       steer_ring = ring;
-      run(8 * 16 * 2);
+      run(16 * 16 * 2);
       steer_ring = -1;
       run(PIPELINE + 1);
-      for (int position = 0; position < 8; position++)
+      for (int position = 0; position < 16; position++)
         if (!edge_seen[position][0] || !edge_seen[position][1])
           fail($sformatf("ring %0d: PH edge %0d not sampled on both sides", ring, position));
     end
   endtask
 
   // Differences up to the edge of the code window, and past it, where the
-  // code wraps mod 168
+  // code wraps mod 336. The LP step is smaller than half the widest difference,
+  // so the difference is added to one ring only and no ring runs backwards.
   task automatic frequency_differences(input real base);
-    real differences[20] = '{0.0, 0.37, -0.61, 5.2, -12.9, 23.3, -41.7, 55.1, -66.4, 75.8,
-                             -80.3, 81.2, 81.97, -82.93, 83.6, -84.4, 86.3, -87.1, 101.5, -119.8};
+    real differences[22] = '{0.0, 0.37, -0.61, 5.2, -12.9, 23.3, -41.7, 55.1, -84.4, 101.5,
+                             -133.6, 151.2, 163.97, -164.93, 166.6, -167.4, 167.6, -168.4,
+                             172.3, -173.1, 203.5, -239.8};
     foreach (differences[index]) begin
       model_defaults();
       allow_delays();
-      step = '{base + differences[index] / 2.0, base - differences[index] / 2.0};
+      if (differences[index] >= 0.0) step = '{base + differences[index], base};
+      else step = '{base, base - differences[index]};
       run(40);
     end
     model_defaults();
     allow_delays();
-    tone_amplitude = 80.0;
+    tone_amplitude = 160.0;
     tone_clocks = 37.3;
-    step = '{base, base};
+    step = '{base + 90.0, base + 90.0};
     run(300);
     model_defaults();
   endtask
 
+  // Counter presets
+  //
+  // Reset clears the period counters, so a release alone starts them from
+  // state 0 only. Just after the synchronised release we load each ring's
+  // counters with a state that PH has not yet started from at its present
+  // level, the falling copy one behind while PH is high, and the codes are
+  // checked from the first sample after it.
+
+  bit preset_seen[2][8][2];
+  logic [2:0] preset_rising_p, preset_falling_p, preset_rising_n, preset_falling_n;
+
+  function automatic bit presets_complete();
+    foreach (preset_seen[ring, state, level])
+      if (!preset_seen[ring][state][level]) return 1'b0;
+    return 1'b1;
+  endfunction
+
+  task automatic preset_counters();
+    logic [2:0] state;
+    bit level;
+    @(posedge dut.u_f2d.rst_n);
+    #0.01;
+    for (int ring = 0; ring < 2; ring++) begin
+      level = ring == 0 ? dut.u_f2d.sp[0] : dut.u_f2d.sn[0];
+      state = 3'($random(seed));
+      for (int offset = 0; offset < 8; offset++)
+        if (!preset_seen[ring][3'(state + offset)][level]) begin
+          state = 3'(state + offset);
+          break;
+        end
+      preset_seen[ring][state][level] = 1'b1;
+      if (ring == 0) begin
+        preset_rising_p = state;
+        preset_falling_p = level ? state - 3'd1 : state;
+      end else begin
+        preset_rising_n = state;
+        preset_falling_n = level ? state - 3'd1 : state;
+      end
+    end
+    force dut.u_f2d.u_count_p.rising = preset_rising_p;
+    force dut.u_f2d.u_count_p.falling = preset_falling_p;
+    force dut.u_f2d.u_count_n.rising = preset_rising_n;
+    force dut.u_f2d.u_count_n.falling = preset_falling_n;
+    #0.001;
+    release dut.u_f2d.u_count_p.rising;
+    release dut.u_f2d.u_count_p.falling;
+    release dut.u_f2d.u_count_n.rising;
+    release dut.u_f2d.u_count_n.falling;
+  endtask
+
   // Reset released at sixteen phases of each ring, with codes checked from
-  // the first two samples after the release
+  // the first two samples after the release, and then with the counters
+  // preset, until each ring has started from every state at both PH levels
   task automatic release_phases();
-    for (int start = 0; start < 16; start++) begin
+    int start;
+    foreach (preset_seen[ring, state, level]) preset_seen[ring][state][level] = 1'b0;
+    for (start = 0; start < 16 || (!presets_complete() && start < 96); start++) begin
       model_defaults();
       allow_delays();
       @(posedge clk);
       #(clock_period * 0.3);
       rst_n = 1'b0;
       check_from = 1 << 30;
-      step = '{LP_STEP + 2.63 * start, LP_STEP - 1.71 * start};
+      step = '{LP_STEP + 2.63 * (start % 16) + 0.37 * start, LP_STEP - 1.71 * (start % 16)};
       repeat (2) @(posedge clk);
-      release_reset();
+      if (start < 16)
+        release_reset();
+      else
+        fork
+          release_reset();
+          preset_counters();
+        join
       run(20);
     end
+    foreach (preset_seen[ring, state, level])
+      if (!preset_seen[ring][state][level])
+        fail($sformatf("ring %0d never started from counter state %0d with PH %0d", ring, state, level));
+    $display("counter_presets = %0d", start - 16);
   endtask
 
   initial begin
