@@ -30,9 +30,9 @@ Block diagram
          |               |   HR ladder on its own replica (HR only)       |    sampling register and
          |               |                                                |    second register, period
    INN --+-- pseudores --+-- follower(N) --rsil-- ring(N) --21 lvlshift --+    counters on PH, decode,
-                                                                               mod-168 first difference,
+                                                                               mod-336 first difference,
    CLK (5.12 / 1.28 MHz) -> kit buffer -> vcoadc_f2d, vcoadc_ctrl             channel difference
-   vcoadc_ctrl -> MODE_A, SETTLE -> kit buffers -> biasgen, pseudores         -> CODE[7:0], VALID
+   vcoadc_ctrl -> MODE_A, SETTLE -> kit buffers -> biasgen, pseudores         -> CODE[8:0], VALID
 
 Blocks
 ------
@@ -56,7 +56,7 @@ vcoadc       SPICE       biasgen, two pseudores, vco_core, 42 shifters, kit buff
                          and the logic outputs, the sampling flip-flops' input capacitance and
                          estimated wire loads (about 380 PSP devices)
 vcoadc_f2d   SV          period counters on PH_P and PH_N, sampling register and second
-                         register on every shifted tap and counter bit, decode, mod-168 first
+                         register on every shifted tap and counter bit, decode, mod-336 first
                          difference, channel difference
 vcoadc_ctrl  SV          reset and mode synchronisers, settle and valid sequencing
 ============ =========== =========================================================================
@@ -89,7 +89,7 @@ IREF           analog    0.5 uA reference current sourced from VDDA (a PMOS mirr
 MODE           digital   1 selects HR, asynchronous
 CLK            digital   5.12 MHz in HR, 1.28 MHz in LP
 RST_N          digital   asynchronous reset
-CODE[7:0]      digital   signed code, -84 to 83 LSB, meaningful while VALID is high
+CODE[8:0]      digital   signed code, -168 to 167 LSB, meaningful while VALID is high
 VALID          digital   low during reset and settling
 PH_P, PH_N     digital   ring tap 0 at VDDD levels, for the feature extractor
 ============== ========= ================================================================
@@ -102,17 +102,17 @@ re-enters tap 0 inverted. A ring has 42 phase states a period. The shifter of
 tap k takes tap k and tap k+1, which are complementary outside a transition,
 so every tap carries two equal shifter inputs.
 
-The period counter of each ring is a 2-bit counter on the rising edge of its
+The period counter of each ring is a 3-bit counter on the rising edge of its
 shifted tap 0 (PH), and a falling-edge copy of it, so the relation between the
 two edge domains holds by construction. Each ring's phase is therefore known
-mod 168 (four periods). The decoder takes the position within the period from
+mod 336 (eight periods). The decoder takes the position within the period from
 the 21 taps, then uses the rising-edge count when the sampled phase lies near
 a falling edge of tap 0 and the copy when it lies near a rising edge, so a
 flip-flop caught mid-transition never decides the count.
 
-The code is (D_P - D_N) mod 168, read as -84 to 83, where D is each ring's
-phase advance over one clock, mod 168. One LSB is fs/42 (122 kHz in HR, 30.5
-kHz in LP). The code is exact while the two rings differ by less than 2 fs.
+The code is (D_P - D_N) mod 336, read as -168 to 167, where D is each ring's
+phase advance over one clock, mod 336. One LSB is fs/42 (122 kHz in HR, 30.5
+kHz in LP). The code is exact while the two rings differ by less than 4 fs.
 The window is twice as wide as the signal alone needs because sound present
 when SETTLE falls becomes a lasting offset. The gate is released at the
 instantaneous signal level, and the pseudo-resistor holds that offset for
@@ -137,7 +137,7 @@ rest frequency, each         about 25 MHz            2.3 MHz at the bias level,
 VDDA power                   about 100 uW (350)      about 6 uW settled (10,
                                                      stretch 6)
 LSB (fs / 42)                122 kHz                 30.5 kHz
-code window (mod 168)        difference within 2 fs  difference within 2 fs
+code window (mod 336)        difference within 4 fs  difference within 4 fs
 ============================ ======================= ==========================
 
 The numbers are from one channel at the typical corner (follower, rsil, ring

@@ -2,7 +2,7 @@ Datasheet
 =========
 
 The converter turns the two backplate voltages of a dual-backplate MEMS
-microphone into an 8-bit code at the clock rate. Each backplate drives a source
+microphone into a 9-bit code at the clock rate. Each backplate drives a source
 follower that supplies a 21-stage ring oscillator, so the ring frequency follows
 the backplate voltage. The code is the difference of the two rings' phase
 advance over one clock, in units of one forty-second of a ring period. It
@@ -29,7 +29,7 @@ IREF           analog    0.5 uA reference current sourced from VDDA (PMOS mirror
 MODE           digital   1 selects high resolution (HR), 0 low power (LP), asynchronous
 CLK            digital   5.12 MHz in HR, 1.28 MHz in LP
 RST_N          digital   asynchronous reset, active low
-CODE[7:0]      digital   two's complement code, -84 to 83 LSB
+CODE[8:0]      digital   two's complement code, -168 to 167 LSB
 VALID          digital   high while CODE is valid
 PH_P, PH_N     digital   tap 0 of each ring at VDDD levels, for the feature extractor
 ============== ========= ================================================================
@@ -66,14 +66,15 @@ ring rest frequency (typ) 27 MHz               3.3 MHz settled,
 tuning gain at the gate   90 MHz/V             34 MHz/V
 microphone to gate gain   0.81                 0.81
 analog supply power (typ) 104 uW               6.1 uW
-code window               rings within 2 clock periods of each other
+code window               rings within 4 clock periods of each other
 ========================= ==================== ====================
 
-The code is (D_P - D_N) mod 168, read as -84 to 83, where D is each ring's
+The code is (D_P - D_N) mod 336, read as -168 to 167, where D is each ring's
 phase advance over one clock in forty-seconds of a ring period. For example, in
 LP a ring that runs 61 kHz faster than the other adds 2 LSB to the code. A
-positive input at INP against INN makes the code positive. In HR a full-scale
-code of 84 LSB needs about 140 mV peak, differential at the microphone, at typ.
+positive input at INP against INN makes the code positive. In HR a code of
+84 LSB, half the full scale, needs about 140 mV peak, differential at the
+microphone, at typ.
 
 Timing
 ------
@@ -88,7 +89,7 @@ clock k reflects the phases sampled on clocks k-2 and k-3.
 
 The microphone's capacitance blocks DC, so a DC test input must be applied
 after SETTLE falls. Sound present when SETTLE falls stays in the code as an
-offset of up to the signal's peak, which the 168-state window holds.
+offset of up to the signal's peak, which the 336-state window holds.
 
 Performance
 -----------

@@ -6,7 +6,7 @@ microcontroller. Each backplate drives an sg13_lv NMOS source follower whose
 source, through an rsil resistor, is the supply rail of a 21-stage inverter
 ring. Every ring tap is lifted to VDDD by a level shifter, and the logic
 samples the 42 shifted taps, counts ring periods, and first-differences and
-subtracts the two rings' phases into an 8-bit code. In high-resolution mode
+subtracts the two rings' phases into a 9-bit code. In high-resolution mode
 (HR) the rings run near 27 MHz and the code is sampled at 5.12 MHz for a
 20 kHz band. In low-power mode (LP) they run near 2.2 MHz on a few
 microamperes, sampled at 1.28 MHz, and tap 0 of each ring also feeds a feature
@@ -20,8 +20,8 @@ extractor. The supply range is 1.08 to 1.32 V and the temperature range -40 to
        |               |                                                |
    mic |               +-- biasgen (IREF, MODE_A)                        +--> logic: sampling register,
        |               |                                                |    period counters, decode,
- INN --+-- pseudores --+-- follower(N) --rsil-- ring(N) --21 lvlshift --+    mod-168 difference
-                                                                             -> CODE[7:0], VALID
+ INN --+-- pseudores --+-- follower(N) --rsil-- ring(N) --21 lvlshift --+    mod-336 difference
+                                                                             -> CODE[8:0], VALID
  CLK --> kit buffer --> logic          ctrl --> MODE_A, SETTLE --> kit buffers
 ```
 
