@@ -816,3 +816,15 @@ it makes the stiff reservoir; replaced by a resistor, it gives HR edges of
 5 to 11 ns. The present cell stays, and the LP power of VDDA and the 42
 shifters together is 18.99 uW at typ (power bench with a total figure, not
 yet in the design) against the 10 uW that the architecture asks.
+
+Sign bits in the cosimulation smoke run
+---------------------------------------
+
+With CODE widened to nine bits for the mod-336 window, the walking-one smoke
+run still passed with CODE7 and CODE8 swapped in the glue's output bridge.
+Every code of the tap walks and of the reset pulse lies within 41 LSB of zero,
+so the two top bits always carry the same sign. The run now gives PH_P four
+pulses between clocks 402 and 403, which moves ring P on by four periods (168
+tap events), and the code reads -168 once, the only code of the run whose
+CODE8 and CODE7 differ. With the two bits swapped, make logic-smoke reports
+one control error and smoke_pass = 0.

@@ -20,8 +20,8 @@ def record(codes, valid, vin, step_slot, points=POINTS):
     slot = np.minimum((time / PERIOD).astype(int), count - 1)
     phase = (time / PERIOD) % 1.0
     waves = {"time": time, "v(clk)": np.where(phase < 0.5, VDDD, 0.0)}
-    word = np.asarray(codes)[slot] % 256
-    for bit in range(8):
+    word = np.asarray(codes)[slot] % 512
+    for bit in range(9):
         waves[f"v(code{bit})"] = ((word >> bit) & 1) * VDDD
     waves["v(valid)"] = np.asarray(valid, dtype=float)[slot] * VDDD
     start = (step_slot + 0.25) * PERIOD
