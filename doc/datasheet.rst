@@ -2,7 +2,7 @@ Datasheet
 =========
 
 The converter turns the two backplate voltages of a dual-backplate MEMS
-microphone into an 8-bit code at the clock rate. Each backplate drives a source
+microphone into a 9-bit code at the clock rate. Each backplate drives a source
 follower that supplies a 21-stage ring oscillator, so the ring frequency follows
 the backplate voltage. The code is the difference of the two rings' phase
 advance over one clock, in units of one forty-second of a ring period. It

@@ -992,3 +992,14 @@ with the pair against -5.13 pA at 0.838 V now), so the node of about 1.85 pF can
 exceed about 7.8 ms. A set current low enough to approach that leaves the HR
 drop at the 50 mV limit at fast. Less gate current at the follower is the
 lever, which the follower cell does not yet provide.
+Sign bits in the cosimulation smoke run
+---------------------------------------
+
+With CODE widened to nine bits for the mod-336 window, the walking-one smoke
+run still passed with CODE7 and CODE8 swapped in the glue's output bridge.
+Every code of the tap walks and of the reset pulse lies within 41 LSB of zero,
+so the two top bits always carry the same sign. The run now gives PH_P four
+pulses between clocks 402 and 403, which moves ring P on by four periods (168
+tap events), and the code reads -168 once, the only code of the run whose
+CODE8 and CODE7 differ. With the two bits swapped, make logic-smoke reports
+one control error and smoke_pass = 0.
