@@ -1003,3 +1003,29 @@ pulses between clocks 402 and 403, which moves ring P on by four periods (168
 tap events), and the code reads -168 once, the only code of the run whose
 CODE8 and CODE7 differ. With the two bits swapped, make logic-smoke reports
 one control error and smoke_pass = 0.
+
+Front end held at the extracted level
+-------------------------------------
+
+With the set-current hold the model bench stopped at fast: the HR gate of the
+extracted front end settled at 0.8274 V, 11.6 mV from the 0.8390 V of the
+schematic channel that holds it through 1 TOhm (model bench, fast). On the
+hold's exponential side a pA of difference between the extracted and the
+schematic followers' gate current moves the gate by about 10 mV. The 1 TOhm
+barely loads the gate, so the front end is now run again held at the level it
+settled at, up to three times, and the 10 mV check applies to the last run.
+The bias-level runs are not moved.
+
+Planted pseudo-resistor fault
+-----------------------------
+
+The planted fault that moves a model figure tied the LP hold's gate to VSS.
+That also pulls the HR gate about 200 mV down through the hold's gate
+leakage, differently in the schematic channel and the extracted front end,
+so the model bench stopped on its own level check instead of printing a low
+SNDR, and a bench that gives no value is not a catch. Tying the HR hold's
+gate to BIAS stopped it the same way (typ and slow). The fault is now the
+PMOS half of the settle switch driven by SETTLE instead of SETTLE_B, which
+shorts both gates to the bias level in operation. At typ the model bench then
+prints an HR peak SNDR of -6.3 dB and an LP SNDR of -7.4 dB.
+

@@ -50,6 +50,8 @@ ADMITTANCE_HZ = 1e-3
 
 # holds both gates at the settled level for the operating point
 HOLD_OHMS = 1e12
+HOLD_TOLERANCE = 0.01
+HOLD_ATTEMPTS = 3
 
 # stage transitions in one ring period
 TRANSITIONS = 42
@@ -299,14 +301,26 @@ def front_end(corner, mode, at_bias=False):
     At the bias level the hold must carry the follower's gate current, so it
     drops to 1 GOhm (0.5 mV for 0.5 pA), still 11 times the gate node's
     impedance at 1 kHz, which lowers the microphone gain by about 0.4 %."""
-    level, bias, seconds_level = settled_level(corner, mode)
+    level, bias, seconds = settled_level(corner, mode)
     if at_bias:
         level = bias
-    text, seconds = run_ngspice(front_end_deck(corner, mode, level, 1e9 if at_bias else HOLD_OHMS), corner.folder)
-    front = read_front_end(corner, mode, text)
-    if abs(front.gate_v - level) > 0.01:
-        raise ModelError(f"the {mode} gate settles at {front.gate_v:.4f} V, 10 mV or more from the held {level:.4f} V")
-    return front, seconds + seconds_level
+
+    # The extracted followers draw a little more or less gate current than the
+    # schematic channel's, and on the hold's exponential side (fast corner)
+    # that moves the gate by about 10 mV. The 1 TOhm hold barely loads the
+    # gate, so the level it settles at is the extracted circuit's own, and the
+    # run is repeated held there.
+    for attempt in range(HOLD_ATTEMPTS):
+        text, run_seconds = run_ngspice(front_end_deck(corner, mode, level, 1e9 if at_bias else HOLD_OHMS),
+                                        corner.folder)
+        seconds += run_seconds
+        front = read_front_end(corner, mode, text)
+        if abs(front.gate_v - level) <= HOLD_TOLERANCE:
+            return front, seconds
+        if at_bias:
+            break
+        level = front.gate_v
+    raise ModelError(f"the {mode} gate settles at {front.gate_v:.4f} V, 10 mV or more from the held {level:.4f} V")
 
 
 def read_front_end(corner, mode, text):

@@ -482,3 +482,38 @@ def test_front_end_deck_probes_the_gate_admittance(tmp_path):
     assert text.index("alter @vin[acmag] = 0") < text.index("lp_gate_conductance_s") < text.index("noise v(")
     assert text.index("alter @vin[acmag] = 1") < text.index("noise v(")
     assert "- 1e-12" in text and "Rhold_p level gate_p 1e+12" in text
+
+
+def fake_front_end(monkeypatch, tmp_path, settles_at):
+    """front_end with the ngspice runs replaced: the gate settles where settles_at(held) puts it."""
+    corner = spice.Corner("typ", tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
+    held = []
+    monkeypatch.setattr(spice, "settled_level", lambda corner, mode: (0.8390, 0.87, 1.0))
+    monkeypatch.setattr(spice, "front_end_deck", lambda corner, mode, level, hold_ohm=None: held.append(level) or level)
+    monkeypatch.setattr(spice, "run_ngspice", lambda level, folder: (level, 1.0))
+    monkeypatch.setattr(spice, "read_front_end", lambda corner, mode, level: spice.FrontEnd(
+        mode, settles_at(level), 0.55, 0.87, 0.8, np.array([1e3]), np.array([1e-7]), 30e-12, 1.83e-12))
+    return corner, held
+
+
+def test_front_end_holds_again_at_the_extracted_level(monkeypatch, tmp_path):
+    corner, held = fake_front_end(monkeypatch, tmp_path, lambda level: 0.8274 + 0.01 * (level - 0.8274))
+    front, seconds = spice.front_end(corner, "hr")
+    assert len(held) == 2
+    assert held[0] == 0.8390 and held[1] == pytest.approx(0.8274, abs=2e-4)
+    assert front.gate_v == pytest.approx(0.8274, abs=2e-4)
+    assert seconds == 3.0
+
+
+def test_front_end_that_keeps_moving_fails(monkeypatch, tmp_path):
+    corner, held = fake_front_end(monkeypatch, tmp_path, lambda level: level - 0.02)
+    with pytest.raises(ModelError, match="10 mV or more"):
+        spice.front_end(corner, "hr")
+    assert len(held) == spice.HOLD_ATTEMPTS
+
+
+def test_front_end_at_the_bias_level_is_not_moved(monkeypatch, tmp_path):
+    corner, held = fake_front_end(monkeypatch, tmp_path, lambda level: level - 0.012)
+    with pytest.raises(ModelError, match="10 mV or more"):
+        spice.front_end(corner, "hr", at_bias=True)
+    assert held == [0.87]
