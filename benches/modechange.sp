@@ -30,9 +30,14 @@ xmout iref pref vdda vdda sg13_lv_pmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4
 iref pref 0 0.5u
 cpref pref vdda 1p
 
-* microphone at rest
-vmp vmp 0 0
-vmn vmn 0 0
+* microphone: a 1 kHz tone of 128 mV peak differential, the top of the HR
+* amplitude sweep at typ, at its crest when SETTLE falls (about 4.31 us), so
+* the gates are released at the tone's peak
+.param tone_amplitude = 64m
+.param crest = 4.31u
+.param tone_phase = {90 - 360*1k*crest}
+vmp vmp 0 sin(0 {tone_amplitude} 1k 0 0 {tone_phase})
+vmn vmn 0 sin(0 {-tone_amplitude} 1k 0 0 {tone_phase})
 cmicp vmp inp 1.5p
 cmicn vmn inn 1.5p
 cpadp inp 0 0.3p

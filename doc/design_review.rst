@@ -843,8 +843,10 @@ simulated circuit has 1.83 pF (model bench) and the hold's own curve.
        tap-0 estimate holds.
      - minor
      - Recount the PH load in the whole-circuit deck.
-     - shifter bench with the recounted load
-     - open, pending key ph_load.
+     - whole-circuit benches
+     - closed. Tap 0 now carries 12.8 fF (three counter clock pins, the
+       inverter and a D pin). The shifter bench still times tap 10 with a
+       D-pin load.
    * - J12
      - The line settles in about 3 us after a mode change, not well under a
        microsecond.

@@ -5,9 +5,9 @@
 + VSS
 
 * channel P
-* tap 0 also clocks both period-counter flip-flops (2.80 fF each) and the inverter of
-* the falling-edge copy (2.87 fF)
-cdP0 PH_P VSS 10f
+* tap 0 also clocks the three rising-edge period-counter flip-flops (2.80 fF each)
+* and the inverter of the falling-edge copy (2.87 fF)
+cdP0 PH_P VSS 12.8f
 cdP1 SP1 VSS 1.55f
 cdP2 SP2 VSS 1.55f
 cdP3 SP3 VSS 1.55f
@@ -30,7 +30,7 @@ cdP19 SP19 VSS 1.55f
 cdP20 SP20 VSS 1.55f
 
 * channel N
-cdN0 PH_N VSS 10f
+cdN0 PH_N VSS 12.8f
 cdN1 SN1 VSS 1.55f
 cdN2 SN2 VSS 1.55f
 cdN3 SN3 VSS 1.55f
