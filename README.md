@@ -136,7 +136,8 @@ sign-off of the converter as CI does (CI also runs `signoff run
 signoff/vco_core.toml` for the drawn core, beside it). `make agree` runs the
 agree bench at typ as the sign-off does, `make agree-full` the same five
 inputs on the whole circuit with its logic (hours, outside CI), and `make
-crossings` the crossing runs.
+crossings` the crossing runs. `make hold-mismatch` and `make gate-pumping` run
+the gate-hold checks at the three corners (about a minute each, outside CI).
 
 The project needs these tools on the path: `signoff` (the sign-off command),
 ngspice 45 with its d_cosim and Icarus link, xschem, Magic, Icarus Verilog,
