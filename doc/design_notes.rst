@@ -1029,3 +1029,95 @@ PMOS half of the settle switch driven by SETTLE instead of SETTLE_B, which
 shorts both gates to the bias level in operation. At typ the model bench then
 prints an HR peak SNDR of -6.3 dB and an LP SNDR of -7.4 dB.
 
+
+Gate-hold mismatch
+------------------
+
+The two gate holds share the bias generator, but each hold and each follower
+draws its own mismatch, so the settled gates differ by the pair's mismatch
+even with no signal. The mismatch bench leaves this out, because it times the
+rings before the gates leave the bias level. The hold_mismatch deck is one
+bias generator with two holds and two followers, each follower on the ring's
+DC load of the follower bench, solved in HR and in LP. It prints the P minus
+N gate offset in mV and in LSB (89 MHz/V over 121.9 kHz in HR, 26 MHz/V over
+30.5 kHz in LP), and each hold's own set current, read on the same instance
+with its gate held 0.1 V below BIAS through a probe that is open in the offset
+runs. The figure holds the followers' mismatch too, through their gate
+currents. 30 seeded samples a corner (`make hold-mismatch`, schematic, about
+20 s a corner):
+
+============================= ============== ============== ==============
+figure, 30 samples            typ            slow           fast
+============================= ============== ============== ==============
+HR offset, mean and sigma     +0.75, 2.63 mV +0.49, 1.91 mV -0.07, 0.49 mV
+HR offset, 3 sigma            5.8 LSB        4.2 LSB        1.1 LSB
+LP offset, mean and sigma     -0.05, 0.48 mV 0.00, 0.004 mV -0.27, 2.51 mV
+LP offset, 3 sigma            1.2 LSB        0.01 LSB       6.4 LSB
+HR set current, mean, sigma   1.87, 0.15 pA  1.89, 0.24 pA  6.08, 0.08 pA
+HR set mismatch, 3 sigma      23%            38%            3.8%
+============================= ============== ============== ==============
+
+The means are within two standard errors of zero. In HR at typ and slow the
+gate current flows on the hold's saturated side, where the drop is about
+-UT ln(1 - Ig/Iset), so the set current's mismatch sets the offset. At fast
+the current flows on the exponential side, where a relative mismatch of the
+set current moves the gate by less than UT times that mismatch, and the LP
+offset at fast comes the same way from the follower's -121 pA. The LSB
+figures use the tuning gain at the bias level at every corner.
+
+The model's channel N carries 6 LSB of HR rest offset and 8 LSB of LP rest
+offset at 3 sigma, and the mismatch bench measures about 3.1 and 4.3 LSB at
+typ. The hold offset is independent of the rings' offset, so the two add as
+root sum of squares to 6.6 LSB in HR at typ, over the 6 LSB bound, and to
+4.5 LSB in LP. At fast the LP hold offset alone is 6.4 LSB, which leaves the
+rings 4.8 LSB of the 8 LSB bound, and no bench measures the rings' offset at
+fast. So either the HR bound grows to about 7 LSB, which moves the end of the
+HR sweep by 1 LSB, or the HR set current's mismatch falls, which needs more
+gate area in the hold device at the same W/L. The check runs outside CI,
+because CI draws mismatch samples only for a row that asks for them.
+
+Gate pumping by a large tone
+----------------------------
+
+A tone at the gate drives the hold alternately into its saturated side and
+its exponential side, and the exponential side passes more charge, so the
+gate's mean falls. For an ideal hold (a set current on one side, an
+exponential in UT on the other) and a constant gate current the shift is
+-UT ln I0(A/UT) for a gate amplitude A. The gate_pumping deck is one HR
+channel (bias generator, hold, follower, ring DC load and the bench
+microphone) with a 1 kHz tone of 64 mV peak at the microphone, the top of the
+HR sweep. SETTLE is high for the first 10 us, and the run lasts 400 ms, about
+eight gate time constants at typ. The deck prints the mean over the last 20
+tone periods less the operating point without the tone (hr_pump_mv), the
+change of that mean over the 50 ms before (hr_pump_drift_mv) and the formula
+at the measured amplitude (`make gate-pumping`, schematic, gear, 10 us largest
+step):
+
+=========================== ========= ========= =========
+figure                      typ       slow      fast
+=========================== ========= ========= =========
+gate amplitude              52.6 mV   52.6 mV   52.5 mV
+still gate                  0.846 V   0.887 V   0.838 V
+hr_pump_mv                  -15.4     -24.4     -12.6
+formula, -UT ln I0(A/UT)    -21.9     -25.8     -19.2
+drift over the last 50 ms   -0.007    -0.0003   0.0000
+run time                    22 s      20 s      18 s
+=========================== ========= ========= =========
+
+The same run with no tone ends 0.014 mV from the operating point, and a 5 us
+largest step moves hr_pump_mv at typ by 0.1 mV. The simulated shift is 70% of
+the formula at typ and 66% at fast. At typ most of the difference comes from
+the follower's gate current, which falls as the gate falls (about 8 pS) and
+so restores the gate without pumping it. Averaging the DC curves of the hold and the follower over the
+tone gives -15.6 mV at typ, and -20.2 mV with the gate current held at its
+still value (DC sweeps at typ, schematic, not kept as a bench). At slow the
+gate current is small against the set current, and the shift is 95% of the
+formula.
+
+In HR the settled gate therefore sits below its still level by up to 24 mV at
+the top of the sweep, on top of the hold's drop (26.6, 11.9 and -33.6 mV at
+typ, slow and fast). Both channels shift alike, so the shift is common mode
+to first order, but the rings then run lower on their tuning curves, where
+the gain is lower, and the model takes the gates at the still level. The
+model's gate level for the HR sweep should follow the tone's amplitude by
+this figure, which is largest at slow, where the HR SNDR row is tightest.
