@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {The LP level is the gate of a follower replica stacked on ring-stage replicas, fed by a copy of IREF.} -600 -620 0 0 0.3 0.3 {}
-T {The stage replica alone would move nearly twice as far as the ring's thresholds, so the rppd shunt takes most of IREF} -600 -590 0 0 0.3 0.3 {}
-T {at the typical and slow corners and leaves the stages to pull the level down at the fast corner.} -600 -560 0 0 0.3 0.3 {}
-T {The HR level is a ladder from VDDA onto a fourfold copy of the LP replica, both switched on in HR only, so it draws} -600 -530 0 0 0.3 0.3 {}
+T {The LP level is the gate of a follower replica stacked on a replica load, fed by a copy of IREF.} -600 -620 0 0 0.3 0.3 {}
+T {The replica's load is two MOS stacks at the stage's length and a high current density, so the level tracks the ring's} -600 -590 0 0 0.3 0.3 {}
+T {thresholds and no resistor spread enters it. A shunted stage replica set the level by an rppd's ratio to IREF.} -600 -560 0 0 0.3 0.3 {}
+T {The HR level is a ladder from VDDA onto an HR replica of stages and a shunt, both switched on in HR only, so it draws} -600 -530 0 0 0.3 0.3 {}
 T {nothing in LP and still tracks the thresholds. Its 30 to 50 kOhm source settles both gates in 3 us, and IREF no longer} -600 -500 0 0 0.3 0.3 {}
 T {carries ladder current, so the LP node and the mirror's headroom stay as in LP.} -600 -470 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -600 -400 0 0 {name=p1 lab=IREF}
@@ -29,21 +29,53 @@ C {sg13g2_pr/rsil.sym} 20 -200 0 0 {name=R1 w=0.5e-6 l=72e-6 model=rsil body=VSS
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l5 sig_type=std_logic lab=SR}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l6 sig_type=std_logic lab=VR}
 T {the follower's rsil} 90 -210 0 0 0.25 0.25 {}
-C {vco_stage.sym} 0 -20 0 0 {name=x1}
-C {devices/lab_pin.sym} -40 -20 0 0 {name=l7 sig_type=std_logic lab=ST}
-C {devices/lab_pin.sym} 40 -20 0 1 {name=l8 sig_type=std_logic lab=ST}
-C {devices/lab_pin.sym} 0 -50 0 1 {name=l9 sig_type=std_logic lab=VR}
-C {devices/lab_pin.sym} 0 10 0 1 {name=l10 sig_type=std_logic lab=VSS}
-C {vco_stage.sym} 160 -20 0 0 {name=x2}
-C {devices/lab_pin.sym} 120 -20 0 0 {name=l11 sig_type=std_logic lab=ST}
-C {devices/lab_pin.sym} 200 -20 0 1 {name=l12 sig_type=std_logic lab=ST}
-C {devices/lab_pin.sym} 160 -50 0 1 {name=l13 sig_type=std_logic lab=VR}
-C {devices/lab_pin.sym} 160 10 0 1 {name=l14 sig_type=std_logic lab=VSS}
-T {2 ring stages with input tied to output. With the shunt they put the released LP level near 2.2 MHz at typical and above 1.6 MHz at both extremes} -40 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 20 140 0 0 {name=R2 w=0.5e-6 l=1700e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 20 110 0 1 {name=l15 sig_type=std_logic lab=VR}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {874 kOhm shunt. At 710 kOhm the released level ran the rings at 0.6 MHz at slow} 90 130 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=M20 l=0.5u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {devices/lab_pin.sym} -20 -60 0 0 {name=l97 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 20 -90 0 1 {name=l98 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 20 -60 0 1 {name=l99 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l100 sig_type=std_logic lab=NS1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M21 l=0.5u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {devices/lab_pin.sym} -20 40 0 0 {name=l101 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 20 10 0 1 {name=l102 sig_type=std_logic lab=NS1}
+C {devices/lab_pin.sym} 20 40 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 70 0 1 {name=l104 sig_type=std_logic lab=NS2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=M22 l=0.5u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {devices/lab_pin.sym} -20 140 0 0 {name=l105 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 20 110 0 1 {name=l106 sig_type=std_logic lab=NS2}
+C {devices/lab_pin.sym} 20 140 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l108 sig_type=std_logic lab=NS3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M23 l=0.5u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {devices/lab_pin.sym} -20 240 0 0 {name=l109 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 20 210 0 1 {name=l110 sig_type=std_logic lab=NS3}
+C {devices/lab_pin.sym} 20 240 0 1 {name=l111 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l112 sig_type=std_logic lab=VSS}
+T {NMOS stack, four in series of four 0.15/0.5 um units, which acts as one unit at the stage's length and takes most of IREF.} 90 -70 0 0 0.25 0.25 {}
+T {At that density its VGS moves with corner and temperature as the ring's supply must. A 1/0.5 um device at the same current} 90 -50 0 0 0.25 0.25 {}
+T {let the slow rings fall to 0.5 MHz. Sixteen units average the mismatch of a minimum device} 90 -30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -60 0 0 {name=M24 l=0.5u w=0.3u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {devices/lab_pin.sym} 280 -60 0 0 {name=l113 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 -90 0 1 {name=l114 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 320 -60 0 1 {name=l115 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l116 sig_type=std_logic lab=PS1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 40 0 0 {name=M25 l=0.5u w=0.3u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {devices/lab_pin.sym} 280 40 0 0 {name=l117 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 10 0 1 {name=l118 sig_type=std_logic lab=PS1}
+C {devices/lab_pin.sym} 320 40 0 1 {name=l119 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 320 70 0 1 {name=l120 sig_type=std_logic lab=VSS}
+T {PMOS stack, two in series of two 0.3/0.5 um units, gates at VSS. It takes 7 to 17% of IREF and brings the PMOS} 390 -70 0 0 0.25 0.25 {}
+T {threshold into the level, which holds the slow corner near the typical rate} 390 -50 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -380 0 0 {name=M2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -108,8 +140,8 @@ C {devices/lab_pin.sym} 1680 -380 0 0 {name=l49 sig_type=std_logic lab=HN}
 C {devices/lab_pin.sym} 1720 -410 0 1 {name=l50 sig_type=std_logic lab=HN}
 C {devices/lab_pin.sym} 1720 -380 0 1 {name=l51 sig_type=std_logic lab=HS}
 C {devices/lab_pin.sym} 1720 -350 0 1 {name=l52 sig_type=std_logic lab=HS}
-T {HR replica, four copies of the LP replica's follower, rsil and stages in parallel, on a shunt of its own. The ladder gives it 3 to 10 uA, near the LP replica's density} 1640 -480 0 0 0.25 0.25 {}
-T {in HR, so the HR tap tracks the thresholds as the LP level does} 1640 -460 0 0 0.25 0.25 {}
+T {HR replica, four follower replicas with their rsil over eight ring stages in parallel, on a shunt of its own. The ladder gives it 3 to 10 uA} 1640 -480 0 0 0.25 0.25 {}
+T {in HR, so the HR tap tracks the thresholds} 1640 -460 0 0 0.25 0.25 {}
 T {four follower replicas} 1770 -390 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 1720 -280 0 0 {name=R5 w=0.5e-6 l=72e-6 model=rsil body=VSS spiceprefix=X b=0 m=4}
 C {devices/lab_pin.sym} 1720 -310 0 1 {name=l53 sig_type=std_logic lab=HS}

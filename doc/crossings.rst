@@ -11,24 +11,24 @@ through signoff sim with the corner's models and `--at vdd=... --at
 vddd=...`, the second pair through the corners slow_bcs and fast_wcs that
 benches/crossings/ adds to each configuration. The core_rest figure comes from
 the extracted layout of the core with schematic bias cells; every other
-figure comes from the schematic, from the runs of this version of the cells
-(LP shunt of 1700 um).
+figure comes from the schematic. The rest and bias rows come from the cells
+whose LP replica ends in MOS stacks, and the other rows from the earlier cells
+with the 1700 um LP shunt. The core_rest row still dates from the shunt.
 
 ============================= =========== =========== =========== =========== ==========
 figure (bench)                ss -40 C    ss -40 C    ff 85 C     ff 85 C     row
                               1.32 V      1.32 V      1.08 V      1.08 V
                               wcs         bcs         bcs         wcs
 ============================= =========== =========== =========== =========== ==========
-LP rest, each ring (rest)     7.81 MHz    3.75 MHz    2.14 MHz    2.33 MHz    met
-LP rest after SETTLE (rest)   2.54 MHz    0.75 MHz    1.88 MHz    2.06 MHz    missed at
-                                                                              ss bcs
+LP rest, each ring (rest)     2.81 MHz    2.89 MHz    3.16 MHz    3.07 MHz    met
+LP rest after SETTLE (rest)   2.80 MHz    2.89 MHz    2.61 MHz    2.53 MHz    met
 LP rest, core (core_rest)     2.48 MHz    0.75 MHz    1.85 MHz    1.97 MHz    missed at
                                                                               ss bcs
-LP rest, one channel (bias)   6.99 MHz    3.37 MHz    1.78 MHz    1.94 MHz    met
+LP rest, one channel (bias)   2.40 MHz    2.41 MHz    2.63 MHz    2.61 MHz    met
 HR noise at 1 kHz (noise)     192 nV/rtHz 193 nV/rtHz 1858        1858        missed
                                                       nV/rtHz     nV/rtHz
-HR bias tap (bias)            1.066 V     1.070 V     0.682 V     0.673 V     see below
-IREF mirror VDS (bias)        0.612 V     0.691 V     0.849 V     0.840 V     met
+HR bias tap (bias)            1.065 V     1.069 V     0.682 V     0.672 V     see below
+IREF mirror VDS (bias)        0.666 V     0.666 V     0.753 V     0.753 V     met
 pseudo-resistor drop, LP      -96.2 mV    -107.4 mV   -12.4 mV    -12.0 mV    missed at
 (follower)                                                                    ss
 pseudo-resistor drop, HR      +175.6 mV   +176.4 mV   -0.6 mV     -0.8 mV     missed at
@@ -44,14 +44,11 @@ shifter follows LP tap        1           1           1           1           me
 
 The HR tap's ceiling of 0.93 V holds at 1.08 V, where it is VDDA less the IREF
 mirror's compliance. At 1.32 V the ladder from VDDA puts the tap at 1.07 V,
-and the mirror still has 0.61 V of headroom, so the tap is not limited there.
+and the mirror still has 0.67 V of headroom, so the tap is not limited there.
 
-The LP level is the replica's rppd shunt carrying most of IREF at ss, so it
-follows the rppd's spread. With the shunt at its low-resistance corner and
-cold slow transistors, the level just after SETTLE falls runs the rings at
-0.75 MHz, under the 1.6 MHz limit; the settled level, which the drop raises by
-107 mV, runs them at 3.75 MHz. The drop rows miss at ss as at the slow corner,
-because the pseudo-resistor's conductance collapses when cold. The noise row
-is out of reach in this architecture (see Design notes). At ss with 1.32 V the
-settled LP ring runs at 7.8 MHz, because the LP drop of -96 mV raises the
-gate; the LP power there is well above its typical figure.
+The LP level no longer holds a resistor, so the passive corners move the
+released rings by 3% at ss and 3% at ff. With the earlier rppd shunt at its
+low-resistance corner and cold slow transistors, the released rings ran at
+0.75 MHz (see Design notes). The drop rows, from the earlier cells, missed at
+ss because the diode-connected pseudo-resistor's conductance collapsed when
+cold. The noise row is out of reach in this architecture (see Design notes).

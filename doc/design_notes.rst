@@ -992,3 +992,74 @@ with the pair against -5.13 pA at 0.838 V now), so the node of about 1.85 pF can
 exceed about 7.8 ms. A set current low enough to approach that leaves the HR
 drop at the 50 mV limit at fast. Less gate current at the follower is the
 lever, which the follower cell does not yet provide.
+
+LP level without a resistor
+---------------------------
+
+The LP level hung on the replica's rppd shunt, which took most of IREF at typ
+and slow, so the level followed the ratio of that rppd to IREF. With cold slow
+transistors at 1.32 V and the passives at bcs, the rings released at the bias
+level ran at 0.75 MHz (rest bench, crossing slow_bcs). The two stage copies
+alone move the level about twice as far as the ring's thresholds, because a
+stage held at its switching point conducts through both devices at half the
+supply. A wide device with its gate at the full supply moves it too little,
+because the ring's current at a fixed rate grows with its supply while the
+replica's current stays at IREF.
+
+The replica's load is now two MOS stacks at the stage's 0.5 um length, with no
+resistor. Four NMOS in series, each of four 0.15 um units, carry 82 to 93% of
+IREF. Two PMOS in series, each of two 0.3 um units with their gates at VSS,
+carry the rest and bring the PMOS threshold into the level. At that current
+density the stacks' voltage moves with corner and temperature as the ring's
+supply must, and the sixteen NMOS units average the mismatch of a minimum
+device. The passive corners now reach the level only through the follower
+replica's rsil.
+
+The loads were compared through the release rate that one channel would run
+at (schematic cells), read from a sweep of its rate against the gate level at
+each corner and crossing and from the replica's operating point there:
+
+====================================== ===== ===== ===== ============ ============
+load (0.5 um devices)                  typ   slow  fast  ss -40 C     ff 85 C
+                                                         1.32 V       1.08 V
+                                                         (bcs, wcs)   (bcs, wcs)
+====================================== ===== ===== ===== ============ ============
+two stages and the 1700 um rppd        2.03  1.94  1.74  0.67, 2.25   1.63, 1.76
+NMOS 1 um and PMOS 2 um                0.86  0.53  1.41  0.58, 0.60   1.33, 1.30
+NMOS 0.15 um                           2.09  2.43  2.49  2.74, 2.63   2.36, 2.30
+NMOS 0.15 um and PMOS 0.3 um           1.97  2.15  2.38  2.39, 2.33   2.25, 2.19
+the two stacks                         2.06  2.32  2.40  2.59, 2.51   2.27, 2.21
+====================================== ===== ===== ===== ============ ============
+
+Rates are in MHz. Longer channels at the same current density tracked worse
+(NMOS 0.6/2 um: 1.38 MHz at typ, 0.72 at slow), and 0.13 um devices ran the
+cold corners far above typ.
+
+The rest bench, with the extracted core and the bias cells from their
+schematics, gives the figures below. The LP level is 0.475 V at typ, 0.713 V
+at slow and 0.261 V at fast, where the shunt gave 0.474, 0.700 and 0.230 V.
+
+======================== ========== ========== ==========
+corner                   released   settled    row
+                         (MHz)      (MHz)
+======================== ========== ========== ==========
+typ                      2.29       2.37       met
+slow                     2.59       2.59       met
+fast                     2.75       3.81       met
+ss -40 C 1.32 V wcs      2.80       2.81       met
+ss -40 C 1.32 V bcs      2.89       2.89       met
+ff 85 C 1.08 V bcs       2.61       3.16       met
+ff 85 C 1.08 V wcs       2.53       3.07       met
+======================== ========== ========== ==========
+
+Both rings agree within 0.01% in every run. With the shunt the released rings
+ran at 2.27, 2.16 and 2.01 MHz at typ, slow and fast, and at 2.54, 0.75, 1.88
+and 2.06 MHz at the four crossings.
+
+The HR tap and the pseudo-resistor line are unchanged (bias bench, 0.873 V at
+typ and 0.899 V at slow). The LP drop is -3.0, -0.0 and -35.8 mV at typ, slow
+and fast (follower bench), and one settled channel draws 1.47, 2.06 and 2.47
+uA at 2.01, 2.20 and 3.20 MHz (bias bench). The LP power at typ is 4.77 uW
+settled and 4.59 uW at the bias level (power bench), because the typical level
+moved by less than 1 mV. All figures come from the schematic cells, and the
+rest figures from the extracted core.
