@@ -1007,7 +1007,7 @@ because the ring's current at a fixed rate grows with its supply while the
 replica's current stays at IREF.
 
 The replica's load is now two MOS stacks at the stage's 0.5 um length, with no
-resistor. Four NMOS in series, each of four 0.15 um units, carry 82 to 93% of
+resistor. Four NMOS in series, each of four 0.15 um units, carry 83 to 93% of
 IREF. Two PMOS in series, each of two 0.3 um units with their gates at VSS,
 carry the rest and bring the PMOS threshold into the level. At that current
 density the stacks' voltage moves with corner and temperature as the ring's
