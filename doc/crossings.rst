@@ -13,7 +13,7 @@ benches/crossings/ adds to each configuration. The core_rest figure comes from
 the extracted layout of the core with schematic bias cells; every other
 figure comes from the schematic. The rest and bias rows come from the cells
 whose LP replica ends in MOS stacks, and the other rows from the earlier cells
-with the 1700 um LP shunt. The core_rest row still dates from the shunt.
+with the 1700 um LP shunt. The core_rest row still dates from the shunt, except at ss bcs.
 
 ============================= =========== =========== =========== =========== ==========
 figure (bench)                ss -40 C    ss -40 C    ff 85 C     ff 85 C     row
@@ -22,8 +22,7 @@ figure (bench)                ss -40 C    ss -40 C    ff 85 C     ff 85 C     ro
 ============================= =========== =========== =========== =========== ==========
 LP rest, each ring (rest)     2.81 MHz    2.89 MHz    3.16 MHz    3.07 MHz    met
 LP rest after SETTLE (rest)   2.80 MHz    2.89 MHz    2.61 MHz    2.53 MHz    met
-LP rest, core (core_rest)     2.48 MHz    0.75 MHz    1.85 MHz    1.97 MHz    missed at
-                                                                              ss bcs
+LP rest, core (core_rest)     2.48 MHz    2.89 MHz    1.85 MHz    1.97 MHz    met
 LP rest, one channel (bias)   2.40 MHz    2.41 MHz    2.63 MHz    2.61 MHz    met
 HR noise at 1 kHz (noise)     192 nV/rtHz 193 nV/rtHz 1858        1858        missed
                                                       nV/rtHz     nV/rtHz
