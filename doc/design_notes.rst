@@ -1121,3 +1121,30 @@ to first order, but the rings then run lower on their tuning curves, where
 the gain is lower, and the model takes the gates at the still level. The
 model's gate level for the HR sweep should follow the tone's amplitude by
 this figure, which is largest at slow, where the HR SNDR row is tightest.
+
+Hold area against its mismatch
+------------------------------
+
+The 0.15/100 um HR hold left a 3-sigma HR offset of the settled gates of
+5.8 LSB at typ (make hold-mismatch, 30 samples), which with the rings' 3.1 LSB
+took more than the 6 LSB offset bound of the model and the sweep's window. The
+hold is now 0.3/240 um, four times the area at about the same set current,
+because the narrow-width effect of the 0.3 um device needed a longer channel
+than twice 100 um to stay near 1.8 pA. The figures are schematic runs.
+
+=========================== ============= =============
+figure                      0.15/100 um   0.3/240 um
+=========================== ============= =============
+HR set current, typ         1.82 pA       1.85 pA
+HR set current, slow        1.80 pA       3.00 pA
+HR set current, fast        6.06 pA       5.41 pA
+HR drop, typ/slow/fast      26.6/11.9/    26.9/7.1/
+                            -33.6 mV      -38.4 mV
+HR time constant, typ/fast  52.6/5.6 ms   50.6/6.5 ms
+HR offset, 3 sigma, typ     5.8 LSB       1.9 LSB
+HR noise at 1 kHz, typ      285.2         289.3 nV/rtHz
+HR peak SNDR, slow (model)  67.28 dB      67.05 dB
+=========================== ============= =============
+
+The noise at typ stays below the first cells' 294.5 nV/rtHz.
+
