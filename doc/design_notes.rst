@@ -1220,3 +1220,17 @@ HR peak SNDR, slow (model)  67.28 dB      67.05 dB
 
 The noise at typ stays below the first cells' 294.5 nV/rtHz.
 
+Mode change with a tone
+-----------------------
+
+The modechange bench now carries a 1 kHz tone of 128 mV peak differential, the
+top of the HR sweep at typ, with its crest where SETTLE falls (about 4.31 us),
+so both gates are released at the tone's peak. Over the 5.7 us run the tone
+moves by less than 0.1 mV, so the run shows that the release at a crest
+leaves the codes clean (settle_us 4.64, no glitch, modechange at typ, before
+the sign-off run). The offset that the crest leaves in the code decays with
+the gate's time constant, milliseconds in HR, which only the model can
+follow. The operating point of this bench fell back to ngspice's transient
+start with the diode-pair pseudo-resistors. With the set-current holds it
+converges through gmin stepping.
+
