@@ -49,7 +49,7 @@ follower     xschem      NMOS 30/0.5 um, body tied to source, rsil of about 1 kO
 pseudores    xschem      PMOS hold from bias to gate whose current is set by the line PRBIAS,
                          a parallel hold that MODE switches in for LP, settle switch across both
 biasgen      xschem      IREF into stacked NMOS diodes and back through a cascoded copy and a
-                         PMOS mirror into a follower replica on two stage replicas (LP level),
+                         PMOS mirror into a follower replica on NMOS and PMOS stacks (LP level),
                          an HR-only ladder from VDDA onto an HR replica of four follower copies,
                          and the line PRBIAS from a 20 nA replica of the hold devices
 lvlshift     xschem      six devices: tap k pulls a node down, tap k+1 pulls it up through an
@@ -137,9 +137,9 @@ gate level (typical)         about 0.85 V            about 0.5 V
 ring supply VRING            about 0.56 V            about 0.33 V
 ring current, each           about 40 uA             about 2.3 uA
 rest frequency, each         about 25 MHz            2.3 MHz at the bias level,
-                                                     3.4 MHz settled (typical),
+                                                     2.4 MHz settled (typical),
                                                      at least 1.6 MHz everywhere
-VDDA power                   about 100 uW (350)      about 6 uW settled (10,
+VDDA power                   about 100 uW (350)      about 4.8 uW settled (10,
                                                      stretch 6)
 LSB (fs / 42)                122 kHz                 30.5 kHz
 code window (mod 336)        difference within 4 fs  difference within 4 fs
@@ -151,11 +151,16 @@ at the gate and nearly constant from 0.8 to 0.95 V. Shorter ring devices are no
 faster at the LP supply because their threshold rises, so 0.5 um is the
 fastest length there.
 
-The LP level comes from a replica vco_stage fed by IREF, so that VRING tracks
-the ring's own thresholds and the slow corner keeps at least 1.6 MHz. Its rppd
-shunt, which carries most of IREF at the typical and slow corners, is sized so
-that the level itself, as just after SETTLE falls, keeps 1.6 MHz. The
-pseudo-resistor holds the gate within a few millivolts of it. The HR
+The LP level comes from a replica of the follower and its rsil fed by IREF,
+standing on two MOS stacks at the ring stage's 0.5 um length: four
+diode-connected NMOS in series, which carry most of IREF, and two PMOS in
+series with their gates at VSS. At that current density the stacks move with
+corner and temperature as the ring's supply must, so VRING tracks the ring's
+own thresholds with no resistor in the level, and the released rings keep
+1.6 MHz at every corner and crossing. An earlier replica on two stage copies
+needed an rppd shunt and followed that rppd's spread (0.75 MHz at ss -40 C
+1.32 V with bcs passives). The gate hold keeps the LP gate within 40 mV of the
+level. The HR
 gate must stay at or below 0.93 V at the slow corner, which is VDDA less the
 IREF mirror's compliance. With the follower's body tied to its source, VGS is
 about 0.25 to 0.3 V.
@@ -176,32 +181,39 @@ which this oxide does not reach at a useful area.
 
 The ring's flicker noise refers to the gate one to one, and more gate area is
 not a lever for HR SNDR. More area raises the node capacitance, and LP power
-grows with it past 10 uW before flicker improves enough. The HR SNDR is closed
-instead by lower distortion at a node of about 200 fF, shown at every corner
-on the model before layout. If that fails, LP gets its own smaller rings.
+grows with it past 10 uW before flicker improves enough. What the HR SNDR
+needs most is the gate at its bias level. With the diode-connected pair the HR
+gate settled 171 mV low at the slow corner, the rings ran at 3.2 MHz on the
+foot of their HR curve and the model gave 59.0 dB. With the set-current hold
+the gate sits within 40 mV of its bias at every corner, and the model's peak
+lies inside the doubled code window at every corner.
 
 Gate hold
 ---------
 
 Each gate is held at the bias level by a PMOS whose n-well and source side
 sit on BIAS and whose gate is the line PRBIAS. The bias generator keeps PRBIAS
-a fixed source-gate voltage below BIAS with a replica of the hold devices (300
-copies of their 0.15 um width at 2 um length) that carries 20 nA copied from
-IREF, so the 100 um HR hold passes about 1.8 pA from BIAS to the gate in
+a fixed source-gate voltage below BIAS with a replica of 300 devices of
+0.15/2 um that carries 20 nA copied from IREF, so the 0.3/240 um HR hold
+passes about 1.8 pA from BIAS to the gate in
 saturation and an exponentially growing current the other way. The follower's
 gate current changes sign between corners, so the hold is sized per
 direction: the positive HR current at typical and slow flows on the saturated
 side, the fast corner's negative current on the exponential side, and the set
 current is kept low because its shot noise adds to the HR noise. LP switches
-in a second hold of about 23 times the conductance through a PMOS on the BIAS
-side, for the fast corner's -120 pA. One line serves both modes. It moves with
-BIAS at each mode change, and because the replica's gate charge sits on BIAS
-it settles in well under a microsecond.
+in a second hold (0.15/3.6 um, about 43 pA) through a PMOS on the BIAS side,
+for the fast corner's -120 pA. The HR hold has four times the area of a
+0.15/100 um device at the same current, because the smaller one left a
+3-sigma HR offset of 5.8 LSB between the settled gates. One line serves both
+modes. It moves with BIAS at each mode change, and because the replica's gate
+charge sits on BIAS it is within 1.1 uV of its value when VALID rises (settle
+bench).
 
 The microphone and the hold form a first-order high-pass at the gate, which
 the model takes from its own front-end run. In HR its corner stays below 20 Hz
-(time constant above 8 ms) except at ff 85 C, where the follower's own gate
-current leaves the node too little resistance (see Design notes).
+(time constant above 8 ms) except at the fast corner (ff, 85 C, 1.32 V), where
+the follower's own gate current leaves the node too little resistance (6.5 ms,
+see Design notes). In LP the corner is 120 to 440 Hz, which the model carries.
 
 Modes, start-up and settling
 ----------------------------
