@@ -653,8 +653,9 @@ and the plan. These findings carry the identifiers of that review.
      - blocker
      - A pseudo-resistor whose current is set from IREF through a replica.
      - follower bench, model bench, noise bench
-     - open. hr_sndr is 59.0 dB at slow (model bench run, tuning on the
-       analog circuit) and pending.
+     - fixed. The HR gate sits within 40 mV of its bias at every corner and
+       crossing (follower bench), and hr_sndr is met at every corner (model
+       bench, figures in the README).
    * - G2
      - The same drift raises the LP rings from 2.3 to 3.3 MHz over seconds at
        typ, and the LP level follows an rppd shunt (0.75 MHz at ss -40 C
@@ -663,7 +664,10 @@ and the plan. These findings carry the identifiers of that review.
      - The set pseudo-resistor current, and an LP level that does not hang on
        an rppd's ratio to IREF.
      - rest bench, crossings
-     - open, with G1.
+     - fixed. The released and settled LP rings agree within 4% at typ and
+       slow, and the LP level stands on MOS stacks with no resistor, so the
+       released rings keep 2.53 to 2.89 MHz at the crossings. At fast the
+       settled rings run 38% above the released ones (-36 mV LP drop).
    * - G3
      - The mirror-comparator shifter draws 10.8 uA from VDDD in LP at typ,
        about 13 uW, twice the LP analog power.
@@ -695,7 +699,8 @@ and the plan. These findings carry the identifiers of that review.
      - minor
      - One more period-count bit per ring (mod 336, CODE[8:0]).
      - logic bench, model bench
-     - open.
+     - fixed. The logic bench starts from every counter state at both PH
+       levels, and the model's HR peak lies inside the sweep at every corner.
    * - G7
      - hr_noise is out of reach after three recorded attempts.
      - note
@@ -716,21 +721,27 @@ and the plan. These findings carry the identifiers of that review.
      - major
      - Size per direction from the follower bench at the bias level.
      - follower bench, noise bench
-     - open, with G1.
+     - fixed. About 1.8 pA set in HR, drops within 40 mV at every corner and
+       crossing, 289 nV/rtHz at typ (noise bench). The hold and follower
+       mismatch gives 1.9 LSB of HR offset at 3 sigma (make hold-mismatch).
    * - H3
      - An LP set current of 33 pA makes the gate a 1.27 ms high-pass, which
        takes 2% of the span from a DC step over the agree record.
      - major
      - Size LP from the 33 pA bound and give the model the gate's high-pass.
      - agree bench, model test
-     - open, with G1.
+     - fixed. The LP hold sets about 43 pA (a 0.98 ms time constant at typ),
+       the model carries the high-pass from its own front-end run, and the
+       agree bench is within 2% (README).
    * - H4
      - A bias line that moves by 0.47 V between modes settles in
        milliseconds on pA currents.
      - major
      - One bias line for both modes, LP's conductance switched in beside it.
      - settle bench to 1 ms, modechange bench with a tone
-     - open, with G1.
+     - fixed. The line follows BIAS through a 20 nA replica and is within
+       1.1 uV of its value when VALID rises (settle bench); the modechange
+       bench releases SETTLE at the crest of a 1 kHz tone.
 
 Review of the gate hold and the doubled window
 ----------------------------------------------
@@ -780,16 +791,21 @@ simulated circuit has 1.83 pF (model bench) and the hold's own curve.
      - major
      - A transient of the hold and gate node with a full-size 1 kHz tone,
        and the shift fed to the model where it matters.
-     - not yet built
-     - open, pending key gate_pumping.
+     - make gate-pumping (schematic, outside CI)
+     - open, pending key gate_pumping. The shift is 15.4, 24.4 and 12.6 mV
+       at typ, slow and fast at the top of the sweep, and the model leaves it
+       out.
    * - J4
      - Mismatch of the two holds gives an HR offset of the settled gates of
        3.5 to 11 LSB (3 sigma), which the 6 LSB bound of the mismatch bench
        leaves out.
      - major
-     - The holds and the line replica in the mismatch bench.
-     - not yet built
-     - open, pending key hold_mismatch.
+     - A hold of four times the area at the same set current, and a
+       mismatch run of the holds, the line replica and the followers.
+     - make hold-mismatch (30 samples, schematic, outside CI)
+     - fixed in the cell. 1.9 LSB at typ with the 0.3/240 um hold, against
+       5.8 with 0.15/100 um. Pending as hold_mismatch while no row holds it
+       in CI.
    * - J5
      - The HR whole-circuit benches would take 40 to 74 min a corner from the
        LP agree rate.
