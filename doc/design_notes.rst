@@ -1218,7 +1218,9 @@ HR noise at 1 kHz, typ      285.2         289.3 nV/rtHz
 HR peak SNDR, slow (model)  67.28 dB      67.05 dB
 =========================== ============= =============
 
-The noise at typ stays below the first cells' 294.5 nV/rtHz.
+The noise at typ stays below the first cells' 294.5 nV/rtHz. With the larger
+hold the 3-sigma offsets of the settled gates are 1.9, 0.5 and 0.6 LSB in HR
+and 1.2, 0.0 and 5.0 LSB in LP at typ, slow and fast (make hold-mismatch).
 
 Mode change with a tone
 -----------------------
