@@ -107,22 +107,25 @@ times are in the README.
 
 .. include:: results.rst
 
-The HR SNDR falls short at the slow corner (59.0 dB against 66). There the
-pseudo-resistor carries the follower's gate current with a drop of 170 mV, so
-the HR gate settles at 0.73 V, about the LP level, and the rings run at
-3.3 MHz on the steep part of their curve. Second-order distortion that the 3%
-gain bound leaves uncancelled (-64 dBc) and ring noise then set the peak.
-The other known shortfalls are the HR noise at 1 kHz (299 nV/rtHz at typ
-against 60), the pseudo-resistor's HR drop itself, and the level shifters'
-VDDD current (10.8 uA in LP at typ, power bench of the same CI run). The LP analog supply power is 6.07 uW at
-typ with the gates settled, against the stretch goal of 6 uW.
+Every row of the specification is met except the HR noise at 1 kHz (289
+nV/rtHz at typ against 60), which is out of reach in this architecture
+because the follower's gate tunnelling current and the gate holds' shot noise
+both flow into the microphone's 1.5 pF. The level shifters draw 8.26 uA from
+VDDD in LP at typ (power bench of the same CI run), so VDDA and the shifters
+together take 14.68 uW in LP, above the 10 uW that the design aims at for the
+two together. The HR gate's high-pass corner at the fast corner is 24.5 Hz
+with the schematic follower (6.5 ms, follower bench) and 18.2 Hz with the
+extracted core (model bench), against 20 Hz.
 
-Just after SETTLE falls the LP rings run at 2.28, 2.21 and 2.02 MHz at typ,
-slow and fast (rest bench). They speed up as the gates drift by the
-pseudo-resistor's drop, over milliseconds at typ and seconds at slow, to 3.41,
-3.61 and 2.58 MHz. With cold slow transistors, 1.32 V and the resistors at
-their low corner, the rings run at 0.75 MHz just after SETTLE falls (crossing
-runs, Crossing runs document).
+Just after SETTLE falls the LP rings run at 2.29, 2.59 and 2.75 MHz at typ,
+slow and fast (rest bench). The gate holds then move the gates by their
+drops, over about a millisecond, to 2.37, 2.59 and 3.82 MHz. At the crossings
+of the ranges the released rings run at 2.53 to 2.89 MHz (Crossing runs
+document). After power-up at the slow corner, though, the LP bias is still
+rising when SETTLE first falls, and the rings run at 0.63 to 0.83 MHz for
+about a millisecond until the gates reach the bias level (system bench at
+slow). This is an open fault of the bias generator's start-up (Design notes,
+LP start-up at the slow corner).
 
 Model figures
 ~~~~~~~~~~~~~
@@ -132,27 +135,34 @@ estimated from one stage's .noise. The phase is sampled, quantised to 42
 states a period and differenced exactly as the logic does. Channel N carries
 the 3-sigma bounds that the mismatch rows hold (3% tuning gain, 6 LSB of rest
 offset in HR and 8 LSB in LP), so the model never assumes better matching than
-CI checks. The measured 3-sigma gain mismatch is -0.60 to +0.56% (mismatch
-bench, typ, taps loaded by the shifter inputs). The tone is 1 kHz, and the HR sweep stops at the signal's half of
-the code window less the offset bound (-7.4 dBFS). The figures come from the
-model bench of this revision, run at each corner with `signoff sim` (make model-runs).
+CI checks. The measured 3-sigma gain mismatch is -0.63 to +0.53% (mismatch
+bench, typ, taps loaded by the shifter inputs). The tone is 1 kHz, and the HR
+sweep stops at the signal's half of the code window less the offset bound
+(-6.7 dBFS). The microphone reaches each gate through the first-order
+high-pass of the gate node and its hold, which the model takes from its own
+front-end run. The figures come from the model bench in the clean-clone CI
+run of this revision (README, Run times).
 
 ======================================== ======= ======= =======
 figure (model)                           typ     slow    fast
 ======================================== ======= ======= =======
-HR peak SNDR in 20 kHz, dB               69.7    59.0    70.2
-amplitude at the peak, mV differential   55.2    60.0    65.3
-HR peak SNDR with front-end noise, dB    67.1    59.0    55.4
-LP SNDR, 25 mVp, 10 kHz, dB              62.9    60.9    60.6
-LP SNDR with front-end noise, dB         56.0    60.4    39.5
-HR ring phase noise at 1 MHz, dBc/Hz     -118.8  -109.0  -119.8
+HR peak SNDR in 20 kHz, dB               70.2    67.1    72.0
+amplitude at the peak, mV differential   69.3    42.6    97.0
+HR peak SNDR with front-end noise, dB    68.0    64.4    68.4
+LP SNDR, 25 mVp, 10 kHz, dB              62.5    64.3    61.9
+LP SNDR with front-end noise, dB         46.8    47.2    44.4
+HR rest frequency, MHz                   26.2    14.6    40.0
+HR high-pass corner at the gate, Hz      2.7     9.8     18.2
+LP high-pass corner at the gate, Hz      156     194     406
+HR ring phase noise at 1 MHz, dBc/Hz     -118.7  -116.5  -120.0
 ======================================== ======= ======= =======
 
 The phase noise is an estimate. ngspice has no periodic noise analysis and
 its devices are silent in transient, so the ring's noise comes from the
 stage's .noise at mid-swing, with flicker weighted by the stage's share of
-the period. At fast the front end's noise, dominated by the follower's gate
-tunnelling current at 85 C, sets both figures with front-end noise.
+the period. In LP the gate hold's conductance puts the high-pass corner in the
+hundreds of hertz, so much of the gate node's noise falls in the LP band and
+sets the LP figure with front-end noise.
 
 Tuning curves
 ~~~~~~~~~~~~~
@@ -163,9 +173,8 @@ Ring P with each tap loaded by its shifter's input devices and wire, on the
 extracted core, against the gate
 voltage about its settled level in each mode (model bench, all three
 corners). Ring N is held still so the two rings cannot pull each other. In
-HR the curve is nearly straight at typ and fast. At slow the HR gate settles
-171 mV low, so the curve there is the steep foot of the HR curve. In LP the
-curve is exponential, as the rings run in weak inversion.
+HR the curve is nearly straight at every corner. In LP the curve is
+exponential, as the rings run in weak inversion.
 
 HR SNDR against amplitude
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -198,9 +207,10 @@ drawn by a Magic Tcl script, passes DRC and LVS, and measures 4,217 um2, with
 
 The logic (sampling registers, period counters, decode, mode and settle
 control) goes through the stock OpenROAD flow on sg13g2_stdcell. The flow
-bench of the clean-clone CI run (README, Run times) gives 1,642 cells, 23,243 um2 of cells, no routing violation, and setup
-and hold slacks of 0.45 and 0.35 ns at the slow library corner and 0.78 and
-0.12 ns at the fast one, with a 5% derate. PH_P and PH_N are timed as 60 MHz
+bench of the clean-clone CI run (README, Run times) gives 1,828 cells, 26,200
+um2 of cells, no routing violation, and setup and hold slacks of 0.42 and
+0.37 ns at the slow library corner and 0.76 and 0.13 ns at the fast one, with
+a 5% derate. PH_P and PH_N are timed as 60 MHz
 clocks of their own. The taps are asynchronous to CLK and PH, so they are
 taken by the sampling register and resolved by its second stage, with a
 1.0 ns bound on their paths.

@@ -1236,3 +1236,55 @@ follow. The operating point of this bench fell back to ngspice's transient
 start with the diode-pair pseudo-resistors. With the set-current holds it
 converges through gmin stepping.
 
+HR SNDR with the set-current hold
+---------------------------------
+
+The model's HR figures before and after the set-current gate hold and the
+doubled code window, from the model bench in two clean-clone CI runs (the
+earlier one with the diode-connected pair and the mod-168 window, the later
+one of this revision). "Without ring noise" drops the stage-noise estimate,
+and "without the gain bound" drops the 3% gain and offset bounds of channel N.
+
+============================= ================== ================== ==================
+model figure                  typ                slow               fast
+============================= ================== ================== ==================
+HR rest frequency             26.8 / 26.2 MHz    3.22 / 14.6 MHz    38.0 / 40.0 MHz
+HR peak SNDR                  69.7 / 70.2 dB     59.0 / 67.1 dB     70.2 / 72.0 dB
+amplitude at the peak         55.2 / 69.3 mV     60.0 / 42.6 mV     65.3 / 97.0 mV
+without ring noise            77.3 / 73.9 dB     61.7 / 72.1 dB     83.3 / 75.4 dB
+without the gain bound        69.9 / 70.5 dB     62.6 / 67.9 dB     70.2 / 71.9 dB
+with front-end noise          67.1 / 68.0 dB     59.0 / 64.4 dB     55.4 / 68.4 dB
+LP SNDR                       62.9 / 62.5 dB     60.9 / 64.3 dB     60.6 / 61.9 dB
+============================= ================== ================== ==================
+
+At slow the rings now run near 14.6 MHz on the straight part of their HR
+curve, and ring noise sets the peak (72.1 dB without it). At typ and fast the
+sweep now reaches the distortion-limited peak inside the window. The HR figure
+with front-end noise rose at fast because the follower's gate current at
+85 C no longer lifts the gate away from its bias, and the front end's
+low-frequency noise now passes the gate's high-pass.
+
+LP start-up at the slow corner
+------------------------------
+
+In the sign-off run the LP step of the system bench read 12.3 LSB at slow
+against 23.7 at typ, although the model's LP gain at slow is the highest of
+the three corners (34.8 MHz/V). A rerun of the system bench at slow with the
+bias nodes saved shows why. After the 1 us supply ramp BIAS stays near 0 V
+for 8 us and reaches 0.70 V only at about 17 us, and SETTLE falls at about
+16.5 us, so the gates are released at 0.630 V while BIAS is at 0.703 V. The
+gates then climb to BIAS with the LP time constant (0.82 ms), and until then
+the LP rings run well below their released frequency of 2.59 MHz: 0.63 to
+0.83 MHz between 17.5 and 25.6 us in a second rerun with tap 0 of each ring
+saved, below the 1.6 MHz that the specification asks of the LP rest
+frequency. By charge
+arithmetic the slowest node is the gate line of the PMOS mirror that returns
+IREF to the LP replica: 28 units of 0.5/20 um, about 2 pF, charged by the
+40 nA of a 2-unit NMOS copy, so about 0.02 V a microsecond. The IREF diodes
+themselves (55 units) take a few microseconds more from the 0.5 uA. A larger
+copy into that mirror (a 1:2 or 1:1 ratio, 0.3 to 0.6 uW more in LP), shorter
+mirror units, or a longer LP settle count would bring BIAS up before SETTLE
+falls. The system bench's function row still holds (12.3 LSB against 2), and
+no row measures the rings just after start-up, so the case is listed as
+lp_startup_slow.
+

@@ -43,41 +43,41 @@ sign-off run listed under Run times.
 
 | row | limit | typ | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| LP function: mean-code step, -10 to +10 mV | at least 2 LSB | 26.3 | 30.3 | 23.0 | system | met |
+| LP function: mean-code step, -10 to +10 mV | at least 2 LSB | 23.7 | 12.3 | 25.7 | system | met |
 | LP function: codes more than 3 LSB off | 0 | 0 | 0 | 0 | system | met |
 | LP start-up, supply ramp to first valid code | at most 250 us | 20.2 | 20.2 | 20.2 | system | met |
-| HR function: mean-code step, -20 to +20 mV | at least 4 LSB | 47.5 | | | system_hr | met |
+| HR function: mean-code step, -20 to +20 mV | at least 4 LSB | 48.0 | | | system_hr | met |
 | HR function: codes more than 3 LSB off | 0 | 0 | | | system_hr | met |
 | LP to HR change, to valid codes | at most 100 us | 4.64 | 4.64 | 4.64 | modechange | met |
 | HR codes after the settle window, more than 3 LSB off | 0 | 0 | 0 | 0 | modechange | met |
-| LP rest frequency, ring P and N | at least 1.6 MHz | 3.41, 3.41 | 3.61, 3.61 | 2.58, 2.58 | rest | met |
-| HR noise at 1 kHz, differential at the microphone | at most 60 nV/rtHz | 299 | 181 | 1872 | noise | unmet after three attempts, pending |
-| HR analog supply power | at most 350 uW | 104.1 | | | power | met |
-| LP analog supply power, settled gates | at most 10 uW (stretch 6) | 6.07 | | | power | met; stretch missed, pending |
-| HR rest offset between rings, 3 sigma of 30 samples | within 6 LSB | -3.09, +3.12 | | | mismatch | met |
-| LP rest offset between rings, 3 sigma of 30 samples | within 8 LSB | -3.97, +4.29 | | | mismatch | met |
-| HR tuning-gain mismatch, 3 sigma of 30 samples | within 3 % | -0.56, +0.57 | | | mismatch | met |
+| LP rest frequency, ring P and N | at least 1.6 MHz | 2.37, 2.37 | 2.59, 2.59 | 3.82, 3.82 | rest | met |
+| HR noise at 1 kHz, differential at the microphone | at most 60 nV/rtHz | 289 | 324 | 479 | noise | unmet after three attempts, pending |
+| HR analog supply power | at most 350 uW | 104.4 | | | power | met |
+| LP analog supply power, settled gates | at most 10 uW (stretch 6) | 4.76 | | | power | met; stretch met |
+| HR rest offset between rings, 3 sigma of 30 samples | within 6 LSB | -4.64, +4.47 | | | mismatch | met |
+| LP rest offset between rings, 3 sigma of 30 samples | within 8 LSB | -4.93, +4.75 | | | mismatch | met |
+| HR tuning-gain mismatch, 3 sigma of 30 samples | within 3 % | -0.63, +0.53 | | | mismatch | met |
 | logic self-checking bench, failed checks | 0 | 0 | | | logic | met |
 | logic reset test, unknown output bits | 0 | 0 | | | logic | met |
-| LP rest of the slower ring, extracted core (1) | at least 1.6 MHz | 2.28 | 2.21 | 2.02 | core_rest | met |
-| HR peak SNDR in 20 kHz, 3-sigma mismatch bounds (model) (2) | at least 66 dB (stretch 72) | 69.7 | 59.0 | 70.2 | model | unmet at slow, pending |
-| LP SNDR in 10 kHz, 25 mVp at 1 kHz (model) (2) | at least 44 dB | 62.9 | 60.9 | 60.6 | model | met |
-| model agreement, LP mean code at five DC inputs (3) | within 2 % of span | 1.41 | | | agree | met |
+| LP rest of the slower ring, extracted core (1) | at least 1.6 MHz | 2.29 | 2.59 | 2.75 | core_rest | met |
+| HR peak SNDR in 20 kHz, 3-sigma mismatch bounds (model) (2) | at least 66 dB (stretch 72) | 70.2 | 67.1 | 72.0 | model | met; stretch met at fast |
+| LP SNDR in 10 kHz, 25 mVp at 1 kHz (model) (2) | at least 44 dB | 62.5 | 64.3 | 61.9 | model | met |
+| model agreement, LP mean code at five DC inputs (3) | within 2 % of span | 1.15 | | | agree | met |
 | logic flow: routing violations | 0 | 0 | | | flow | met |
-| logic flow: setup and hold slack, slow library corner | at least 0 ns | 0.45, 0.35 | | | flow | met |
-| logic flow: setup and hold slack, fast library corner | at least 0 ns | 0.78, 0.12 | | | flow | met |
+| logic flow: setup and hold slack, slow library corner | at least 0 ns | 0.42, 0.37 | | | flow | met |
+| logic flow: setup and hold slack, fast library corner | at least 0 ns | 0.76, 0.13 | | | flow | met |
 
 Rows of this design beside the specification's:
 
 | row | limit | typ | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| LP rest just after SETTLE falls | at least 1.6 MHz | 2.28 | 2.21 | 2.02 | rest | met |
-| HR bias tap | at most 0.93 V at slow | 0.874 | 0.900 | 0.805 | bias | met |
-| IREF mirror drain-source voltage, HR | at least 0.1 V | 0.724 | 0.380 | 1.089 | bias | met |
-| pseudo-resistor drop, LP | within 50 mV | -38.1 | -37.5 | -24.4 | follower | met |
-| pseudo-resistor drop, HR | within 50 mV | +22.6 | +170.2 | -1.9 | follower | unmet at slow after three attempts, pending |
-| gate error when SETTLE falls, LP to HR | at most 1 mV | 0.305 | 0.409 | 0.313 | settle | met |
-| shifter rise minus fall delay, HR | within 1 ns | 0.19 | 0.71 | 0.05 | shifter | met |
+| LP rest just after SETTLE falls | at least 1.6 MHz | 2.29 | 2.59 | 2.75 | rest | met |
+| HR bias tap | at most 0.93 V at slow | | 0.899 | | bias | met |
+| IREF mirror drain-source voltage, HR | at least 0.1 V | 0.711 | 0.428 | 0.992 | bias | met |
+| pseudo-resistor drop, LP | within 50 mV | -3.0 | +0.04 | -36.1 | follower | met |
+| pseudo-resistor drop, HR | within 50 mV | +26.9 | +7.1 | -38.4 | follower | met |
+| gate error when SETTLE falls, LP to HR | at most 1 mV | 0.245 | 0.339 | 0.253 | settle | met |
+| shifter rise minus fall delay, HR | within 1 ns | 0.19 | 0.68 | 0.05 | shifter | met |
 | shifter follows an LP-swing tap | 1 | 1 | 1 | 1 | shifter | met |
 
 (1) The core alone, extracted from its drawn layout (drc and lvs pass,
@@ -86,38 +86,50 @@ only vco_core. The bench holds its gates at the LP bias level from the bias
 generator's and pseudo-resistors' schematics, which its deck includes, as just
 after SETTLE falls.
 
-(2) From the model bench of this revision, run at each corner with `signoff
-sim` (make model-runs), its tuning curves swept on the analog transistors with
-the shifter inputs as tap load. With the front end's noise added, the model
-gives 67.1, 59.0 and 55.4 dB in HR and 56.0, 60.4 and 39.5 dB in LP. The datasheet gives the model's other figures.
-The flow rows come from the clean-clone CI run under Run times (682 s of
-flow time, 1,642 cells, 23,243 um2 of cells).
+(2) From the model bench in the clean-clone CI run under Run times, its tuning
+curves swept on the analog transistors with the shifter inputs as tap load.
+With the front end's noise added, the model gives 68.0, 64.4 and 68.4 dB in HR
+and 46.8, 47.2 and 44.4 dB in LP at typ, slow and fast. The LP figures with
+the front end's noise are lower than before because the LP gate hold puts the
+gate's high-pass near 160 to 410 Hz, so more of the gate node's noise falls in
+the LP band. The datasheet gives the model's other figures. The flow rows come
+from the same CI run (1,828 cells, 26,200 um2 of cells).
 
-(3) The agree bench at typ in the clean-clone CI run under Run times: five LP runs of 128 clocks on the analog
-transistors (bias, pseudo-resistors, extracted core, each tap loaded by its
-shifter's input devices and wire), with each ring's phase counted at every
-clock edge as the logic decodes it, against the model at the same inputs. At
--60, -30, 0, +30 and +60 mV the transistors give -39.41, -19.66, 0.00, +19.66
-and +39.41 LSB over 128 clocks and the model -40.51, -20.21, 0.00, +20.21 and
-+40.51 LSB. The whole circuit with its logic, run once outside CI at +60 mV
-(`make agree-full`), is compared in Design notes, Agree bench on the analog
-transistors.
+(3) The agree bench at typ in the clean-clone CI run under Run times: five LP
+runs of 128 clocks on the analog transistors (bias, gate holds, extracted
+core, each tap loaded by its shifter's input devices and wire), with each
+ring's phase counted at every clock edge as the logic decodes it, against the
+model at the same inputs. At -60, -30, 0, +30 and +60 mV the transistors give
+-37.77, -18.99, -0.01, +18.98 and +37.77 LSB over 128 clocks and the model
+-38.64, -19.29, 0.00, +19.29 and +38.64 LSB. The model carries the gate's
+high-pass (156 Hz at typ in LP), which takes about 5% off a DC step over the
+record. The whole circuit with its logic, run once outside CI at +60 mV with
+the earlier gate hold (`make agree-full`), is compared in Design notes, Agree
+bench on the analog transistors.
 
-Further figures from the same CI run. Follower gate current (follower bench) in
-LP -3.9, +0.0008, -127 pA and in HR +1.1, +0.48, -7.3 pA at typ, slow and fast,
-with the gate node's own leakage at -0.59, -0.02, -7.5 pA (LP). HR noise terms
-at typ (noise bench, extracted core) of 124 nV/rtHz from gate-current shot
-noise, 180 from the follower's channel, 204 from the pseudo-resistors and 7.4
-from rsil; the rings, held still, add 0.13. VDDD current at typ (power bench)
-of 10.8 uA in LP and 77.2 uA in HR, most of it the shifters' mirror current.
-LP analog supply power with the gates at the bias level, as just after SETTLE
-falls (power bench), 3.93 uW at typ.
-Settled LP ring current of one channel (bias bench) 2.3, 4.4 and 1.7 uA. HR
-ladder current (bias bench) 5.5, 2.8 and 9.6 uA. Gate error 16 LP clocks after
-an HR to LP change (settle bench) 0.11, 3.01 and 0.10 mV. HR rest frequency
-(mismatch bench, nominal, run on the schematic core before the extracted core
-was in) 26.7, 14.0 and 35.3 MHz, tuning gain 84.7 MHz/V at typ. The crossing
-runs are in doc/crossings.rst.
+Further figures from the same CI run, at typ, slow and fast. Follower gate
+current (follower bench) in LP -4.7, -0.02 and -109 pA and in HR +1.07, +0.79
+and -4.8 pA. Set current of the gate hold 1.85, 3.00 and 5.41 pA in HR and
+42.5, 45.0 and 67.7 pA in LP, and time constant of the gate node 50.5, 16.2
+and 6.5 ms in HR and 0.98, 0.82 and 0.32 ms in LP. HR noise terms at typ
+(noise bench, extracted core) of 124 nV/rtHz from gate-current shot noise,
+178 from the follower's channel, 192 from the gate holds and 7.3 from rsil;
+the rings, held still, add 0.13. VDDD current at typ (power bench) of 8.26 uA
+in LP and 77.2 uA in HR, most of it the shifters' mirror current (161 nA a
+shifter with OUT low and 1.1 nA with OUT high, shifter bench), so VDDA and the
+shifters together take 14.68 uW in LP. LP analog supply power with the gates
+at the bias level, as just after SETTLE falls (power bench), 4.59 uW. Settled
+LP ring current of one channel (bias bench) 1.47, 2.06 and 2.47 uA. HR ladder
+current (bias bench) 6.1, 3.4 and 10.1 uA. Gate error 16 LP clocks after an
+HR to LP change (settle bench) 0.009, 0.002 and 0.077 mV. The crossing runs
+are in doc/crossings.rst.
+
+The LP function row reads 12.3 LSB at slow against 23.7 at typ. After
+power-up at slow the LP bias reaches its level only about 17 us after the
+supply ramp, so SETTLE falls with the gates 73 mV low and the LP rings run
+at 0.63 to 0.83 MHz for about a millisecond. This open fault is listed as
+lp_startup_slow and described in Design notes, LP start-up at the slow
+corner.
 
 ## Set-up and use
 
@@ -183,32 +195,29 @@ CI run under Run times.
 Each ngspice run uses one thread. The figures above come from one clean-clone
 `.ci/run` of this revision on this machine (8 cores), which ran `signoff run
 signoff/vcoadc.toml` on seven cores with `signoff run signoff/vco_core.toml`
-beside it on one, and took 64.4 minutes of wall time (3,861 s, exit 0, both
-configurations SIGNOFF OPEN or PASS). Simulations of a shifter redesign shared
-the machine, one to three at a time, through the whole run, so about thirteen
-runs shared the eight cores while the agree bench ran.
-The run order follows the locked rows, so the 30 mismatch samples come before
-the whole-circuit benches, which start about 33 minutes in and end the run
-with the flow. CI's wall time is over its 60-minute limit and is listed as
-ci_time.
+beside it on one, and took 47.1 minutes of wall time (2,827 s, exit 0,
+SIGNOFF OPEN for the converter with hr_noise pending, SIGNOFF PASS for the
+drawn core, planted faults 3 of 3 and 1 of 1). Nothing else ran on the
+machine. The run order follows the locked rows, so the 30 mismatch samples
+come before the whole-circuit benches, and modechange at typ ends the run.
 
 Run time of each run in that CI, from its run folders' file times:
 
 | bench | simulated time | typ | slow | fast |
 |---|---|---|---|---|
-| agree (five LP runs of 128 clocks and the model's block runs, one slot) | 5 x 109 us | 27.5 min | | |
-| system (LP from the supply ramp, xtrtol 3) | 25.6 us | 16.0 min | 10.1 min | 12.6 min |
-| system_hr (HR from a settled start) | 3.35 us | 19.6 min | | |
-| modechange (LP start, HR settle window) | 5.7 us | 25.5 min | 16.6 min | 24.9 min |
-| mismatch, one of 30 samples | 2 x 0.32 us HR, 2 x 1.6 us LP | 4.8 min mean, 6.9 at most | | |
-| power (three runs) | 11 us | 16.5 min | | |
-| model (block runs and numpy) | | 7.0 min | 9.4 min | 6.3 min |
-| rest (two runs of 5 us) | 10 us | 5.2 min | 5.0 min | 4.3 min |
-| core_rest (drawn core's configuration) | 6 us | 5.6 min | 3.1 min | 5.0 min |
-| shifter | 5 us | 1.4 min | 1.3 min | 1.3 min |
-| bias, follower, noise, settle | | under 2 min each | | |
-| logic (Icarus benches) | | 0.8 min | | |
-| flow (two threads) | | 11.4 min | | |
+| agree (five LP runs of 128 clocks and the model's block runs, one slot) | 5 x 109 us | 14.8 min | | |
+| system (LP from the supply ramp, xtrtol 3) | 25.6 us | 9.4 min | 4.4 min | 9.9 min |
+| system_hr (HR from a settled start) | 3.35 us | 17.7 min | | |
+| modechange (LP start, HR settle window) | 5.7 us | 23.1 min | 15.9 min | 22.3 min |
+| mismatch, one of 30 samples | 2 x 0.32 us HR, 2 x 1.6 us LP | 2.9 min mean, 3.5 at most | | |
+| power (three runs) | 11 us | 5.9 min | | |
+| model (block runs and numpy) | | 4.0 min | 4.4 min | 3.3 min |
+| rest (two runs of 5 us) | 10 us | 2.7 min | 2.9 min | 2.5 min |
+| core_rest (drawn core's configuration) | 6 us | 1.7 min | 3.0 min | 2.5 min |
+| shifter | 5 us | 1.8 min | 1.7 min | 1.5 min |
+| bias, follower, noise, settle | | under 1 min each | | |
+| logic (Icarus benches) | | 1.4 min | | |
+| flow (two threads) | | 8.2 min | | |
 
 The whole-circuit agree deck (`make agree-full`) took 105 minutes for one
 input with the machine shared.
