@@ -231,4 +231,4 @@ C {devices/lab_pin.sym} 2280 140 0 0 {name=l93 sig_type=std_logic lab=PRBIAS}
 C {devices/lab_pin.sym} 2320 110 0 1 {name=l94 sig_type=std_logic lab=BIAS}
 C {devices/lab_pin.sym} 2320 140 0 1 {name=l95 sig_type=std_logic lab=BIAS}
 C {devices/lab_pin.sym} 2320 170 0 1 {name=l96 sig_type=std_logic lab=PRBIAS}
-T {line replica, 300 copies of the hold devices' width at a fiftieth of the HR hold's length, so the 20 nA gives the HR hold about 1.8 pA. The length tracks the hold within 5% over corners, where 1 um gave 12%. Its gate charge sits on BIAS, so the line follows a mode change within microseconds} 2370 130 0 0 0.25 0.25 {}
+T {line replica, 300 devices of 0.15/2 um, so the 20 nA gives the 0.3/240 um HR hold about 1.8 pA. The hold then passes 1.85, 3.0 and 5.4 pA at typ, slow and fast, since the narrow long hold and the short replica part with temperature and process. Its gate charge sits on BIAS, so the line follows a mode change within microseconds} 2370 130 0 0 0.25 0.25 {}
