@@ -48,8 +48,10 @@ GAIN_HZ = 1e3
 # gate admittance probe, low enough that the follower input is a plain capacitance
 ADMITTANCE_HZ = 1e-3
 
-# holds both gates at the settled level for the operating point
+# holds both gates at the settled level for the operating point, or through
+# a lower resistance at the bias level, where it carries the gate current
 HOLD_OHMS = 1e12
+BIAS_HOLD_OHMS = 1e9
 HOLD_TOLERANCE = 0.01
 HOLD_ATTEMPTS = 3
 
@@ -242,9 +244,8 @@ def settled_level(corner, mode):
     return values[f"{mode}_level_v"], values[f"{mode}_source_v"], seconds
 
 
-def front_end_deck(corner, mode, level, hold_ohm=None):
+def front_end_deck(corner, mode, level, hold_ohm=HOLD_OHMS):
     """The noise bench's circuit in one mode: .op, the microphone's gain, the gate's admittance and .noise."""
-    hold_ohm = hold_ohm or HOLD_OHMS
     source = (ROOT / "benches" / "noise.sp").read_text()
     body = source.split("\n", 1)[1].split(".control", 1)[0]
     if "Vmode mode 0 {vddd}" not in body or body.count(" 14.3k noisy=0") != 2:
@@ -310,9 +311,9 @@ def front_end(corner, mode, at_bias=False):
     # that moves the gate by about 10 mV. The 1 TOhm hold barely loads the
     # gate, so the level it settles at is the extracted circuit's own, and the
     # run is repeated held there.
-    for attempt in range(HOLD_ATTEMPTS):
-        text, run_seconds = run_ngspice(front_end_deck(corner, mode, level, 1e9 if at_bias else HOLD_OHMS),
-                                        corner.folder)
+    hold_ohm = BIAS_HOLD_OHMS if at_bias else HOLD_OHMS
+    for _ in range(HOLD_ATTEMPTS):
+        text, run_seconds = run_ngspice(front_end_deck(corner, mode, level, hold_ohm), corner.folder)
         seconds += run_seconds
         front = read_front_end(corner, mode, text)
         if abs(front.gate_v - level) <= HOLD_TOLERANCE:
