@@ -195,29 +195,30 @@ CI run under Run times.
 Each ngspice run uses one thread. The figures above come from one clean-clone
 `.ci/run` of this revision on this machine (8 cores), which ran `signoff run
 signoff/vcoadc.toml` on seven cores with `signoff run signoff/vco_core.toml`
-beside it on one, and took 47.1 minutes of wall time (2,827 s, exit 0,
+beside it on one, and took 44.8 minutes of wall time (2,687 s, exit 0,
 SIGNOFF OPEN for the converter with hr_noise pending, SIGNOFF PASS for the
 drawn core, planted faults 3 of 3 and 1 of 1). Nothing else ran on the
 machine. The run order follows the locked rows, so the 30 mismatch samples
-come before the whole-circuit benches, and modechange at typ ends the run.
+come before the whole-circuit benches. An earlier clean-clone run of the same
+circuits (2,827 s) gave the same figures.
 
 Run time of each run in that CI, from its run folders' file times:
 
 | bench | simulated time | typ | slow | fast |
 |---|---|---|---|---|
-| agree (five LP runs of 128 clocks and the model's block runs, one slot) | 5 x 109 us | 14.8 min | | |
-| system (LP from the supply ramp, xtrtol 3) | 25.6 us | 9.4 min | 4.4 min | 9.9 min |
-| system_hr (HR from a settled start) | 3.35 us | 17.7 min | | |
-| modechange (LP start, HR settle window) | 5.7 us | 23.1 min | 15.9 min | 22.3 min |
-| mismatch, one of 30 samples | 2 x 0.32 us HR, 2 x 1.6 us LP | 2.9 min mean, 3.5 at most | | |
-| power (three runs) | 11 us | 5.9 min | | |
-| model (block runs and numpy) | | 4.0 min | 4.4 min | 3.3 min |
-| rest (two runs of 5 us) | 10 us | 2.7 min | 2.9 min | 2.5 min |
-| core_rest (drawn core's configuration) | 6 us | 1.7 min | 3.0 min | 2.5 min |
-| shifter | 5 us | 1.8 min | 1.7 min | 1.5 min |
+| agree (five LP runs of 128 clocks and the model's block runs, one slot) | 5 x 109 us | 17.2 min | | |
+| system (LP from the supply ramp, xtrtol 3) | 25.6 us | 7.7 min | 3.9 min | 8.7 min |
+| system_hr (HR from a settled start) | 3.35 us | 14.7 min | | |
+| modechange (LP start, HR settle window) | 5.7 us | 18.3 min | 13.0 min | 17.8 min |
+| mismatch, one of 30 samples | 2 x 0.32 us HR, 2 x 1.6 us LP | 3.1 min mean, 4.1 at most | | |
+| power (three runs) | 11 us | 7.5 min | | |
+| model (block runs and numpy) | | 4.5 min | 5.0 min | 3.8 min |
+| rest (two runs of 5 us) | 10 us | 3.3 min | 3.6 min | 3.3 min |
+| core_rest (drawn core's configuration) | 6 us | 3.4 min | 2.0 min | 3.0 min |
+| shifter | 5 us | 1.3 min | 1.3 min | 1.2 min |
 | bias, follower, noise, settle | | under 1 min each | | |
-| logic (Icarus benches) | | 1.4 min | | |
-| flow (two threads) | | 8.2 min | | |
+| logic (Icarus benches) | | 0.8 min | | |
+| flow (two threads) | | 6.7 min | | |
 
 The whole-circuit agree deck (`make agree-full`) took 105 minutes for one
 input with the machine shared.
