@@ -14,14 +14,16 @@ from model.spice import TRANSITIONS, BlockResults, Corner, FrontEnd, StageNoise,
 
 TONE_HZ = 1e3
 LP_AMPLITUDE = 25e-3
-# 13 and 26 ms, so the 1 kHz tone falls on a whole bin and leaks nowhere
-RECORD = {"hr": 66560, "lp": 33280}
+# 250 ms in both modes. The 4 Hz bins end the DC lobe below the band's 20 Hz
+# edge and keep the tone's lobe within 20 Hz of 1 kHz, and the tone falls on
+# a whole bin, so it leaks nowhere.
+RECORD = {"hr": 1280000, "lp": 320000}
 # HR sweep, in dB of the code window's full scale
 SWEEP_DB = np.arange(-40.0, 0.1, 2.0)
 SEED = 1
 
 
-def converters(blocks, mode, mismatch="n", ring_noise=True, front_noise=False):
+def converters(blocks, mode, mismatch="n", ring_noise=True, front_noise=True):
     front = blocks.front[mode]
     return converter.build(mode, blocks.gate(mode), front.passband_gain, blocks.curves[mode], mismatch,
                            blocks.stage[mode].relative if ring_noise else None,
@@ -31,7 +33,7 @@ def converters(blocks, mode, mismatch="n", ring_noise=True, front_noise=False):
 def tone_sndr(model, amplitude, seed=SEED):
     count = RECORD[model.mode]
     codes = model.run(lambda time: amplitude * np.sin(2 * np.pi * TONE_HZ * time), count, seed)
-    return spectrum.sndr(codes, model.clock, model.band, TONE_HZ)
+    return spectrum.sndr(codes, model.clock, model.band, TONE_HZ, model.band_low)
 
 
 def hr_sweep(model):
@@ -54,7 +56,8 @@ def evaluate(blocks):
     figures = {}
     record = {"corner": blocks.corner, "sweeps": {}}
 
-    for label, options in (("", {}), ("_fe", {"front_noise": True})):
+    # the judged figures carry every noise source; the second set leaves the front end's out
+    for label, options in (("", {}), ("_silent_front", {"front_noise": False})):
         model = converters(blocks, "hr", **options)
         amplitudes, sndr, full = hr_sweep(model)
         peak = int(np.argmax(sndr))
@@ -68,7 +71,7 @@ def evaluate(blocks):
         lp = converters(blocks, "lp", **options)
         figures[f"lp_sndr{label}_db"] = tone_sndr(lp, LP_AMPLITUDE).sndr_db
 
-    # the same HR peak without ring noise and without the mismatch bounds, to split its terms
+    # the same HR peak without ring noise or without the mismatch bounds, to split its terms
     peak_amplitude = figures["hr_peak_amplitude_mv"] / 1e3
     figures["hr_peak_sndr_quiet_db"] = tone_sndr(converters(blocks, "hr", ring_noise=False), peak_amplitude).sndr_db
     figures["hr_peak_sndr_matched_db"] = tone_sndr(converters(blocks, "hr", mismatch=None), peak_amplitude).sndr_db
@@ -164,9 +167,11 @@ def main(arguments=None):
     figures["model_total_s"] = time.monotonic() - started
     with open(corner.folder / "model.json", "w") as handle:
         json.dump(record, handle, indent=1)
-    print(f"model: SNDR figures come from the Python model at corner {corner.name}, gates at the {options.level} level, fed by the tuning curves "
+    print(f"model: SNDR figures come from the Python model at corner {corner.name}, gates at the {options.level} level, in a band from "
+          f"{converter.BAND_LOW:g} Hz, fed by the tuning curves "
           "of the extracted core with each tap loaded by its shifter inputs, one ring stage's .noise (ring phase noise, an estimate) "
-          "and the front end's .op, .ac and .noise, the gate's high-pass corner among them")
+          "and the front end's .op, .ac and .noise, with the front end's noise added at the microphone and the gate's "
+          "high-pass corner carried")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

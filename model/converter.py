@@ -12,6 +12,9 @@ STATES = 42            # tap events in one ring period
 PHASES = 8 * STATES    # ring phase mod 8 periods
 HALF = PHASES // 2
 
+# lower edge of the audio band in both modes
+BAND_LOW = 20.0
+
 MODES = {
     "hr": {"clock": 5.12e6, "band": 20e3, "offset_lsb": 6.0},
     "lp": {"clock": 1.28e6, "band": 10e3, "offset_lsb": 8.0},
@@ -119,6 +122,10 @@ class Converter:
     @property
     def band(self):
         return MODES[self.mode]["band"]
+
+    @property
+    def band_low(self):
+        return BAND_LOW
 
     @property
     def lsb_hz(self):

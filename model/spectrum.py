@@ -33,16 +33,26 @@ def power_spectrum(code):
     return 2 * np.abs(spectrum) ** 2 / (len(code) * np.sum(window ** 2))
 
 
-def sndr(code, clock, band, tone):
+def sndr(code, clock, band, tone, low=None):
+    """SNDR from low (or the first bin past the DC lobe) up to band.
+
+    A band that starts at low needs a record whose DC lobe ends below it, so a
+    shorter record raises rather than reading from a higher frequency."""
     power = power_spectrum(code)
     count = len(code)
     tone_bin = int(round(tone * count / clock))
     last = int(np.floor(band * count / clock))
-    if not DC_BINS + LOBE <= tone_bin <= last - LOBE:
-        raise ModelError(f"a tone at bin {tone_bin} does not fit the band of {last} bins")
+    first = DC_BINS
+    if low is not None:
+        first = int(np.ceil(low * count / clock - 1e-9))
+        if first < DC_BINS:
+            raise ModelError(f"a record of {count} codes cannot read the band from {low:g} Hz: "
+                             f"its DC lobe reaches {DC_BINS * clock / count:.3g} Hz")
+    if not first + LOBE <= tone_bin <= last - LOBE:
+        raise ModelError(f"a tone at bin {tone_bin} does not fit the band of bins {first} to {last}")
     signal = power[tone_bin - LOBE:tone_bin + LOBE + 1].sum()
     inband = np.zeros(len(power), dtype=bool)
-    inband[DC_BINS:last + 1] = True
+    inband[first:last + 1] = True
     inband[tone_bin - LOBE:tone_bin + LOBE + 1] = False
     other = power[inband].sum()
     if not other > 0:

@@ -176,6 +176,24 @@ def test_sndr_of_tone_and_third_harmonic():
     assert spectrum.sndr(record, clock, band, 1e3).sndr_db == pytest.approx(60, abs=0.1)
 
 
+def test_sndr_counts_the_band_from_its_low_edge():
+    # a 40 Hz tone 20 dB under the 1 kHz one counts from 20 Hz, not from 60 Hz
+    clock, band, count = 1.28e6, 10e3, 320000
+    time = np.arange(count) / clock
+    rng = np.random.default_rng(3)
+    hum = 10 * np.sin(2 * np.pi * 1e3 * time) + 1 * np.sin(2 * np.pi * 40 * time)
+    record = hum + rng.normal(0, 1e-3, count)
+    assert spectrum.sndr(record, clock, band, 1e3, low=20).sndr_db == pytest.approx(20, abs=0.1)
+    assert spectrum.sndr(record, clock, band, 1e3, low=60).sndr_db > 60
+
+
+def test_sndr_needs_a_record_that_reaches_the_low_edge():
+    clock, count = 5.12e6, 2 ** 16
+    record = np.sin(2 * np.pi * 1e3 * np.arange(count) / clock)
+    with pytest.raises(ModelError):
+        spectrum.sndr(record, clock, 20e3, 1e3, low=20)
+
+
 def test_sndr_rejects_a_tone_outside_the_band():
     with pytest.raises(ModelError):
         spectrum.sndr(np.sin(np.arange(4096)), 1.28e6, 10e3, 20e3)
@@ -327,6 +345,18 @@ def test_front_noise_lowers_sndr():
     expected = 20 * math.log10(amplitude / math.sqrt(2) / (1e-6 * math.sqrt(20e3)))
     assert bench.tone_sndr(noisy, amplitude).sndr_db == pytest.approx(expected, abs=1.0)
     assert bench.tone_sndr(quiet, amplitude).sndr_db > expected + 20
+
+
+def test_front_noise_counts_from_the_bands_low_edge():
+    # S(f) = K^2 / f at the microphone holds K^2 ln(1000) from 20 Hz to 20 kHz,
+    # 2.4 dB more than a band from 385 Hz would hold. It is flat below 20 Hz,
+    # as behind the gate's high-pass.
+    density = 1e-5
+    noisy = converter.build("hr", BIAS["hr"], MIC_GAIN, linear("hr"), mismatch=None,
+                            front_noise=lambda f: density / np.sqrt(np.maximum(f, 20)), highpass_hz=CORNER)
+    amplitude = 0.5 * noisy.full_scale()
+    expected = 20 * math.log10(amplitude / math.sqrt(2) / (density * math.sqrt(math.log(1000))))
+    assert bench.tone_sndr(noisy, amplitude).sndr_db == pytest.approx(expected, abs=1.0)
 
 
 def test_sweep_keeps_to_the_signals_half_of_the_window(monkeypatch):
