@@ -226,8 +226,11 @@ clocks of the new mode: 16 clocks in HR (3.1 us) and 16 in LP (12.5 us).
 MODE_A is registered beside SETTLE, so it changes on the same edge as SETTLE
 rises, three clocks after MODE. MODE_A resets to LP. VALID rises 4 clocks
 after SETTLE falls, which covers the decoder's two clocks of latency and the
-one earlier sample that the first difference needs. The bias output must bring
-both gates (about 4 pF) within 1 mV of the new level before SETTLE falls. The
+one earlier sample that the first difference needs. At a change of mode the
+bias output must bring both gates (about 4 pF) within 1 mV of the new level
+before SETTLE falls. After power-up, though, the LP bias is still rising when
+SETTLE first falls, so the gates start below the bias level and reach it over
+about a millisecond (Design notes, LP start-up at the slow corner). The
 HR ladder is on only in HR, where its 3 to 10 uA are cheap, and its source
 resistance of 29 to 50 kOhm settles the gates within 1 mV in about 1.2 us at
 the slow corner.
@@ -289,7 +292,8 @@ record's first phase sample. The microphone-to-gate gain is measured at
 The gates sit at their settled level for the SNDR figures, since audio is
 converted long after SETTLE falls. The agree bench puts them at the bias
 level instead, because its DC steps come a few microseconds after SETTLE
-falls, when the gates have not yet drifted.
+falls, when the gates have not yet drifted. That holds once the bias has
+settled, not just after power-up, when the LP bias is still rising.
 
 Simulation budget
 -----------------

@@ -58,16 +58,21 @@ Operating modes
 item                      HR                   LP
 ========================= ==================== ====================
 clock                     5.12 MHz             1.28 MHz
-signal band               20 kHz               10 kHz
+signal band               20 Hz to 20 kHz      20 Hz to 10 kHz
 LSB (clock / 42)          122 kHz              30.5 kHz
-ring rest frequency (typ) 27 MHz               3.3 MHz settled,
+ring rest frequency (typ) 26 MHz               2.4 MHz settled,
                                                2.3 MHz just after
                                                SETTLE falls
-tuning gain at the gate   90 MHz/V             34 MHz/V
-microphone to gate gain   0.81                 0.81
-analog supply power (typ) 104 uW               6.1 uW
+tuning gain at the gate   89 MHz/V             26 MHz/V
+microphone to gate gain   0.82                 0.81
+analog supply power (typ) 104 uW               4.8 uW
 code window               rings within 4 clock periods of each other
 ========================= ==================== ====================
+
+The HR rest frequency, both tuning gains and the microphone gains come from
+the model bench at typ, the settled LP rest frequency and the one just after
+SETTLE falls from the rest bench, and the powers from the power bench, all in
+the clean-clone CI run of this revision (README, Run times).
 
 The code is (D_P - D_N) mod 336, read as -168 to 167, where D is each ring's
 phase advance over one clock in forty-seconds of a ring period. For example, in
@@ -121,11 +126,11 @@ Just after SETTLE falls the LP rings run at 2.29, 2.59 and 2.75 MHz at typ,
 slow and fast (rest bench). The gate holds then move the gates by their
 drops, over about a millisecond, to 2.37, 2.59 and 3.82 MHz. At the crossings
 of the ranges the released rings run at 2.53 to 2.89 MHz (Crossing runs
-document). After power-up at the slow corner, though, the LP bias is still
-rising when SETTLE first falls, and the rings run at 0.63 to 0.83 MHz for
-about a millisecond until the gates reach the bias level (system bench at
-slow). This is an open fault of the bias generator's start-up (Design notes,
-LP start-up at the slow corner).
+document). After power-up, though, the LP bias is still rising when SETTLE
+first falls at every corner, so the gates start below the bias level and the
+LP rings run below these figures for about a millisecond, at slow at 0.63 to
+0.83 MHz (system bench at slow). This is an open fault of the bias
+generator's start-up (Design notes, LP start-up at the slow corner).
 
 Model figures
 ~~~~~~~~~~~~~

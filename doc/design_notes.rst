@@ -1286,5 +1286,8 @@ copy into that mirror (a 1:2 or 1:1 ratio, 0.3 to 0.6 uW more in LP), shorter
 mirror units, or a longer LP settle count would bring BIAS up before SETTLE
 falls. The system bench's function row still holds (12.3 LSB against 2), and
 no row measures the rings just after start-up, so the case is listed as
-lp_startup_slow.
+lp_startup_slow. The slow corner is the worst case but not the only one.
+After power-up the LP bias is still rising when SETTLE first falls at every
+corner, so the gates start below the bias level and the LP rings run below
+their released frequency for about a millisecond at typ and fast too.
 

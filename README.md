@@ -125,9 +125,11 @@ HR to LP change (settle bench) 0.009, 0.002 and 0.077 mV. The crossing runs
 are in doc/crossings.rst.
 
 The LP function row reads 12.3 LSB at slow against 23.7 at typ. After
-power-up at slow the LP bias reaches its level only about 17 us after the
-supply ramp, so SETTLE falls with the gates 73 mV low and the LP rings run
-at 0.63 to 0.83 MHz for about a millisecond. This open fault is listed as
+power-up the LP bias is still rising when SETTLE first falls at every corner,
+so the gates start below the bias level and the LP rings run below their
+released figures for about a millisecond, at slow at 0.63 to 0.83 MHz. At
+slow the bias reaches its level only about 17 us after the supply ramp, and
+SETTLE falls with the gates 73 mV low. This open fault is listed as
 lp_startup_slow and described in Design notes, LP start-up at the slow
 corner.
 
