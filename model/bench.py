@@ -23,21 +23,36 @@ SWEEP_DB = np.arange(-40.0, 0.1, 2.0)
 SEED = 1
 
 
-def converters(blocks, mode, mismatch="n", ring_noise=True, front_noise=True):
+def converters(blocks, mode, mismatch="n", ring_noise=True, front_noise=False):
     front = blocks.front[mode]
     return converter.build(mode, blocks.gate(mode), front.passband_gain, blocks.curves[mode], mismatch,
                            blocks.stage[mode].relative if ring_noise else None,
                            front.density if front_noise else None, highpass_hz=front.highpass_hz)
 
 
-def tone_sndr(model, amplitude, seed=SEED):
+def front_rms(blocks, mode):
+    """Rms noise of the front end at the differential microphone, from 20 Hz to the band edge, V."""
+    return blocks.front[mode].band_noise(converter.BAND_LOW, converter.MODES[mode]["band"])
+
+
+def with_front(result, model, rms):
+    """The SNDR with the front end's in-band noise added, in code units at the bias slope.
+
+    Added as a power, the term reads the same on every record, while a sampled
+    1/f^2 noise spreads over a few low bins and scatters by about a dB."""
+    other = result.other + (rms * converter.HALF / model.full_scale()) ** 2
+    return spectrum.Sndr(10 * np.log10(result.signal / other), result.signal, other, result.tone_bin)
+
+
+def tone_sndr(model, amplitude, seed=SEED, front=0.0):
     count = RECORD[model.mode]
     codes = model.run(lambda time: amplitude * np.sin(2 * np.pi * TONE_HZ * time), count, seed)
-    return spectrum.sndr(codes, model.clock, model.band, TONE_HZ, model.band_low)
+    return with_front(spectrum.sndr(codes, model.clock, model.band, TONE_HZ, model.band_low), model, front)
 
 
-def hr_sweep(model):
-    """SNDR over the amplitude sweep, up to the signal's half of the code window or the measured curve."""
+def hr_sweep(model, front):
+    """SNDR over the amplitude sweep with the front end's noise and without it, up to the
+    signal's half of the code window or the measured curve."""
     full = model.full_scale()
     # Sound present when SETTLE falls stays in the code as an offset of up to
     # its peak, and the rest offset adds to it, so a tone may use only half the
@@ -47,35 +62,48 @@ def hr_sweep(model):
     amplitudes = [full * 10 ** (level / 20) for level in SWEEP_DB if full * 10 ** (level / 20) <= ceiling]
     if len(amplitudes) < 5:
         raise ModelError(f"the measured HR curve allows only {len(amplitudes)} sweep amplitudes")
-    results = [tone_sndr(model, amplitude).sndr_db for amplitude in amplitudes]
-    return np.array(amplitudes), np.array(results), full
+    silent = [tone_sndr(model, amplitude) for amplitude in amplitudes]
+    noisy = [with_front(result, model, front) for result in silent]
+    return (np.array(amplitudes), np.array([result.sndr_db for result in noisy]),
+            np.array([result.sndr_db for result in silent]), full)
 
 
 def evaluate(blocks):
     """Every printed figure, and the sweeps and curves that the plots read."""
     figures = {}
     record = {"corner": blocks.corner, "sweeps": {}}
+    fronts = {mode: front_rms(blocks, mode) for mode in ("hr", "lp")}
 
-    # the judged figures carry every noise source; the second set leaves the front end's out
-    for label, options in (("", {}), ("_silent_front", {"front_noise": False})):
-        model = converters(blocks, "hr", **options)
-        amplitudes, sndr, full = hr_sweep(model)
-        peak = int(np.argmax(sndr))
-        figures[f"hr_peak_sndr{label}_db"] = sndr[peak]
-        if not label:
-            figures["hr_peak_amplitude_mv"] = amplitudes[peak] * 1e3
-            figures["hr_peak_dbfs"] = 20 * math.log10(amplitudes[peak] / full)
-            figures["hr_full_scale_mv"] = full * 1e3
-        record["sweeps"][f"hr{label}"] = {"amplitude_v": amplitudes.tolist(), "sndr_db": sndr.tolist()}
+    # judged figures, with every noise source, and the same with the front end silent
+    model = converters(blocks, "hr")
+    amplitudes, sndr, silent, full = hr_sweep(model, fronts["hr"])
+    peak = int(np.argmax(sndr))
+    figures["hr_peak_sndr_db"] = sndr[peak]
+    figures["hr_peak_amplitude_mv"] = amplitudes[peak] * 1e3
+    figures["hr_peak_dbfs"] = 20 * math.log10(amplitudes[peak] / full)
+    figures["hr_full_scale_mv"] = full * 1e3
+    figures["hr_peak_sndr_silent_front_db"] = float(np.max(silent))
+    record["sweeps"]["hr"] = {"amplitude_v": amplitudes.tolist(), "sndr_db": sndr.tolist()}
+    record["sweeps"]["hr_silent_front"] = {"amplitude_v": amplitudes.tolist(), "sndr_db": silent.tolist()}
 
-        lp = converters(blocks, "lp", **options)
-        figures[f"lp_sndr{label}_db"] = tone_sndr(lp, LP_AMPLITUDE).sndr_db
+    lp = converters(blocks, "lp")
+    lp_silent = tone_sndr(lp, LP_AMPLITUDE)
+    figures["lp_sndr_db"] = with_front(lp_silent, lp, fronts["lp"]).sndr_db
+    figures["lp_sndr_silent_front_db"] = lp_silent.sndr_db
 
     # the same HR peak without ring noise or without the mismatch bounds, to split its terms
     peak_amplitude = figures["hr_peak_amplitude_mv"] / 1e3
-    figures["hr_peak_sndr_quiet_db"] = tone_sndr(converters(blocks, "hr", ring_noise=False), peak_amplitude).sndr_db
-    figures["hr_peak_sndr_matched_db"] = tone_sndr(converters(blocks, "hr", mismatch=None), peak_amplitude).sndr_db
-    figures["lp_sndr_quiet_db"] = tone_sndr(converters(blocks, "lp", ring_noise=False), LP_AMPLITUDE).sndr_db
+    figures["hr_peak_sndr_quiet_db"] = tone_sndr(converters(blocks, "hr", ring_noise=False), peak_amplitude,
+                                                 front=fronts["hr"]).sndr_db
+    figures["hr_peak_sndr_matched_db"] = tone_sndr(converters(blocks, "hr", mismatch=None), peak_amplitude,
+                                                   front=fronts["hr"]).sndr_db
+    figures["lp_sndr_quiet_db"] = tone_sndr(converters(blocks, "lp", ring_noise=False), LP_AMPLITUDE,
+                                            front=fronts["lp"]).sndr_db
+
+    # cross-check of the added term: the front end's noise as one sampled record
+    figures["hr_peak_sndr_sampled_front_db"] = tone_sndr(converters(blocks, "hr", front_noise=True),
+                                                         peak_amplitude).sndr_db
+    figures["lp_sndr_sampled_front_db"] = tone_sndr(converters(blocks, "lp", front_noise=True), LP_AMPLITUDE).sndr_db
 
     for mode in ("hr", "lp"):
         curve = blocks.curves[mode]
@@ -91,6 +119,7 @@ def evaluate(blocks):
         figures[f"{mode}_gate_capacitance_pf"] = front.gate_capacitance_f * 1e12
         figures[f"{mode}_fit_residual_ppm"] = float(np.max(np.abs(curve.residual / curve.frequency))) * 1e6
         figures[f"{mode}_fe_noise_1k_nv"] = float(front.density(1e3)) * 1e9
+        figures[f"{mode}_fe_noise_band_uv"] = fronts[mode] * 1e6
         # ring phase noise at 1 MHz offset, L = S_f / (2 fm^2), an estimate from one stage's .noise
         offset = 1e6
         figures[f"{mode}_ring_pn_1mhz_dbc_est"] = 10 * math.log10(rest ** 2 * blocks.stage[mode].relative(offset) / (2 * offset ** 2))
@@ -170,8 +199,8 @@ def main(arguments=None):
     print(f"model: SNDR figures come from the Python model at corner {corner.name}, gates at the {options.level} level, in a band from "
           f"{converter.BAND_LOW:g} Hz, fed by the tuning curves "
           "of the extracted core with each tap loaded by its shifter inputs, one ring stage's .noise (ring phase noise, an estimate) "
-          "and the front end's .op, .ac and .noise, with the front end's noise added at the microphone and the gate's "
-          "high-pass corner carried")
+          "and the front end's .op, .ac and .noise, whose in-band noise through the gate's high-pass is added to each "
+          "record's noise power")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -120,6 +120,15 @@ class FrontEnd:
         frequency = np.clip(np.asarray(frequency, float), self.noise_frequency[0], self.noise_frequency[-1])
         return np.exp(np.interp(np.log(frequency), np.log(self.noise_frequency), np.log(self.noise_density)))
 
+    def band_noise(self, low, high, points=4000):
+        """Rms noise at the differential microphone from low to high, through the gate's high-pass, V."""
+        if not 0 < low < high:
+            raise ModelError(f"a noise band needs 0 < low < high, not {low!r} to {high!r}")
+        frequency = np.geomspace(low, high, points)
+        ratio = (frequency / self.highpass_hz) ** 2
+        power = self.density(frequency) ** 2 * ratio / (1 + ratio)
+        return float(np.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequency))))
+
 
 @dataclasses.dataclass
 class StageNoise:

@@ -359,11 +359,65 @@ def test_front_noise_counts_from_the_bands_low_edge():
     assert bench.tone_sndr(noisy, amplitude).sndr_db == pytest.approx(expected, abs=1.0)
 
 
+def front_with_flat_noise(density, corner):
+    capacitance = 1.8e-12
+    return spice.FrontEnd("hr", 0.85, 0.56, 0.85, 0.8, np.array([1.0, 1e7]), np.array([density, density]),
+                          2 * math.pi * corner * capacitance, capacitance)
+
+
+def test_band_noise_of_a_flat_density():
+    # far above the corner the band holds d^2 (high - low)
+    front = front_with_flat_noise(1e-7, 1e-3)
+    assert front.band_noise(20, 20e3) == pytest.approx(1e-7 * math.sqrt(20e3 - 20), rel=1e-3)
+
+
+def test_band_noise_through_the_highpass():
+    # d^2 [f - fc atan(f / fc)] between the edges, with the corner at 1 kHz
+    corner = 1e3
+    front = front_with_flat_noise(1e-7, corner)
+    expected = 1e-14 * ((20e3 - corner * math.atan(20)) - (20 - corner * math.atan(0.02)))
+    assert front.band_noise(20, 20e3) == pytest.approx(math.sqrt(expected), rel=1e-3)
+
+
+@pytest.mark.parametrize("low, high", [(0, 20e3), (20e3, 20), (-5, 10)])
+def test_band_noise_needs_an_ordered_band(low, high):
+    with pytest.raises(ModelError):
+        front_with_flat_noise(1e-7, 1.0).band_noise(low, high)
+
+
+def test_front_term_adds_its_power_in_code_units():
+    quiet = converter.build("hr", BIAS["hr"], MIC_GAIN, linear("hr"), mismatch=None, highpass_hz=CORNER)
+    amplitude = 0.5 * quiet.full_scale()
+    # 100 uV rms at the microphone against the tone's rms sets the SNDR
+    expected = 20 * math.log10(amplitude / math.sqrt(2) / 100e-6)
+    assert bench.tone_sndr(quiet, amplitude, front=100e-6).sndr_db == pytest.approx(expected, abs=0.2)
+    assert bench.tone_sndr(quiet, amplitude).sndr_db > expected + 20
+
+
+def test_front_term_matches_a_sampled_record():
+    # a flat density behind a 30 Hz corner, added as a power and as sampled noise
+    front = front_with_flat_noise(0.7e-6, 30.0)
+    rms = front.band_noise(20, 20e3)
+    sampled = converter.build("hr", BIAS["hr"], MIC_GAIN, linear("hr"), mismatch=None,
+                              front_noise=front.density, highpass_hz=front.highpass_hz)
+    quiet = converter.build("hr", BIAS["hr"], MIC_GAIN, linear("hr"), mismatch=None, highpass_hz=front.highpass_hz)
+    amplitude = 0.5 * quiet.full_scale()
+    added = bench.tone_sndr(quiet, amplitude, front=rms).sndr_db
+    assert bench.tone_sndr(sampled, amplitude).sndr_db == pytest.approx(added, abs=0.5)
+
+
+def test_sweep_reports_both_figures():
+    model = converter.build("hr", BIAS["hr"], MIC_GAIN, linear("hr"), mismatch=None, highpass_hz=CORNER)
+    _, noisy, silent, _ = bench.hr_sweep(model, 100e-6)
+    assert np.all(noisy < silent)
+    assert np.argmax(noisy) > 0
+
+
 def test_sweep_keeps_to_the_signals_half_of_the_window(monkeypatch):
     # a curve wide enough that the window, not the curve, bounds the sweep
     wide = converter.build("hr", BIAS["hr"], MIC_GAIN, linear("hr", half_span=0.25), mismatch=None, highpass_hz=CORNER)
-    monkeypatch.setattr(bench, "tone_sndr", lambda model, amplitude: type("R", (), {"sndr_db": 0.0})())
-    amplitudes, _, full = bench.hr_sweep(wide)
+    monkeypatch.setattr(bench, "tone_sndr", lambda model, amplitude: spectrum.Sndr(0.0, 1.0, 1.0, 250))
+    amplitudes, _, _, full = bench.hr_sweep(wide, 0.0)
     assert amplitudes.max() <= (84 - 6) / 168 * full
     assert amplitudes.max() > 0.3 * full
     # full scale is +-168 LSB at the bias slope
@@ -373,8 +427,8 @@ def test_sweep_keeps_to_the_signals_half_of_the_window(monkeypatch):
 def test_sweep_keeps_to_the_measured_curve(monkeypatch):
     narrow = converter.build("hr", BIAS["hr"], MIC_GAIN, linear("hr", half_span=0.04), mismatch=None,
                              highpass_hz=CORNER)
-    monkeypatch.setattr(bench, "tone_sndr", lambda model, amplitude: type("R", (), {"sndr_db": 0.0})())
-    amplitudes, _, full = bench.hr_sweep(narrow)
+    monkeypatch.setattr(bench, "tone_sndr", lambda model, amplitude: spectrum.Sndr(0.0, 1.0, 1.0, 250))
+    amplitudes, _, _, full = bench.hr_sweep(narrow, 0.0)
     assert narrow.input_range() == pytest.approx(2 * 0.04 / MIC_GAIN)
     assert amplitudes.max() <= narrow.input_range() < (84 - 6) / 168 * full
     assert amplitudes.max() > 10 ** (-2 / 20) * narrow.input_range()
