@@ -12,19 +12,20 @@ XMH iref_hr nref vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=
 * HR tap, unloaded, with the ladder's VDDA draw apart
 Vmode_hr mode_hr 0 {vddd}
 Vladder_hr vdda vdda_hr 0
-xbias_hr iref_hr mode_hr bias_hr prbias_hr vdda_hr vddd 0 biasgen
+xbias_hr iref_hr mode_hr bias_hr prbias_hr vdda_hr vddd 0 vcasc_hr bypass_hr biasgen
 
 * one LP channel, settled
 Vmode_lp mode_lp 0 0
 Vsettle settle 0 0
 Vladder_lp vdda vdda_lp 0
-xbias_lp iref_lp mode_lp bias_lp prbias_lp vdda_lp vddd 0 biasgen
+xbias_lp iref_lp mode_lp bias_lp prbias_lp vdda_lp vddd 0 vcasc_lp bypass_lp biasgen
 xres bias_lp gate prbias_lp settle mode_lp vddd 0 pseudores
 Vmic mic 0 0
 Cmic mic gate 1.5p
 Cpad gate 0 0.3p
 Vsup vdda vdda_f 0
-xfol vdda_f gate vring 0 follower
+xcas vdda_f drain vcasc_lp bypass_lp cascode
+xfol drain gate vring 0 follower
 xring t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 vring 0 ring
 
 * shifter input and wire at each tap

@@ -6,13 +6,17 @@ core_rest: LP rest frequency of both rings of the drawn core, gates at the LP bi
 * their xschem netlists, which are written as top cells, so we wrap each in
 * its subcircuit here with the ports of its symbol. The bias generator's
 * netlist carries the vco_stage that its replica uses.
-.subckt biasgen IREF MODE BIAS PRBIAS VDDA VDDD VSS
+.subckt biasgen IREF MODE BIAS PRBIAS VDDA VDDD VSS VCASC BYPASS_B
 .include ../build/cells/biasgen.spice
 .ends biasgen
 
 .subckt pseudores BIAS GATE PRBIAS SETTLE MODE VDDD VSS
 .include ../build/cells/pseudores.spice
 .ends pseudores
+
+.subckt cascode VDDA D VCASC BYPASS_B
+.include ../build/cells/cascode.spice
+.ends cascode
 
 * SETTLE is held high, so the pseudo-resistor's switch puts each gate at the
 * LP bias level. Tap 0 of each ring is held low in the operating point, so
@@ -33,7 +37,7 @@ vsettle settle_s 0 {vddd}
 rsettle settle_s settle 1k
 
 * bias and both gate holds
-xbias iref mode bias prbias vdda vddd 0 biasgen
+xbias iref mode bias prbias vdda vddd 0 vcasc bypass_b biasgen
 xprp bias gp prbias settle mode vddd 0 pseudores
 xprn bias gn prbias settle mode vddd 0 pseudores
 
@@ -47,7 +51,9 @@ cpadn gn 0 0.3p
 xcore gp gn
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19 tp20
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 tn20
-+ vrp vrn vdda 0 vco_core
++ vrp vrn vdda 0 drain_p drain_n vco_core
+xcas_p vdda drain_p vcasc bypass_b cascode
+xcas_n vdda drain_n vcasc bypass_b cascode
 
 * tap loads: two shifter inputs and the wire of each tap
 xloadp

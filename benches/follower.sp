@@ -11,10 +11,11 @@ Vsettle settle 0 0
 
 * LP channel, with the microphone and pad on the gate for the time constant
 Vmode_lp mode_lp 0 0
-xbias_lp iref_lp mode_lp bias_lp prbias_lp vdda vddd 0 biasgen
+xbias_lp iref_lp mode_lp bias_lp prbias_lp vdda vddd 0 vcasc_lp bypass_lp biasgen
 xres_lp bias_lp node_lp prbias_lp settle mode_lp vddd 0 pseudores
 Vgate_lp node_lp gate_lp 0
-xfol_lp vdda gate_lp vring_lp 0 follower
+xcas_lp vdda drain_lp vcasc_lp bypass_lp cascode
+xfol_lp drain_lp gate_lp vring_lp 0 follower
 Vmic_lp mic_lp 0 dc 0 ac 1
 Cmic_lp mic_lp gate_lp 1.5p
 Cpad_lp gate_lp 0 0.3p
@@ -23,10 +24,11 @@ Rring_lp vring_lp 0 215k
 
 * HR channel
 Vmode_hr mode_hr 0 {vddd}
-xbias_hr iref_hr mode_hr bias_hr prbias_hr vdda vddd 0 biasgen
+xbias_hr iref_hr mode_hr bias_hr prbias_hr vdda vddd 0 vcasc_hr bypass_hr biasgen
 xres_hr bias_hr node_hr prbias_hr settle mode_hr vddd 0 pseudores
 Vgate_hr node_hr gate_hr 0
-xfol_hr vdda gate_hr vring_hr 0 follower
+xcas_hr vdda drain_hr vcasc_hr bypass_hr cascode
+xfol_hr drain_hr gate_hr vring_hr 0 follower
 Vmic_hr mic_hr 0 dc 0 ac 1
 Cmic_hr mic_hr gate_hr 1.5p
 Cpad_hr gate_hr 0 0.3p

@@ -13,9 +13,10 @@ Vmode mode 0 {vddd}
 Vsettle settle 0 pwl(0 {pulse * vddd} 10u {pulse * vddd} 10.1u 0)
 
 * HR channel with the bench microphone
-xbias iref mode bias prbias vdda vddd 0 biasgen
+xbias iref mode bias prbias vdda vddd 0 vcasc bypass_b biasgen
 xres bias gate prbias settle mode vddd 0 pseudores
-xfol vdda gate vring 0 follower
+xcas vdda drain vcasc bypass_b cascode
+xfol drain gate vring 0 follower
 Vmic mic 0 sin(0 {tone} 1k)
 Cmic mic gate 1.5p
 Cpad gate 0 0.3p

@@ -17,18 +17,20 @@ Vmode mode 0 {hr * vddd}
 Vsettle settle 0 0
 
 * one bias generator for both channels
-xbias iref mode bias prbias vdda vddd 0 biasgen
+xbias iref mode bias prbias vdda vddd 0 vcasc bypass_b biasgen
 
 * channel P
 xres_p bias hold_p prbias settle mode vddd 0 pseudores
 Vhold_p hold_p gate_p 0
-xfol_p vdda gate_p vring_p 0 follower
+xcas_p vdda drain_p vcasc bypass_b cascode
+xfol_p drain_p gate_p vring_p 0 follower
 Rring_p vring_p 0 {hr ? 14.3e3 : 215e3}
 
 * channel N
 xres_n bias hold_n prbias settle mode vddd 0 pseudores
 Vhold_n hold_n gate_n 0
-xfol_n vdda gate_n vring_n 0 follower
+xcas_n vdda drain_n vcasc bypass_b cascode
+xfol_n drain_n gate_n vring_n 0 follower
 Rring_n vring_n 0 {hr ? 14.3e3 : 215e3}
 
 * set-current probe

@@ -129,15 +129,15 @@ alterparam hr = 0
 alterparam pol = 1
 alterparam vmic = 12.5m
 reset
-tran 1n 1.6u
+tran 1n 2.4u
 let tpc1 = -1
 let tpc2 = -1
 let tpcl = -1
 let tnc1 = -1
 let tnc2 = -1
 let tncl = -1
-meas tran vrpc avg v(vrp) from=150n to=1.6u
-meas tran vrnc avg v(vrn) from=150n to=1.6u
+meas tran vrpc avg v(vrp) from=150n to=2.4u
+meas tran vrnc avg v(vrn) from=150n to=2.4u
 let hpc = vrpc / 2
 let hnc = vrnc / 2
 meas tran tpc1 when v(tp0)=hpc rise=1 td=150n
@@ -163,15 +163,15 @@ end
 * LP, microphone P down
 alterparam pol = -1
 reset
-tran 1n 1.6u
+tran 1n 2.4u
 let tpd1 = -1
 let tpd2 = -1
 let tpdl = -1
 let tnd1 = -1
 let tnd2 = -1
 let tndl = -1
-meas tran vrpd avg v(vrp) from=150n to=1.6u
-meas tran vrnd avg v(vrn) from=150n to=1.6u
+meas tran vrpd avg v(vrp) from=150n to=2.4u
+meas tran vrnd avg v(vrn) from=150n to=2.4u
 let hpd = vrpd / 2
 let hnd = vrnd / 2
 meas tran tpd1 when v(tp0)=hpd rise=1 td=150n

@@ -1,4 +1,4 @@
-Mode changes LP to HR and HR to LP: gate error when SETTLE falls, release step, hold drift, and the line error and hold conductance when VALID rises
+Mode changes LP to HR and HR to LP: gate error when SETTLE falls, release step, hold drift, and the line error, cascode line error and hold conductance when VALID rises
 
 * supplies, IREF mirror and bias
 Vdda vdda 0 {vdd}
@@ -6,7 +6,7 @@ Vddd vddd 0 {vddd}
 Iref nref 0 0.5u
 XMR nref nref vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMO iref nref vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbias iref mode bias prbias vdda vddd 0 biasgen
+xbias iref mode bias prbias vdda vddd 0 vcasc bypass_b biasgen
 
 * MODE_A and SETTLE from the logic, through kit buffers
 * The operating point is taken in LP with SETTLE high, and SETTLE falls at 0.5 us. MODE_A rises at
@@ -23,12 +23,14 @@ Vmic_p mic_p 0 0
 Cmic_p mic_p gate_p 1.5p
 Cpad_p gate_p 0 0.3p
 xres_p bias gate_p prbias settle mode vddd 0 pseudores
-xfol_p vdda gate_p vring_p 0 follower
+xcas_p vdda drain_p vcasc bypass_b cascode
+xfol_p drain_p gate_p vring_p 0 follower
 Vmic_n mic_n 0 0
 Cmic_n mic_n gate_n 1.5p
 Cpad_n gate_n 0 0.3p
 xres_n bias gate_n prbias settle mode vddd 0 pseudores
-xfol_n vdda gate_n vring_n 0 follower
+xcas_n vdda drain_n vcasc bypass_b cascode
+xfol_n drain_n gate_n vring_n 0 follower
 
 * ring equivalents
 * A ring draws about one stage's PMOS on-current from VRING, because one node charges at a time.
@@ -50,7 +52,7 @@ xres_lo bias probe_lo prbias 0 mode vddd 0 pseudores
 
 .control
 set num_threads=1
-save v(bias) v(prbias) v(gate_p) v(gate_n) v(settle) v(vddd) i(Vprobe_hi) i(Vprobe_lo)
+save v(bias) v(prbias) v(gate_p) v(gate_n) v(settle) v(vddd) v(vcasc) i(Vprobe_hi) i(Vprobe_lo)
 tran 10n 2.03m 0 0.1u
 
 * release instants from the buffered SETTLE
@@ -96,6 +98,10 @@ meas tran g_final_hr find conductance at=$&t_hold_hr
 meas tran g_valid_lp find conductance at=$&t_valid_lp
 meas tran g_final_lp find conductance at=$&t_hold_lp
 
+* cascode line when VALID rises in LP, after the bypass lets the drains fall
+meas tran vcasc_valid_lp find v(vcasc) at=$&t_valid_lp
+meas tran vcasc_final_lp find v(vcasc) at=$&t_hold_lp
+
 * worst side of each figure
 * ngspice takes > in a let for a redirection, so the larger value comes from arithmetic
 let error_p = abs(gate_p_release - hr_final)
@@ -118,6 +124,7 @@ let lp_drift_n = abs(gate_n_lp_hold - gate_n_lp_after)
 let lp_hold_drift_mv = 1e3 * (lp_drift_p + lp_drift_n + abs(lp_drift_p - lp_drift_n)) / 2
 let hr_line_error_mv = 1e3 * (line_valid_hr - line_final_hr)
 let lp_line_error_mv = 1e3 * (line_valid_lp - line_final_lp)
+let lp_cascode_error_mv = 1e3 * (vcasc_valid_lp - vcasc_final_lp)
 let hr_valid_ps = 1e12 * g_valid_hr
 let hr_settled_ps = 1e12 * g_final_hr
 let lp_valid_ps = 1e12 * g_valid_lp
@@ -126,6 +133,7 @@ let hr_level_v = hr_final
 let lp_level_v = lp_final
 print settle_error_mv release_step_mv hold_drift_mv error_3us_mv lp_settle_error_mv hr_level_v lp_level_v
 print lp_hold_drift_mv hr_line_error_mv lp_line_error_mv hr_valid_ps hr_settled_ps lp_valid_ps lp_settled_ps
+print lp_cascode_error_mv
 rusage all
 .endc
 .end

@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 1720 10 0 1 {name=l63 sig_type=std_logic lab=HV}
 C {devices/lab_pin.sym} 1720 70 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {180 kOhm shunt, set with the ladder for the HR tap} 1790 30 0 0 0.25 0.25 {}
 T {IREF now ends in two stacked NMOS diodes, so the pseudo-resistors' line can take a fixed fraction of it. The LP replica gets} 2200 -620 0 0 0.3 0.3 {}
-T {IREF back through a cascoded NMOS copy and a PMOS mirror, which cost 40 nA from VDDA.} 2200 -590 0 0 0.3 0.3 {}
+T {IREF back through a cascoded NMOS copy and a 1:2 PMOS mirror, which cost 260 nA from VDDA.} 2200 -590 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -460 0 0 {name=M12 l=20u w=0.5u ng=1 m=25 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -192,15 +192,15 @@ C {devices/lab_pin.sym} 2320 -370 0 1 {name=l74 sig_type=std_logic lab=PRBIAS}
 C {devices/lab_pin.sym} 2320 -340 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2320 -310 0 1 {name=l76 sig_type=std_logic lab=VSS}
 T {20 nA for the line replica, not cascoded, so it stays saturated at the 0.19 V that the line reaches at ff 85 C in LP} 2370 -350 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -220 0 0 {name=M14 l=20u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -220 0 0 {name=M14 l=20u w=0.5u ng=1 m=13 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {devices/lab_pin.sym} 2280 -220 0 0 {name=l77 sig_type=std_logic lab=NGATE}
 C {devices/lab_pin.sym} 2320 -250 0 1 {name=l78 sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 2320 -220 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2320 -190 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {40 nA into the PMOS mirror} 2370 -230 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -220 0 0 {name=M19 l=20u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
+T {260 nA into the PMOS mirror, so its gate line (about 2 pF) reaches its level within the 16 LP clocks of SETTLE after power-up; 40 nA left the LP gates 73 mV low at slow} 2370 -230 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -220 0 0 {name=M19 l=20u w=0.5u ng=1 m=13 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {devices/lab_pin.sym} 2680 -220 0 0 {name=l81 sig_type=std_logic lab=IREF}
@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 2720 -250 0 1 {name=l82 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 2720 -220 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2720 -190 0 1 {name=l84 sig_type=std_logic lab=PC}
 T {cascode, so M14 sees the diode's drain voltage. Without it M14 ran 12% high at VDDA = 1.2 V and the LP level followed VDDA} 2770 -230 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -100 0 0 {name=M15 l=20u w=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -100 0 0 {name=M15 l=20u w=0.5u ng=1 m=13 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {devices/lab_pin.sym} 2280 -100 0 0 {name=l85 sig_type=std_logic lab=PD}
@@ -232,3 +232,38 @@ C {devices/lab_pin.sym} 2320 110 0 1 {name=l94 sig_type=std_logic lab=BIAS}
 C {devices/lab_pin.sym} 2320 140 0 1 {name=l95 sig_type=std_logic lab=BIAS}
 C {devices/lab_pin.sym} 2320 170 0 1 {name=l96 sig_type=std_logic lab=PRBIAS}
 T {line replica, 300 devices of 0.15/2 um, so the 20 nA gives the 0.3/240 um HR hold about 1.8 pA. The hold then passes 1.85, 3.0 and 5.4 pA at typ, slow and fast, since the narrow long hold and the short replica part with temperature and process. Its gate charge sits on BIAS, so the line follows a mode change within microseconds} 2370 130 0 0 0.25 0.25 {}
+C {devices/opin.sym} -600 -190 0 0 {name=p8 lab=VCASC}
+C {devices/opin.sym} -600 -160 0 0 {name=p9 lab=BYPASS_B}
+T {The followers' LP cascode line is a PMOS source follower on the LP replica's gate, so it sits a fixed VSG above} 2200 280 0 0 0.3 0.3 {}
+T {the LP level, draws nothing from BIAS and does not move at a mode change.} 2200 310 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 400 0 0 {name=M26 l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {20 nA into the cascode line. At slow it leaves saturation, and the line then sits near VDDA, which still leaves the followers 0.3 V of drain-source voltage} 2370 390 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 2280 400 0 0 {name=l200 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 2320 370 0 1 {name=l201 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2320 400 0 1 {name=l202 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2320 430 0 1 {name=l203 sig_type=std_logic lab=VCASC}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 520 0 0 {name=M27 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {level shift, n-well on its source. Its VSG at 20 nA (0.29, 0.39 and 0.19 V at typ, slow and fast) keeps the followers' drain-source voltage above 4 kT/q at 85 C} 2370 510 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 2280 520 0 0 {name=l204 sig_type=std_logic lab=LPREF}
+C {devices/lab_pin.sym} 2320 490 0 1 {name=l205 sig_type=std_logic lab=VCASC}
+C {devices/lab_pin.sym} 2320 520 0 1 {name=l206 sig_type=std_logic lab=VCASC}
+C {devices/lab_pin.sym} 2320 550 0 1 {name=l207 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 240 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+T {inverter on VDDA for the followers' HR bypass, so BYPASS_B reaches VDDA in LP whatever VDDD is} 770 230 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 680 240 0 0 {name=l208 sig_type=std_logic lab=MODE}
+C {devices/lab_pin.sym} 720 210 0 1 {name=l209 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 720 240 0 1 {name=l210 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 720 270 0 1 {name=l211 sig_type=std_logic lab=BYPASS_B}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 340 0 0 {name=M29 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {devices/lab_pin.sym} 680 340 0 0 {name=l212 sig_type=std_logic lab=MODE}
+C {devices/lab_pin.sym} 720 310 0 1 {name=l213 sig_type=std_logic lab=BYPASS_B}
+C {devices/lab_pin.sym} 720 340 0 1 {name=l214 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 370 0 1 {name=l215 sig_type=std_logic lab=VSS}

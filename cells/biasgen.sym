@@ -29,5 +29,11 @@ T {VDDD} -55 55 0 0 0.15 0.15 {}
 L 4 -80 80 -60 80 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=VSS dir=inout}
 T {VSS} -55 75 0 0 0.15 0.15 {}
+L 4 60 40 80 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=VCASC dir=out}
+T {VCASC} 55 35 0 1 0.15 0.15 {}
+L 4 60 60 80 60 {}
+B 5 77.5 57.5 82.5 62.5 {name=BYPASS_B dir=out}
+T {BYPASS_B} 55 55 0 1 0.15 0.15 {}
 T {@name} -55 -35 0 0 0.2 0.2 {}
 T {@symname} -55 105 0 0 0.2 0.2 {}

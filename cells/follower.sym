@@ -12,7 +12,7 @@ L 4 -60 0 -40 0 {}
 L 4 0 -60 0 -40 {}
 L 4 40 0 60 0 {}
 L 4 0 40 0 60 {}
-B 5 -2.5 -62.5 2.5 -57.5 {name=VDDA dir=inout}
+B 5 -2.5 -62.5 2.5 -57.5 {name=D dir=inout}
 B 5 -62.5 -2.5 -57.5 2.5 {name=G dir=in}
 B 5 57.5 -2.5 62.5 2.5 {name=VRING dir=out}
 B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}

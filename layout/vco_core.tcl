@@ -98,7 +98,7 @@ drc off
 # Each follower is split into fingers, placed A B B A about x = 0, and each
 # group of fingers sits in its own isolated p-well, so that the body can be
 # tied to the source. The wells share one nBuLay, walled by an n-well ring
-# on VDDA.
+# on VDDA. Each follower's drain has its own pin, DP or DN, for its cascode.
 set finger_w [expr {$follower_w / $follower_fingers}]
 set group [expr {$follower_fingers / 2}]
 set groups [list A $group B [expr {2 * $group}] A $group]
@@ -132,7 +132,9 @@ rect nwell [expr {$dn_x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$dn_x1 + 0.5}] [expr 
 
 set track_sb [expr {$y0 + $act_y1 + 1.6}]
 set track_sa [expr {$track_sb + 1.2}]
-set track_vdda [expr {$y0 + $act_y2 - 1.3}]
+set track_da [expr {$y0 + $act_y2 - 1.3}]
+set track_db [expr {$track_da - 1.2}]
+set track_vdda [expr {$track_db - 1.2}]
 set track_ga [expr {$y0 + $pc_y}]
 set track_gb [expr {$track_ga + 0.8}]
 
@@ -168,7 +170,7 @@ foreach {who nf hx hole} $holes {
             rect metal1 [expr {$xc - $strap / 2}] [expr {$y0 + $tie_y1}] [expr {$xc + $strap / 2}] [expr {$y0 + $act_y1 + 0.03}]
             via12 $xc [expr {$who eq "A" ? $track_sa : $track_sb}]
         } else {
-            via12 $xc $track_vdda
+            via12 $xc [expr {$who eq "A" ? $track_da : $track_db}]
         }
     }
     if {$who eq "A"} {
@@ -194,6 +196,8 @@ set rsil_x1 [expr {$rsil_l / 2.0}]
 set source_x [expr {$rsil_x0 - 1.5}]
 set vss_x [expr {$rsil_x0 - 2.7}]
 rect metal2 $array_left [expr {$track_vdda - $track / 2}] [expr {$dn_x1 - 0.1}] [expr {$track_vdda + $track / 2}]
+rect metal2 $array_left [expr {$track_da - $track / 2}] [expr {$dn_x1 - 1.0}] [expr {$track_da + $track / 2}]
+rect metal2 $array_left [expr {$track_db - $track / 2}] [expr {$dn_x1 - 1.0}] [expr {$track_db + $track / 2}]
 rect metal2 $array_left [expr {$track_ga - $track / 2}] [expr {$dn_x1 - 1.0}] [expr {$track_ga + $track / 2}]
 rect metal2 $array_left [expr {$track_gb - $track / 2}] [expr {$dn_x1 - 1.0}] [expr {$track_gb + $track / 2}]
 rect metal2 $source_x [expr {$track_sa - $track / 2}] [expr {$dn_x1 - 1.0}] [expr {$track_sa + $track / 2}]
@@ -201,6 +205,8 @@ rect metal2 $source_x [expr {$track_sb - $track / 2}] [expr {$dn_x1 - 1.0}] [exp
 pin GP metal2 [expr {$array_left + 0.2}] $track_ga
 pin GN metal2 [expr {$array_left + 0.2}] $track_gb
 pin VDDA metal2 [expr {$array_left + 0.2}] $track_vdda
+pin DP metal2 [expr {$array_left + 0.2}] $track_da
+pin DN metal2 [expr {$array_left + 0.2}] $track_db
 
 # Rings and their resistors
 #

@@ -12,7 +12,7 @@ xbset SETTLE SETTLE_L VDDD VSS sg13g2_buf_1
 xbmode MODE_A MODE_L VDDD VSS sg13g2_buf_1
 
 * bias and gate hold
-xbias IREF MODE_A BIAS PRBIAS VDDA VDDD VSS biasgen
+xbias IREF MODE_A BIAS PRBIAS VDDA VDDD VSS VCASC BYPASS_B biasgen
 xprp BIAS INP PRBIAS SETTLE MODE_A VDDD VSS pseudores
 xprn BIAS INN PRBIAS SETTLE MODE_A VDDD VSS pseudores
 
@@ -20,7 +20,15 @@ xprn BIAS INN PRBIAS SETTLE MODE_A VDDD VSS pseudores
 xcore INP INN
 + TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16 TP17 TP18 TP19 TP20
 + TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16 TN17 TN18 TN19 TN20
-+ VRP VRN VDDA VSS vco_core
++ VRP VRN VDDA VSS DP DN vco_core
+
+* drain cascodes beside the core, with estimated wires: about 30 um to each
+* drain pin and 100 um of cascode line
+xcasp VDDA DP VCASC BYPASS_B cascode
+xcasn VDDA DN VCASC BYPASS_B cascode
+cdp DP VSS 5f
+cdn DN VSS 5f
+cvcasc VCASC VSS 15f
 .ends vcoadc_front
 
 .subckt vcoadc INP INN IREF CLK CLKB SETTLE_L MODE_L

@@ -6,7 +6,13 @@ rgn gate_s gn 1k
 xcore gp gn
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19 tp20
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 tn20
-+ vrp vrn vdda 0 vco_core
++ vrp vrn vdda 0 dp dn vco_core
+
+* cascodes bypassed, as in HR
+vcasc vcasc 0 0
+vbypass bypass_b 0 0
+xcasp vdda dp vcasc bypass_b cascode
+xcasn vdda dn vcasc bypass_b cascode
 
 * tap wires
 cwp0 tp0 0 10f

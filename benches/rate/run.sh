@@ -28,7 +28,7 @@ cat > "$run/header.sp" <<HEADER
 HEADER
 
 # cells without their .end lines
-for cell in ring follower lvlshift; do
+for cell in ring follower cascode lvlshift; do
   sed -e '/^\.end$/d' -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' "$root/build/cells/$cell.spice"
 done > "$run/cells.spice"
 
