@@ -22,11 +22,11 @@ Block diagram
 
 ::
 
-            VDDA                                                VDDD
+            VDDA -- cascode(P), cascode(N): drains of the followers    VDDD
              |                                                   |
    INP --+-- pseudores --+-- follower(P) --rsil-- ring(P) --21 lvlshift --+  SP[20:0], PH_P
          |               |                                                |
-     mic |               +-- biasgen: IREF -> LP replica,                 +--> vcoadc_f2d (logic):
+     mic |               +-- biasgen: IREF -> LP replica, VCASC,          +--> vcoadc_f2d (logic):
          |               |   HR ladder on its own replica (HR only)       |    sampling register and
          |               |                                                |    second register, period
    INN --+-- pseudores --+-- follower(N) --rsil-- ring(N) --21 lvlshift --+    counters on PH, decode,
@@ -46,16 +46,23 @@ block        kind        contents
 vco_stage    xschem      ring inverter, NMOS 6.5/0.5 um and PMOS 13/0.5 um (about 10 um2 of gate)
 ring         xschem      21 vco_stage, supply pin VRING, taps T0 to T20
 follower     xschem      NMOS 30/0.5 um, body tied to source, rsil of about 1 kOhm to VRING
+cascode      xschem      a copy of the follower's NMOS as its drain cascode in LP, gate on VCASC
+                         and body on its source, and a 10/0.5 um PMOS bypass that BYPASS_B
+                         turns on in HR
 pseudores    xschem      PMOS hold from bias to gate whose current is set by the line PRBIAS,
                          a parallel hold that MODE switches in for LP, settle switch across both
 biasgen      xschem      IREF into stacked NMOS diodes and back through a cascoded copy and a
                          PMOS mirror into a follower replica on NMOS and PMOS stacks (LP level),
                          an HR-only ladder from VDDA onto an HR replica of four follower copies,
-                         and the line PRBIAS from a 20 nA replica of the hold devices
+                         the line PRBIAS from a 20 nA replica of the hold devices, the
+                         cascode line VCASC from a PMOS source follower on the LP replica's
+                         gate, and BYPASS_B from an inverter on VDDA
 lvlshift     xschem      six devices: tap k pulls a node down, tap k+1 pulls it up through an
                          8:1 PMOS mirror, and an inverter drives VDDD levels
-vco_core     SPICE       both followers, their resistors and both rings, the block that is drawn
-vcoadc       SPICE       biasgen, two pseudores, vco_core, 42 shifters, kit buffers for the clock
+vco_core     SPICE       both followers, their resistors and both rings, the block that is drawn,
+                         with each follower's drain on its own pin (DP, DN)
+vcoadc       SPICE       biasgen, two pseudores, two cascodes, vco_core, 42 shifters, kit
+                         buffers for the clock
                          and the logic outputs, the sampling flip-flops' input capacitance and
                          estimated wire loads (about 380 PSP devices)
 vcoadc_f2d   SV          period counters on PH_P and PH_N, sampling register and second
@@ -179,14 +186,26 @@ current that carries the ring current (body tied to source, low VGS, small
 drain-to-gate voltage). The row needs well under 1 pA of gate current a side,
 which this oxide does not reach at a useful area.
 
-The ring's flicker noise refers to the gate one to one, and more gate area is
-not a lever for HR SNDR. More area raises the node capacitance, and LP power
-grows with it past 10 uW before flicker improves enough. What the HR SNDR
-needs most is the gate at its bias level. With the diode-connected pair the HR
-gate settled 171 mV low at the slow corner, the rings ran at 3.2 MHz on the
-foot of their HR curve and the model gave 59.0 dB. With the set-current hold
-the gate sits within 40 mV of its bias at every corner, and the model's peak
-lies inside the doubled code window at every corner.
+The SNDR rows count every noise source of the converter from 20 Hz, the front
+end's among them, and in HR the front end sets the figure. The shot noise of
+the gate node's currents (the follower's gate tunnelling current and the hold
+current that carries it) flows into the microphone's 1.5 pF, so referred to
+the microphone it falls as 1/f^2 above the gate's high-pass corner and most of
+it lies at the low end of the band. From 20 Hz to 20 kHz the front end gives
+52, 62 and 87 uVrms at typical, slow and fast, while 66 dB at the HR peak
+amplitudes (85 to 122 mV) leaves 30 to 43 uVrms for all noise and distortion
+together. A longer HR hold, a smaller follower and the drain
+cascode each moved the HR figure by at most 1.5 dB (Design notes, SNDR with
+the front end's noise), because the follower's own gate-to-channel tunnelling,
+and the hold current that the fast corner needs, stay. The HR SNDR row is
+therefore unmet. More gate area is not a lever either: it raises the
+tunnelling current with the area, and LP power with the node capacitance.
+
+In LP the gate node's noise is close to kT/C while the gate's high-pass corner
+lies in the band, and the drain cascode (Follower drain) moves the corner
+below it. The front end then gives 68, 71 and 87 uVrms from 20 Hz to 10 kHz
+at typical, slow and fast, against the 111 uVrms that 44 dB allows for the
+25 mVp tone.
 
 Gate hold
 ---------
@@ -201,8 +220,10 @@ gate current changes sign between corners, so the hold is sized per
 direction: the positive HR current at typical and slow flows on the saturated
 side, the fast corner's negative current on the exponential side, and the set
 current is kept low because its shot noise adds to the HR noise. LP switches
-in a second hold (0.15/3.6 um, about 43 pA) through a PMOS on the BIAS side,
-for the fast corner's -120 pA. The HR hold has four times the area of a
+in a second hold (0.15/100 um, about 4 pA at typical) through a PMOS on the
+BIAS side. With the drain cascode the LP gate current is under 1 pA at every
+corner, and at the fast corner the gate node's own -7 pA of junction leakage
+sets the LP drop. The HR hold has four times the area of a
 0.15/100 um device at the same current, because the smaller one left a
 3-sigma HR offset of 5.8 LSB between the settled gates. One line serves both
 modes. It moves with BIAS at each mode change, and because the replica's gate
@@ -212,8 +233,39 @@ bench).
 The microphone and the hold form a first-order high-pass at the gate, which
 the model takes from its own front-end run. In HR its corner stays below 20 Hz
 (time constant above 8 ms) except at the fast corner (ff, 85 C, 1.32 V), where
-the follower's own gate current leaves the node too little resistance (6.5 ms,
-see Design notes). In LP the corner is 120 to 440 Hz, which the model carries.
+the follower's own gate current leaves the node too little resistance (about
+7.4 ms, see Design notes). In LP the corner is 13 to 31 Hz, which the model
+carries.
+
+Follower drain
+--------------
+
+In LP each follower's drain sits on a cascode, a copy of the follower with its
+body on its source, whose gate is the line VCASC. At the same current the
+cascode takes the follower's own VGS, so it leaves the follower a drain-source
+voltage of about VCASC less the gate level. The bias generator makes VCASC
+with a 1/1 um PMOS source follower on 20 nA from the gate of the LP replica,
+so the line draws nothing from BIAS and does not depend on the mode. At an HR
+to LP change the drains fall when the bypass opens and pull the line down
+through the cascodes' gate capacitance, and the 20 nA source restores it
+before VALID rises (settle bench). Its
+source-gate voltage (0.29, 0.39 and 0.19 V at typical, slow and fast) keeps
+the follower saturated at 85 C. At slow the 20 nA source runs out of headroom
+and VCASC sits near VDDA, which still leaves the follower about 0.35 V.
+
+With the drain on VDDA, the drain overlap tunnelling of the follower set the
+LP gate current (about -120 pA at the fast corner). The LP hold had to carry
+it within 50 mV, and its conductance put the LP gate's high-pass at 156 to
+406 Hz, so nearly all of the gate node's noise fell in the LP band. With the
+drain only a little above the gate the overlap current is under a picoampere,
+the LP hold is 28 times longer and the corner moves to the band's lower edge.
+
+In HR a PMOS bypass, turned on by BYPASS_B, holds the drain about 30 mV below
+VDDA. There the overlap current has the opposite sign to the channel
+tunnelling and cancels part of it, so a drain near the gate would raise the
+net HR gate current (from +1.3 to +2.3 pA at typical) past the hold's set
+current. The cascodes sit beside the drawn core, which brings each follower's
+drain out on its own pin.
 
 Modes, start-up and settling
 ----------------------------
@@ -228,9 +280,10 @@ rises, three clocks after MODE. MODE_A resets to LP. VALID rises 4 clocks
 after SETTLE falls, which covers the decoder's two clocks of latency and the
 one earlier sample that the first difference needs. At a change of mode the
 bias output must bring both gates (about 4 pF) within 1 mV of the new level
-before SETTLE falls. After power-up, though, the LP bias is still rising when
-SETTLE first falls, so the gates start below the bias level and reach it over
-about a millisecond (Design notes, LP start-up at the slow corner). The
+before SETTLE falls. After power-up the bias generator brings the LP bias
+within 0.3 mV of its level before SETTLE first falls, because the LP hold
+would take tens of milliseconds to pull a gate left below it (Design notes,
+LP start-up at the slow corner). The
 HR ladder is on only in HR, where its 3 to 10 uA are cheap, and its source
 resistance of 29 to 50 kOhm settles the gates within 1 mV in about 1.2 us at
 the slow corner.
@@ -270,9 +323,12 @@ frequency noise estimated from the stage's .noise. The phase is sampled on
 every clock, quantised to 42 states a period, taken mod 336, first-differenced
 and subtracted as the logic does. Channel N carries the 3-sigma bounds that
 CI checks (3% tuning gain, 6 LSB of rest offset in HR, 8 LSB in LP). The tone
-is 1 kHz on a whole FFT bin. HR takes the peak over an amplitude sweep in 2 dB
-steps, LP one 25 mVp tone, each with and without the front end's noise. The
-sweep stops at half the code window less the offset bound (84 - 6 of 168 LSB
+is 1 kHz on a whole FFT bin of a 250 ms record, whose 4 Hz bins keep the
+window's DC lobe below 20 Hz, and the SNDR is read from 20 Hz to the band edge.
+The front end's noise, from its .noise referred to the microphone, is added to
+the microphone signal, so it passes the gate's high-pass as sound does. HR
+takes the peak over an amplitude sweep in 2 dB steps, LP one 25 mVp tone, and
+each is also printed with the front end silent. The sweep stops at half the code window less the offset bound (84 - 6 of 168 LSB
 in HR), because sound present when SETTLE falls stays in the code as an
 offset of up to its peak, and it stops earlier where the gate would leave the
 measured curve.
@@ -292,8 +348,7 @@ record's first phase sample. The microphone-to-gate gain is measured at
 The gates sit at their settled level for the SNDR figures, since audio is
 converted long after SETTLE falls. The agree bench puts them at the bias
 level instead, because its DC steps come a few microseconds after SETTLE
-falls, when the gates have not yet drifted. That holds once the bias has
-settled, not just after power-up, when the LP bias is still rising.
+falls, when the gates have not yet drifted.
 
 Simulation budget
 -----------------
@@ -317,8 +372,8 @@ minutes each with the machine shared, far more than CI has (it aims at 30
 minutes and may not pass 60). The mean of 128 codes depends only on each
 ring's phase at the two ends of the record, because the first differences
 telescope. The agree bench therefore simulates the analog transistors that
-the model stands for (vcoadc_analog: bias, pseudo-resistors, extracted core,
-and each tap loaded by its shifter's input devices and wire) and counts each
+the model stands for (vcoadc_analog: bias, pseudo-resistors, drain cascodes,
+extracted core, and each tap loaded by its shifter's input devices and wire) and counts each
 ring's phase at every bench clock edge from its tap crossings, in 42nds of a
 period, as the logic decodes it. Rest and mismatch load the taps the same
 way. The shifters and the logic are held to the same arithmetic by the

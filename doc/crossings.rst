@@ -12,30 +12,31 @@ vddd=...`, the second pair through the corners slow_bcs and fast_wcs that
 benches/crossings/ adds to each configuration. The core_rest figure comes from
 the extracted layout of the core with schematic bias cells; every other
 figure comes from the schematic. All runs are those of `make crossings` on
-the cells with the set-current gate hold (0.3/240 um HR hold) and the LP
-replica on MOS stacks, before the sign-off run of the same revision.
+the cells with the LP drain cascode, the set-current gate hold (0.3/240 um HR
+hold, 0.15/100 um LP hold) and the LP replica on MOS stacks, before the
+sign-off run of the same revision.
 
 ============================= =========== =========== =========== =========== ==========
 figure (bench)                ss -40 C    ss -40 C    ff 85 C     ff 85 C     row
                               1.32 V      1.32 V      1.08 V      1.08 V
                               wcs         bcs         bcs         wcs
 ============================= =========== =========== =========== =========== ==========
-LP rest, each ring (rest)     2.80 MHz    2.89 MHz    3.16 MHz    3.08 MHz    met
-LP rest after SETTLE (rest)   2.80 MHz    2.89 MHz    2.61 MHz    2.53 MHz    met
-LP rest, core (core_rest)     2.80 MHz    2.89 MHz    2.61 MHz    2.54 MHz    met
-LP rest, one channel (bias)   2.40 MHz    2.41 MHz    2.63 MHz    2.61 MHz    met
-HR noise at 1 kHz (noise)     329 nV/rtHz 329 nV/rtHz 441 nV/rtHz 440 nV/rtHz missed
+LP rest, each ring (rest)     2.39 MHz    2.46 MHz    2.63 MHz    2.56 MHz    met
+LP rest after SETTLE (rest)   2.41 MHz    2.48 MHz    2.10 MHz    2.04 MHz    met
+LP rest, core (core_rest)     2.41 MHz    2.48 MHz    2.10 MHz    2.04 MHz    met
+LP rest, one channel (bias)   2.04 MHz    2.05 MHz    2.11 MHz    2.10 MHz    no row
+HR noise at 1 kHz (noise)     330 nV/rtHz 330 nV/rtHz 427 nV/rtHz 426 nV/rtHz missed
 HR bias tap (bias)            1.065 V     1.069 V     0.682 V     0.672 V     see below
 IREF mirror VDS (bias)        0.666 V     0.666 V     0.753 V     0.753 V     met
-pseudo-resistor drop, LP      -0.1 mV     -0.1 mV     -20.6 mV    -20.5 mV    met
+pseudo-resistor drop, LP      +0.6 mV     +0.6 mV     -23.7 mV    -23.7 mV    met
 (follower)
-pseudo-resistor drop, HR      +8.1 mV     +8.3 mV     -14.8 mV    -18.2 mV    met
+pseudo-resistor drop, HR      +8.6 mV     +8.7 mV     -9.0 mV     -12.6 mV    met
 (follower)
-HR gate time constant         16.2 ms     16.3 ms     8.56 ms     8.36 ms     no row,
+HR gate time constant         16.5 ms     16.6 ms     9.74 ms     9.45 ms     no row,
 (follower)                                                                    above 8 ms
 gate error at SETTLE fall     0.28 mV     0.28 mV     0.27 mV     0.27 mV     met
 (settle)
-gate error 16 LP clocks after 0.003 mV    0.003 mV    0.030 mV    0.030 mV    no row
+gate error 16 LP clocks after 0.001 mV    0.001 mV    0.003 mV    0.003 mV    no row
 HR to LP (settle)
 shifter skew, HR (shifter)    +0.44 ns    +0.43 ns    -0.25 ns    -0.31 ns    met
 shifter follows LP tap        1           1           1           1           met
@@ -46,12 +47,12 @@ The HR tap's ceiling of 0.93 V holds at 1.08 V, where it is VDDA less the IREF
 mirror's compliance. At 1.32 V the ladder from VDDA puts the tap at 1.07 V,
 and the mirror still has 0.67 V of headroom, so the tap is not limited there.
 
-The LP level no longer holds a resistor, so the passive corners move the
-released rings by 3% at ss and 3% at ff. With the earlier rppd shunt at its
+The LP level holds no resistor, so the passive corners move the released
+rings by 3% at ss and 3% at ff. With an earlier rppd shunt at its
 low-resistance corner and cold slow transistors, the released rings ran at
 0.75 MHz, which is now a case of this table. The gate hold's current is set
 from IREF, so the drop rows that missed at ss with the diode-connected pair
 (+176 mV in HR) are met at every crossing, and the HR gate's time constant
-stays above 8 ms here. It falls to 6.5 ms only at the fast corner with
+stays above 8 ms here. It falls to 7.4 ms only at the fast corner with
 1.32 V. The noise row is out of reach in this architecture (see Design
 notes).

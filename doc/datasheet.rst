@@ -126,11 +126,9 @@ Just after SETTLE falls the LP rings run at 2.29, 2.59 and 2.75 MHz at typ,
 slow and fast (rest bench). The gate holds then move the gates by their
 drops, over about a millisecond, to 2.37, 2.59 and 3.82 MHz. At the crossings
 of the ranges the released rings run at 2.53 to 2.89 MHz (Crossing runs
-document). After power-up, though, the LP bias is still rising when SETTLE
-first falls at every corner, so the gates start below the bias level and the
-LP rings run below these figures for about a millisecond, at slow at 0.63 to
-0.83 MHz (system bench at slow). This is an open fault of the bias
-generator's start-up (Design notes, LP start-up at the slow corner).
+document). After power-up the LP bias reaches its level before SETTLE first
+falls, so the gates are released at the bias level at every corner (Design
+notes, LP start-up at the slow corner).
 
 Model figures
 ~~~~~~~~~~~~~

@@ -1285,9 +1285,141 @@ themselves (55 units) take a few microseconds more from the 0.5 uA. A larger
 copy into that mirror (a 1:2 or 1:1 ratio, 0.3 to 0.6 uW more in LP), shorter
 mirror units, or a longer LP settle count would bring BIAS up before SETTLE
 falls. The system bench's function row still holds (12.3 LSB against 2), and
-no row measures the rings just after start-up, so the case is listed as
-lp_startup_slow. The slow corner is the worst case but not the only one.
-After power-up the LP bias is still rising when SETTLE first falls at every
-corner, so the gates start below the bias level and the LP rings run below
-their released frequency for about a millisecond at typ and fast too.
+no row measured the rings just after start-up, so the case was listed as
+lp_startup_slow. The slow corner was the worst case but not the only one.
+After power-up the LP bias was still rising when SETTLE first fell at every
+corner.
 
+The LP drain cascode (SNDR with the front end's noise) turned this into a
+missed row. With the LP hold 28 times longer, gates left below the bias take
+about ten times longer to reach it, and the system bench at slow read 8.7 LSB
+with two codes more than 3 LSB off their run's mean (row function_clean). The
+copy into the PMOS mirror is now 260 nA instead of 40 nA (M14, M19 and M15 of
+13 units, a 1:2 mirror into the 26-unit output), which costs about 0.24 uW in
+LP. Runs of the system bench's deck with BIAS and both gates saved, at typ,
+slow and fast, show BIAS within 0.3 mV of its level from 12 to 14 us on, and
+both gates on BIAS when SETTLE falls at 16.8 us. The system bench at slow now
+reads 33.7 LSB with no code off.
+
+
+SNDR with the front end's noise
+-------------------------------
+
+Rows hr_sndr and lp_sndr used to judge the model's figures without the front
+end's noise, and the model read the band from bin 5 of a 13 ms (HR) or 26 ms
+(LP) record, so everything below about 385 Hz in HR and 190 Hz in LP was left
+out. That is where most of the front end's noise lies. The gate node's
+current noise (shot noise of the follower's gate tunnelling current and of the
+hold current that carries it) flows into the microphone's 1.5 pF, so referred
+to the microphone it falls as 1/f^2 above the gate's high-pass corner. The
+figures with the front end's noise were printed beside the judged ones and
+judged by nothing.
+
+The model now reads the band from 20 Hz on 250 ms records, whose 4 Hz bins put
+the window's DC lobe below 20 Hz and keep the tone's lobe within 20 Hz of
+1 kHz, and the judged figures carry the front end's noise. At first that noise
+was added to the microphone signal as a sampled record. The design review of
+the drain cascode (K4) showed that a 1/f^2 noise from 20 Hz sits in about 14
+independent bins, so one record reads it with about a dB of scatter. At typ
+ten seeds gave 60.3 to 62.5 dB in HR at the peak and 46.5 to 49.6 dB in LP,
+and seed 1 sat 1.4 and 0.9 dB below the mean of the ten. The front end's
+in-band noise is therefore integrated from its own density through the
+high-pass (hr_fe_noise_band_uv, lp_fe_noise_band_uv) and added as a power to
+each record's noise, which matches the ten-seed mean within 0.4 dB in HR and
+0.1 dB in LP. One sampled record is still printed beside it as a check
+(hr_peak_sndr_sampled_front_db, lp_sndr_sampled_front_db).
+
+With the converter as it stood, the model bench (extracted core, one run at
+each corner) gave these figures:
+
+=============================== ========= ========= =========
+model figure                    typ       slow      fast
+=============================== ========= ========= =========
+HR peak SNDR                    61.2 dB   57.4 dB   59.2 dB
+amplitude at the peak           110 mV    85 mV     122 mV
+HR peak SNDR, front end silent  67.6 dB   65.1 dB   69.1 dB
+HR front-end noise in band      52.9 uV   61.7 uV   89.6 uV
+LP SNDR                         44.3 dB   45.2 dB   42.7 dB
+LP SNDR, front end silent       61.3 dB   63.2 dB   61.0 dB
+LP front-end noise in band      105.7 uV  95.2 uV   118.5 uV
+LP high-pass corner             156 Hz    194 Hz    406 Hz
+=============================== ========= ========= =========
+
+At 85 mV the slow corner gives 61.2 dB with the front end silent, because
+the tuning curve's distortion rises there, so the HR peak at slow is set by
+distortion and front-end noise together. In LP the gate node's noise is close
+to kT/C, because the LP hold put the corner inside the band.
+
+Three designs were tried against this.
+
+**Longer HR hold.** The HR hold at 0.3/480 um instead of 0.3/240 um set 0.89,
+1.36 and 4.73 pA at typ, slow and fast instead of 1.85, 3.00 and 5.41 pA. The
+in-band HR noise fell to 43.7, 45.7 and 87.1 uV, but at typ the set current
+is now close to the follower's +0.76 pA gate current, and the HR drop reached
++64.5 mV (follower bench), past the 50 mV row. The gate then sits lower, the
+HR rings run at 21.7 MHz instead of 26.2 MHz at typ, and the model gave 60.7,
+58.8 and 59.5 dB in HR and 44.3, 45.1 and 42.7 dB in LP. It was not kept.
+
+**Smaller follower.** The follower and its two bias replicas at 22/0.31 um
+(6.8 um2 of gate), with 500 devices in the line replica, an HR hold of
+0.3/280 um and an LP hold of 0.15/4 um, cut the gate current to +0.55, +0.51
+and -3.94 pA in HR. At typ the noise terms at 1 kHz became 101 nV/rtHz from
+gate-current shot noise, 147 from the holds and 232 from the follower's
+channel, against 124, 192 and 178, and the in-band HR noise fell to 44.1,
+48.0 and 94.4 uV. The model (core as its schematic) gave 61.9, 57.8 and
+60.2 dB in HR and 44.6, 45.5 and 43.0 dB in LP. At 0.31 um the follower needs
+about 41 mV more VGS at slow, and the HR tap follows it only through the
+ladder (0.908 V at slow), so the HR rings at slow ran at 10.5 MHz lower on
+their curve and distortion took most of the gain. It would also have needed
+the core redrawn. It was not kept.
+
+**LP drain cascode.** The LP gate current was almost all drain overlap
+tunnelling of the follower, with the drain on VDDA about 1 V above the gate
+at fast. A sweep of the follower's drain with its gate at the bias level
+(schematic, ring as a resistor) shows what a lower drain does in each mode:
+
+============ ================== ================== ====================
+corner, mode drain at VDDA      drain 0.3 V above  drain at the gate
+                                the source
+============ ================== ================== ====================
+typ, LP      -4.74 pA           +0.02 pA           +0.15 pA
+slow, LP     -0.015 pA          +0.08 pA           +0.08 pA
+fast, LP     -124.3 pA          -2.5 pA            +0.2 pA (triode)
+typ, HR      +1.29 pA           +2.28 pA           +2.28 pA
+slow, HR     +0.61 pA           +0.98 pA           +0.93 pA
+fast, HR     -7.43 pA           +5.9 pA            +7.05 pA
+============ ================== ================== ====================
+
+In LP the overlap term goes and the net current falls below a picoampere. In
+HR the overlap current cancels part of the channel tunnelling, so the net
+current rises as the drain comes down, past the 1.85 pA set current at typ.
+The cascode is therefore on in LP only, and a 10/0.5 um PMOS bypass holds the
+drain near VDDA in HR. The cascode line comes from a PMOS source follower on
+the LP replica's gate. At 20 nA with its n-well on its source, a 1/1 um PMOS
+gave source-gate voltages of 0.29, 0.39 and 0.19 V at typ, slow and fast,
+a 4/0.5 um one 0.24, 0.35 and 0.12 V, and a 10/0.5 um one 0.21, 0.33 and
+0.09 V. The 1/1 um device keeps the follower's drain-source voltage near
+0.19 V at 85 C, where 4 kT/q is 0.12 V. At slow the line would pass VDDA, so
+the 20 nA source leaves saturation and the line sits near VDDA, which leaves
+the follower 0.35 V. With the gate current gone, the LP hold became
+0.15/100 um, and at fast the gate node's own leakage (-6.9 pA) sets the LP
+drop. The cascodes sit beside the drawn core, which brings each follower's
+drain out on its own pin, so the core's devices did not move.
+
+This design was kept. The model (extracted core) gives 48.1, 47.8 and 46.0 dB
+in LP, with 67.8, 71.0 and 87.0 uV of in-band front-end noise and the LP
+corner at 12.7, 19.7 and 29.9 Hz. HR is all but unchanged at 61.9, 57.2 and
+59.5 dB, since the bypass keeps its drain where it was. The rest bench gives 2.30 and
+2.86 MHz settled and 2.32 and 2.10 MHz released at slow and fast, lower than
+before because the follower's drain-source voltage is now only about 0.2 to
+0.35 V in LP.
+
+**Why HR stays out of reach.** At the HR peak amplitudes (85 to 122 mV) 66 dB
+leaves 30 to 43 uVrms for all noise and distortion together, and the front
+end alone gives 52, 62 and 87 uV from 20 Hz. The channel tunnelling of the
+follower (about +1.5 pA at typ) flows whatever the drain, the hold must carry
+the fast corner's current within 50 mV, and the hold's own shot noise at least
+equals the current it carries. A smaller gate trades that for flicker and for
+VGS, which the slow corner's 0.93 V tap ceiling does not allow. The row stays
+unmet after these three attempts, with the landed design's 61.9, 57.2 and
+59.5 dB.

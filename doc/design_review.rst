@@ -730,9 +730,9 @@ and the plan. These findings carry the identifiers of that review.
      - major
      - Size LP from the 33 pA bound and give the model the gate's high-pass.
      - agree bench, model test
-     - fixed. The LP hold sets about 43 pA (a 0.98 ms time constant at typ),
-       the model carries the high-pass from its own front-end run, and the
-       agree bench is within 2% (README).
+     - fixed. With the LP drain cascode the LP hold sets about 4 pA (a
+       12.4 ms time constant at typ), the model carries the high-pass from
+       its own front-end run, and the agree bench is within 2% (README).
    * - H4
      - A bias line that moves by 0.47 V between modes settles in
        milliseconds on pA currents.
@@ -775,15 +775,12 @@ simulated circuit has 1.83 pF (model bench) and the hold's own curve.
      - open, hr_noise pending. 285.2 nV/rtHz at typ with a 185.6 term from
        the pseudo-resistors (noise bench, extracted core).
    * - J2
-     - The LP hold puts the LP high-pass near 120 to 370 Hz, so most of the
-       gate node's kT/C noise falls in the LP band, which caps the LP SNR
-       near 45 to 47 dB.
-     - major
-     - The model takes the LP front-end noise from its own LP .noise run and
-       prints lp_sndr_fe_db. Row lp_sndr is judged without it, as the
-       specification states the row.
-     - model bench, lp_sndr_fe_db
-     - open, printed. 47.3 dB at slow (model bench).
+     - Rows hr_sndr and lp_sndr judged the model without the front end's
+       noise and from 385 Hz (HR) or 190 Hz (LP).
+     - blocker
+     - Judged figures add the front end's noise from 20 Hz; LP drain cascode.
+     - model bench
+     - open for HR (pending), closed for LP.
    * - J3
      - A large HR tone pumps the gate's mean down through the hold's
        exponential side, about 24 mV at the top of the sweep, which the
@@ -877,3 +874,83 @@ input with the counters inside the logic, VALID four clocks after SETTLE with
 3-bit counters, the HR ladder's settling with the line replica's 20 nA on
 BIAS, the HR high-pass at typical and slow, the LP hold at ff 85 C and the
 small rectification at the LP test tone.
+
+Review of the LP drain cascode
+------------------------------
+
+The plan was changed for a drain cascode on each follower in LP, with its
+line VCASC and the HR bypass from the bias generator, each follower's drain
+on its own pin of the drawn core, a 28 times longer LP hold, and the model's
+SNDR reading from 20 Hz with the front end's noise. One fresh reader, given the
+specification and the changed plan only, worked cases through it by
+arithmetic. The reader took 2.25 pF for the gate node and 1.8 pA for the HR
+hold at every corner, where the model bench gives 1.83 pF and the follower
+bench a set current of 3.0 pA at slow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - K1
+     - At ss 1.08 V the bypass leaves the follower's drain only 0.12 V above
+       a 0.93 V HR gate, and the interpolated net gate current of 1.9 pA
+       exceeds a 1.8 pA hold, so the gate finds no rest within 40 mV.
+     - major
+     - None. At slow the follower bench gives +0.81 pA against a set current
+       of 3.0 pA, and a drop of +7.4 mV.
+     - follower bench at slow; make crossings
+     - closed at the corners. ss at 85 C and 1.08 V is not among the
+       corners or crossings and was not run.
+   * - K2
+     - After power-up the LP gates are still below the bias when SETTLE
+       first falls, and with about 6 pA of hold current they take about
+       20 ms instead of 1 ms to reach it.
+     - major
+     - The bias generator's PMOS mirror into the LP replica runs at 260 nA
+       instead of 40 nA, so the LP bias is nearly up when SETTLE falls.
+     - system bench, LP function rows; start-up runs of its deck
+     - closed. BIAS is within 0.3 mV of its level when SETTLE first falls
+       at typ, slow and fast (Design notes, LP start-up at the slow corner).
+   * - K3
+     - The benches leave out the cascodes, so the LP gate current, corner
+       and noise would be measured on the old circuit.
+     - major
+     - vcoadc_front holds both cascodes, so every bench through
+       vcoadc_analog has them, and every deck with a follower feeds its
+       drain through one. The plan now says so.
+     - test of the decks: every follower drain and core drain pin has its
+       cascode
+     - closed.
+   * - K4
+     - A 1/f^2 front-end noise from 20 Hz sits in about 14 independent
+       bins, so one record reads it with about 1 dB of scatter, enough to
+       decide a gating LP row by the seed.
+     - major
+     - The front end's in-band noise is integrated from its density through
+       the high-pass and added as a power to each record's noise. One
+       sampled record is still printed beside it as a check.
+     - model tests, known answers of the added term and of a sampled record;
+       model bench, the sampled figures
+     - closed.
+   * - K5
+     - At an HR to LP change the drains fall by about 0.57 V and pull VCASC
+       down through the cascodes' gate capacitance, about 0.4 V, for about
+       3.4 us from the 20 nA source.
+     - minor
+     - The plan no longer says that VCASC stays put at a change of mode. The
+       settle bench prints the line's error when VALID rises in LP.
+     - settle bench, lp_cascode_error_mv
+     - closed.
+
+The reader found sound: the follower's and the cascode's saturation in LP at
+the corners and crossings, the bypass's headroom, the coupling between the
+channels through VCASC, the bypass's off-leakage, the order of the lines at
+power-up, the agree bench's droop with the longer LP hold, and the cascode
+line's power. It also noted that the LP row is met because the band starts at
+20 Hz, as the locked rows state.

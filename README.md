@@ -124,14 +124,9 @@ current (bias bench) 6.1, 3.4 and 10.1 uA. Gate error 16 LP clocks after an
 HR to LP change (settle bench) 0.009, 0.002 and 0.077 mV. The crossing runs
 are in doc/crossings.rst.
 
-The LP function row reads 12.3 LSB at slow against 23.7 at typ. After
-power-up the LP bias is still rising when SETTLE first falls at every corner,
-so the gates start below the bias level and the LP rings run below their
-released figures for about a millisecond, at slow at 0.63 to 0.83 MHz. At
-slow the bias reaches its level only about 17 us after the supply ramp, and
-SETTLE falls with the gates 73 mV low. This open fault is listed as
-lp_startup_slow and described in Design notes, LP start-up at the slow
-corner.
+After power-up the LP bias reaches its level before SETTLE first falls at
+every corner, so the gates are released at the bias level (Design notes, LP
+start-up at the slow corner).
 
 ## Set-up and use
 
