@@ -142,11 +142,11 @@ item                         HR                      LP
 ============================ ======================= ==========================
 gate level (typical)         about 0.85 V            about 0.5 V
 ring supply VRING            about 0.56 V            about 0.33 V
-ring current, each           about 40 uA             about 2.3 uA
-rest frequency, each         about 25 MHz            2.3 MHz at the bias level,
-                                                     2.4 MHz settled (typical),
+ring current, each           about 40 uA             about 1.2 uA
+rest frequency, each         about 25 MHz            1.9 MHz at the bias level,
+                                                     2.0 MHz settled (typical),
                                                      at least 1.6 MHz everywhere
-VDDA power                   about 100 uW (350)      about 4.8 uW settled (10,
+VDDA power                   about 100 uW (350)      about 4.4 uW settled (10,
                                                      stretch 6)
 LSB (fs / 42)                122 kHz                 30.5 kHz
 code window (mod 336)        difference within 4 fs  difference within 4 fs

@@ -11,8 +11,8 @@ the converter gives the audio samples. There is no feedback loop and no
 calibration. Linearity comes from the follower, whose rsil degeneration
 straightens the tuning curve.
 
-High-resolution mode (HR) is the audio mode, with 66 dB SNDR in 20 kHz as its
-aim. Low-power mode (LP) is the listening mode of a voice-wake system. It runs
+High-resolution mode (HR) is the audio mode, with 66 dB SNDR from 20 Hz to
+20 kHz as its aim. Low-power mode (LP) is the listening mode of a voice-wake system. It runs
 on a few microwatts, and tap 0 of each ring also feeds a feature extractor.
 
 Pins
@@ -60,12 +60,12 @@ item                      HR                   LP
 clock                     5.12 MHz             1.28 MHz
 signal band               20 Hz to 20 kHz      20 Hz to 10 kHz
 LSB (clock / 42)          122 kHz              30.5 kHz
-ring rest frequency (typ) 26 MHz               2.4 MHz settled,
-                                               2.3 MHz just after
+ring rest frequency (typ) 26 MHz               2.0 MHz settled,
+                                               1.9 MHz just after
                                                SETTLE falls
-tuning gain at the gate   89 MHz/V             26 MHz/V
-microphone to gate gain   0.82                 0.81
-analog supply power (typ) 104 uW               4.8 uW
+tuning gain at the gate   88 MHz/V             21 MHz/V
+microphone to gate gain   0.82                 0.82
+analog supply power (typ) 104 uW               4.4 uW
 code window               rings within 4 clock periods of each other
 ========================= ==================== ====================
 
@@ -105,28 +105,30 @@ block as its schematic (xschem leaf cells with junction areas, hand-SPICE
 levels with estimated wire loads). "Model" means the Python model, fed at the
 same corner by block runs of the model bench: the tuning curve of ring P on
 the extracted core with each tap loaded by its shifter's input devices and
-wire, one vco_stage's .noise, and the front end's .noise through the
-extracted core. The table below is written by `make results`
+wire, one vco_stage's .noise, and the front end's .noise through the drain
+cascodes and the extracted core. The table below is written by `make results`
 (vcoadc/results.py) from the clean-clone CI run of this revision, whose run
 times are in the README.
 
 .. include:: results.rst
 
-Every row of the specification is met except the HR noise at 1 kHz (289
-nV/rtHz at typ against 60), which is out of reach in this architecture
-because the follower's gate tunnelling current and the gate holds' shot noise
-both flow into the microphone's 1.5 pF. The level shifters draw 8.26 uA from
-VDDD in LP at typ (power bench of the same CI run), so VDDA and the shifters
-together take 14.68 uW in LP, above the 10 uW that the design aims at for the
-two together. The HR gate's high-pass corner at the fast corner is 24.5 Hz
-with the schematic follower (6.5 ms, follower bench) and 18.2 Hz with the
-extracted core (model bench), against 20 Hz.
+Every row of the specification is met except the HR noise at 1 kHz (288
+nV/rtHz at typ against 60) and the HR peak SNDR from 20 Hz to 20 kHz (61.9,
+57.4 and 59.5 dB at typ, slow and fast against 66), which are out of reach in
+this architecture because the follower's gate tunnelling current and the gate
+holds' shot noise both flow into the microphone's 1.5 pF. The LP SNDR from
+20 Hz to 10 kHz is met (48.1, 47.8 and 46.0 dB against 44). The level
+shifters draw 7.27 uA from VDDD in LP at typ (power bench of the same CI run),
+so VDDA and the shifters together take 13.10 uW in LP, above the 10 uW that
+the design aims at for the two together. The HR gate's high-pass corner at the
+fast corner is 21.4 Hz with the schematic follower (7.4 ms, follower bench)
+and 16.0 Hz with the extracted core (model bench), against 20 Hz.
 
-Just after SETTLE falls the LP rings run at 2.29, 2.59 and 2.75 MHz at typ,
+Just after SETTLE falls the LP rings run at 1.91, 2.33 and 2.12 MHz at typ,
 slow and fast (rest bench). The gate holds then move the gates by their
-drops, over about a millisecond, to 2.37, 2.59 and 3.82 MHz. At the crossings
-of the ranges the released rings run at 2.53 to 2.89 MHz (Crossing runs
-document). After power-up the LP bias reaches its level before SETTLE first
+drops, over some tens of milliseconds, to 1.98, 2.30 and 2.87 MHz. At the
+crossings of the ranges the released rings run at 2.04 to 2.48 MHz (Crossing
+runs document). After power-up the LP bias reaches its level before SETTLE first
 falls, so the gates are released at the bias level at every corner (Design
 notes, LP start-up at the slow corner).
 
@@ -138,34 +140,43 @@ estimated from one stage's .noise. The phase is sampled, quantised to 42
 states a period and differenced exactly as the logic does. Channel N carries
 the 3-sigma bounds that the mismatch rows hold (3% tuning gain, 6 LSB of rest
 offset in HR and 8 LSB in LP), so the model never assumes better matching than
-CI checks. The measured 3-sigma gain mismatch is -0.63 to +0.53% (mismatch
+CI checks. The measured 3-sigma gain mismatch is -0.56 to +0.45% (mismatch
 bench, typ, taps loaded by the shifter inputs). The tone is 1 kHz, and the HR
 sweep stops at the signal's half of the code window less the offset bound
 (-6.7 dBFS). The microphone reaches each gate through the first-order
 high-pass of the gate node and its hold, which the model takes from its own
-front-end run. The figures come from the model bench in the clean-clone CI
+front-end run. The band starts at 20 Hz in both modes, on records of 250 ms.
+The front end's noise density, referred to the microphone, is integrated
+through the same high-pass over the band and added as a power to each
+record's noise. The figures come from the model bench in the clean-clone CI
 run of this revision (README, Run times).
 
-======================================== ======= ======= =======
-figure (model)                           typ     slow    fast
-======================================== ======= ======= =======
-HR peak SNDR in 20 kHz, dB               70.2    67.1    72.0
-amplitude at the peak, mV differential   69.3    42.6    97.0
-HR peak SNDR with front-end noise, dB    68.0    64.4    68.4
-LP SNDR, 25 mVp, 10 kHz, dB              62.5    64.3    61.9
-LP SNDR with front-end noise, dB         46.8    47.2    44.4
-HR rest frequency, MHz                   26.2    14.6    40.0
-HR high-pass corner at the gate, Hz      2.7     9.8     18.2
-LP high-pass corner at the gate, Hz      156     194     406
-HR ring phase noise at 1 MHz, dBc/Hz     -118.7  -116.5  -120.0
-======================================== ======= ======= =======
+============================================== ======= ======= =======
+figure (model)                                 typ     slow    fast
+============================================== ======= ======= =======
+HR peak SNDR, 20 Hz to 20 kHz, dB              61.9    57.4    59.5
+amplitude at the peak, mV differential         111     86      123
+HR peak SNDR with the front end silent, dB     68.4    65.0    69.7
+HR front-end noise, 20 Hz to 20 kHz, uVrms     52.2    61.7    87.4
+LP SNDR, 25 mVp, 20 Hz to 10 kHz, dB           48.1    47.8    46.0
+LP SNDR with the front end silent, dB          60.6    61.7    60.7
+LP front-end noise, 20 Hz to 10 kHz, uVrms     67.8    71.0    87.0
+HR rest frequency, MHz                         25.8    14.5    39.3
+HR high-pass corner at the gate, Hz            2.4     9.7     16.0
+LP high-pass corner at the gate, Hz            12.7    19.7    29.8
+HR ring phase noise at 1 MHz, dBc/Hz           -118.6  -116.5  -120.0
+============================================== ======= ======= =======
 
 The phase noise is an estimate. ngspice has no periodic noise analysis and
 its devices are silent in transient, so the ring's noise comes from the
 stage's .noise at mid-swing, with flicker weighted by the stage's share of
-the period. In LP the gate hold's conductance puts the high-pass corner in the
-hundreds of hertz, so much of the gate node's noise falls in the LP band and
-sets the LP figure with front-end noise.
+the period. The front-end noise is the gate node's current noise (the
+follower's gate tunnelling current and the hold current that carries it)
+flowing into the microphone's capacitance, so it rises steeply towards the
+band's low end. In LP each follower's drain sits on a cascode, which removes
+the LP gate current and keeps the LP high-pass corner near the band's lower
+edge. A single record with the front end's noise sampled reads within about a
+dB of these figures (60.5 and 47.2 dB at typ).
 
 Tuning curves
 ~~~~~~~~~~~~~
@@ -184,10 +195,10 @@ HR SNDR against amplitude
 
 .. image:: plots/model_hr_sndr.png
 
-SNDR in 20 kHz for a 1 kHz tone, against the differential amplitude at the
-microphone, with and without the front end's noise (model bench, all three
-corners). The sweep stops where the gate would leave the measured tuning
-curve, or the code its window.
+SNDR from 20 Hz to 20 kHz for a 1 kHz tone, against the differential
+amplitude at the microphone, with and without the front end's noise (model
+bench, all three corners). The sweep stops where the gate would leave the
+measured tuning curve, or the code its window.
 
 LP output spectrum
 ~~~~~~~~~~~~~~~~~~
@@ -195,8 +206,9 @@ LP output spectrum
 .. image:: plots/model_lp_spectrum.png
 
 Code spectrum for a 25 mVp differential 1 kHz tone in LP at typ (model bench,
-33,280 codes, Blackman-Harris window). The first-order shaped quantisation
-noise rises at 20 dB a decade above the band.
+320,000 codes, Blackman-Harris window), with the front end's noise as one
+sampled record. The grey lines mark the band from 20 Hz to 10 kHz. The
+first-order shaped quantisation noise rises at 20 dB a decade above the band.
 
 Layout
 ------
@@ -206,7 +218,7 @@ Layout
 The drawn core, vco_core, holds both followers as one common-centroid array,
 their rsil resistors, and both rings mirrored about the array's axis. It is
 drawn by a Magic Tcl script, passes DRC and LVS, and measures 4,217 um2, with
-205.9 fF of wiring after extraction.
+208.7 fF of wiring after extraction.
 
 The logic (sampling registers, period counters, decode, mode and settle
 control) goes through the stock OpenROAD flow on sg13g2_stdcell. The flow

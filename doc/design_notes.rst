@@ -1406,13 +1406,14 @@ the follower 0.35 V. With the gate current gone, the LP hold became
 drop. The cascodes sit beside the drawn core, which brings each follower's
 drain out on its own pin, so the core's devices did not move.
 
-This design was kept. The model (extracted core) gives 48.1, 47.8 and 46.0 dB
-in LP, with 67.8, 71.0 and 87.0 uV of in-band front-end noise and the LP
-corner at 12.7, 19.7 and 29.9 Hz. HR is all but unchanged at 61.9, 57.2 and
-59.5 dB, since the bypass keeps its drain where it was. The rest bench gives 2.30 and
-2.86 MHz settled and 2.32 and 2.10 MHz released at slow and fast, lower than
-before because the follower's drain-source voltage is now only about 0.2 to
-0.35 V in LP.
+This design was kept. In the clean-clone CI run of this revision (README,
+Run times) the model (extracted core) gives 48.1, 47.8 and 46.0 dB in LP,
+with 67.8, 71.0 and 87.0 uV of in-band front-end noise and the LP corner at
+12.7, 19.7 and 29.8 Hz. HR is all but unchanged at 61.9, 57.4 and 59.5 dB,
+since the bypass keeps its drain where it was. The rest bench gives 1.98,
+2.30 and 2.87 MHz settled and 1.91, 2.33 and 2.12 MHz released at typ, slow
+and fast, lower than before because the follower's drain-source voltage is
+now only about 0.2 to 0.35 V in LP.
 
 **Why HR stays out of reach.** At the HR peak amplitudes (85 to 122 mV) 66 dB
 leaves 30 to 43 uVrms for all noise and distortion together, and the front
@@ -1421,5 +1422,5 @@ follower (about +1.5 pA at typ) flows whatever the drain, the hold must carry
 the fast corner's current within 50 mV, and the hold's own shot noise at least
 equals the current it carries. A smaller gate trades that for flicker and for
 VGS, which the slow corner's 0.93 V tap ceiling does not allow. The row stays
-unmet after these three attempts, with the landed design's 61.9, 57.2 and
+unmet after these three attempts, with the landed design's 61.9, 57.4 and
 59.5 dB.
