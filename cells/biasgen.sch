@@ -199,7 +199,7 @@ C {devices/lab_pin.sym} 2280 -220 0 0 {name=l77 sig_type=std_logic lab=NGATE}
 C {devices/lab_pin.sym} 2320 -250 0 1 {name=l78 sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 2320 -220 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2320 -190 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {260 nA into the PMOS mirror, so its gate line (about 2 pF) reaches its level within the 16 LP clocks of SETTLE after power-up; 40 nA left the LP gates 73 mV low at slow} 2370 -230 0 0 0.25 0.25 {}
+T {260 nA into the PMOS mirror, so its gate line (about 2 pF) reaches its level within the 16 LP clocks of SETTLE after power-up} 2370 -230 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -220 0 0 {name=M19 l=20u w=0.5u ng=1 m=13 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -235,7 +235,7 @@ T {line replica, 300 devices of 0.15/2 um, so the 20 nA gives the 0.3/240 um HR 
 C {devices/opin.sym} -600 -190 0 0 {name=p8 lab=VCASC}
 C {devices/opin.sym} -600 -160 0 0 {name=p9 lab=BYPASS_B}
 T {The followers' LP cascode line is a PMOS source follower on the LP replica's gate, so it sits a fixed VSG above} 2200 280 0 0 0.3 0.3 {}
-T {the LP level, draws nothing from BIAS and does not move at a mode change.} 2200 310 0 0 0.3 0.3 {}
+T {the LP level, draws nothing from BIAS and does not depend on the mode.} 2200 310 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 400 0 0 {name=M26 l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}

@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} -20 -300 0 0 {name=l1 sig_type=std_logic lab=PRBIAS}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l2 sig_type=std_logic lab=BIAS}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l3 sig_type=std_logic lab=BIAS}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l4 sig_type=std_logic lab=GATE}
-T {HR hold, about 1.8 pA set. It carries the +1.1 pA at typical within 27 mV and the -5.1 pA at ff 85 C within 38 mV, and more current would add to the HR noise. The length keeps its zero-bias leakage at ff 85 C under the set current, and twice the width and length of a 0.15/100 um device cut the hold-mismatch offset of the HR gates from 5.8 to 1.9 LSB (3 sigma, typ)} 70 -310 0 0 0.25 0.25 {}
+T {HR hold, about 1.8 pA set. It carries the +1.2 pA at typical and the -3.5 pA at ff 85 C within 32 mV, and more current would add to the HR noise. The length keeps its zero-bias leakage at ff 85 C under the set current, and twice the width and length of a 0.15/100 um device cut the hold-mismatch offset of the HR gates from 5.8 to 1.9 LSB (3 sigma, typ)} 70 -310 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -180 0 0 {name=M2 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} -20 -180 0 0 {name=l5 sig_type=std_logic lab=PRBIAS}
 C {devices/lab_pin.sym} 20 -210 0 1 {name=l6 sig_type=std_logic lab=LP}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l7 sig_type=std_logic lab=BIAS}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l8 sig_type=std_logic lab=GATE}
-T {LP hold, about as strong as M1. With the followers' LP drain cascode the gate current is under 1 pA at every corner, and at ff 85 C the node's own -7 pA leakage sets the LP drop} 70 -190 0 0 0.25 0.25 {}
+T {LP hold, about twice M1's set current. With the followers' LP drain cascode the gate current is under 1 pA at every corner, and at ff 85 C the node's own -7 pA leakage sets the LP drop} 70 -190 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}

@@ -9,6 +9,7 @@ import subprocess
 import time
 
 import numpy as np
+from scipy import integrate
 
 from model.curves import ModelError, TuningCurve
 
@@ -127,7 +128,7 @@ class FrontEnd:
         frequency = np.geomspace(low, high, points)
         ratio = (frequency / self.highpass_hz) ** 2
         power = self.density(frequency) ** 2 * ratio / (1 + ratio)
-        return float(np.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequency))))
+        return float(np.sqrt(integrate.trapezoid(power, frequency)))
 
 
 @dataclasses.dataclass
