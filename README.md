@@ -201,7 +201,7 @@ CI run under Run times.
 Each ngspice run uses one thread. The figures above come from one clean-clone
 `.ci/run` of this revision on this machine (8 cores), which ran `signoff run
 signoff/vcoadc.toml` on seven cores with `signoff run signoff/vco_core.toml`
-beside it on one, and took 23.4 minutes of wall time (1,402 s, exit 0,
+beside it on one, and took 23.7 minutes of wall time (1,424 s, exit 0,
 SIGNOFF OPEN for the converter with hr_sndr and hr_noise pending, SIGNOFF PASS
 for the drawn core, planted faults 3 of 3 and 1 of 1). Nothing else ran on the
 machine. The run order follows the locked rows, so the 30 mismatch samples
@@ -211,19 +211,19 @@ Run time of each run in that CI, from its run folders' file times:
 
 | bench | simulated time | typ | slow | fast |
 |---|---|---|---|---|
-| agree (five LP runs of 128 clocks and the model's block runs, one slot) | 5 x 109 us | 7.9 min | | |
-| system (LP from the supply ramp, xtrtol 3) | 25.6 us | 4.9 min | 4.9 min | 4.9 min |
-| system_hr (HR from a settled start) | 3.35 us | 7.3 min | | |
-| modechange (LP start, HR settle window) | 5.7 us | 9.6 min | 6.4 min | 9.5 min |
-| mismatch, one of 30 samples | 2 x 0.32 us HR, 2 x 2.4 us LP | 1.6 min mean, 2.2 at most | | |
-| power (three runs) | 11 us | 3.0 min | | |
-| model (block runs and numpy) | | 2.4 min | 2.9 min | 2.0 min |
-| rest (two runs of 5 us) | 10 us | 1.4 min | 1.6 min | 1.5 min |
-| core_rest (drawn core's configuration) | 6 us | 1.6 min | 0.9 min | 1.3 min |
-| shifter | 5 us | 0.7 min | 0.7 min | 0.6 min |
+| agree (five LP runs of 128 clocks and the model's block runs, one slot) | 5 x 109 us | 7.0 min | | |
+| system (LP from the supply ramp, xtrtol 3) | 25.6 us | 5.4 min | 5.1 min | 5.3 min |
+| system_hr (HR from a settled start) | 3.35 us | 7.8 min | | |
+| modechange (LP start, HR settle window) | 5.7 us | 10.5 min | 7.3 min | 10.5 min |
+| mismatch, one of 30 samples | 2 x 0.32 us HR, 2 x 2.4 us LP | 1.4 min mean, 1.8 at most | | |
+| power (three runs) | 11 us | 2.7 min | | |
+| model (block runs and numpy) | | 2.4 min | 2.6 min | 2.0 min |
+| rest (two runs of 5 us) | 10 us | 1.4 min | 1.6 min | 1.2 min |
+| core_rest (drawn core's configuration) | 6 us | 2.0 min | 0.8 min | 0.6 min |
+| shifter | 5 us | 0.8 min | 0.8 min | 0.7 min |
 | bias, follower, noise, settle | | under 1 min each | | |
 | logic (Icarus benches) | | 0.5 min | | |
-| flow (two threads) | | 3.4 min | | |
+| flow (two threads) | | 3.7 min | | |
 
 The whole-circuit agree deck (`make agree-full`) took 105 minutes for one
 input with the machine shared.
