@@ -154,3 +154,70 @@ def test_cli_prints_figures(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "lp_step_lsb = 5" in out
     assert "lp_glitches = 0" in out
+
+
+def ring_record(edges_p, edges_n, delay_p=12e-9, delay_n=11e-9, vring=(0.35, 0.33),
+                span=6e-6, step=1e-9, stages=21):
+    """Taps of two ideal inverter rings, each with its number of travelling edges.
+
+    Tap k is tap k-1 delayed by one stage and inverted; with K edges a tap's
+    half period is stages * delay / K. Edges take a fifth of a stage delay.
+    """
+    time = np.arange(0.0, span, step)
+    waves = {"time": time}
+    for ring, edges, delay, supply in (("p", edges_p, delay_p, vring[0]), ("n", edges_n, delay_n, vring[1])):
+        half = stages * delay / edges
+        for k in range(stages):
+            phase = ((time - k * delay) / half) % 2.0
+            rise = np.clip(phase / (0.2 * delay / half), 0, 1)
+            fall = np.clip((phase - 1) / (0.2 * delay / half), 0, 1)
+            high = np.where(phase < 1, rise, 1 - fall)
+            if k % 2:
+                high = 1 - high
+            waves[f"v(t{ring}{k})"] = supply * high
+        waves[f"v(vr{ring})"] = np.full_like(time, supply)
+    return waves
+
+
+def test_powerup_counts_one_edge_and_the_tap_rate():
+    figures = measure.powerup_figures(ring_record(1, 1))
+    assert figures["lp_edges_p"] == 1 and figures["lp_edges_n"] == 1
+    assert figures["lp_edges"] == 1
+    assert figures["lp_tap0_p_mhz"] == pytest.approx(1 / (42 * 12e-9) / 1e6, rel=0.01)
+    assert figures["lp_tap0_n_mhz"] == pytest.approx(1 / (42 * 11e-9) / 1e6, rel=0.01)
+
+
+@pytest.mark.parametrize("edges_p, edges_n", [(1, 3), (3, 1), (5, 3)])
+def test_powerup_takes_the_ring_with_more_edges(edges_p, edges_n):
+    figures = measure.powerup_figures(ring_record(edges_p, edges_n))
+    assert figures["lp_edges_p"] == edges_p
+    assert figures["lp_edges_n"] == edges_n
+    assert figures["lp_edges"] == max(edges_p, edges_n)
+    assert figures["lp_tap0_p_mhz"] == pytest.approx(edges_p / (42 * 12e-9) / 1e6, rel=0.01)
+
+
+def test_powerup_stopped_ring_fails():
+    waves = ring_record(1, 1)
+    for k in range(21):
+        waves[f"v(tn{k})"] = np.full_like(waves["time"], 0.33 * (k % 2))
+    with pytest.raises(measure.MeasureError, match="ring N"):
+        measure.powerup_figures(waves)
+
+
+@pytest.mark.parametrize("name", ["v(tp7)", "v(vrn)"])
+def test_powerup_missing_column_fails(name):
+    waves = ring_record(1, 1)
+    del waves[name]
+    with pytest.raises(measure.MeasureError):
+        measure.powerup_figures(waves)
+
+
+def test_powerup_cli(tmp_path, capsys):
+    path = tmp_path / "powerup.dat"
+    write(path, ring_record(3, 1, span=2e-6, step=2e-9))
+    assert measure.main(["powerup", str(path), "--vddd", "1.2"]) == 0
+    assert "lp_edges = 3" in capsys.readouterr().out
+    text = path.read_text().splitlines()
+    text[9] = text[9].replace(text[9].split()[4], "0.3.5")
+    path.write_text("\n".join(text) + "\n")
+    assert measure.main(["powerup", str(path), "--vddd", "1.2"]) == 1

@@ -11,6 +11,8 @@ GLITCH_LSB = 3
 LATENCY = 2
 SETTLE_CODES = 1
 LEVEL_TOLERANCE = 1e-4
+STAGES = 21
+EDGE_INSTANTS = 255
 
 
 class MeasureError(Exception):
@@ -159,9 +161,39 @@ def modechange_figures(waves, vddd):
     return {"settle_us": (ready - change[0]) * 1e6, "settle_glitches": glitches}
 
 
+def ring_edges(time, taps, vring, instants):
+    """Edges travelling in a ring at each instant.
+
+    Each tap is read as high above half its ring's supply. An inverter ring
+    with one edge has exactly one tap that still equals the tap before it; a
+    ring with three edges has three such taps.
+    """
+    levels = np.array([sample(time, tap, instants) > sample(time, vring, instants) / 2 for tap in taps])
+    return np.sum(levels == np.roll(levels, 1, axis=0), axis=0)
+
+
+def powerup_figures(waves, stages=STAGES, instants=EDGE_INSTANTS):
+    """Edges in each ring, the median over instants spread through the record, and each ring's tap-0 rate."""
+    time = column(waves, "time")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not monotonic")
+    spread = np.linspace(time[0], time[-1], instants + 2)[1:-1]
+    figures = {}
+    for ring in ("p", "n"):
+        taps = [column(waves, f"v(t{ring}{k})") for k in range(stages)]
+        vring = column(waves, f"v(vr{ring})")
+        rises = crossings(time, taps[0] - vring / 2, 0.0, rising=True)
+        if len(rises) < 3:
+            raise MeasureError(f"tap 0 of ring {ring.upper()} rises {len(rises)} times: the ring does not run")
+        figures[f"lp_edges_{ring}"] = int(np.median(ring_edges(time, taps, vring, spread)))
+        figures[f"lp_tap0_{ring}_mhz"] = (len(rises) - 1) / (rises[-1] - rises[0]) / 1e6
+    figures["lp_edges"] = max(figures["lp_edges_p"], figures["lp_edges_n"])
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["lp", "hr", "modechange"])
+    parser.add_argument("kind", choices=["lp", "hr", "modechange", "powerup"])
     parser.add_argument("data", nargs="?", help="default: $SIGNOFF_DIR/KIND.dat")
     parser.add_argument("--vddd", help="default: $SIGNOFF_VDDD")
     args = parser.parse_args(argv)
@@ -173,7 +205,9 @@ def main(argv=None):
         except ValueError:
             raise MeasureError(f"no usable VDDD level: {vddd!r}") from None
         waves = read_wrdata(data)
-        if args.kind == "modechange":
+        if args.kind == "powerup":
+            figures = powerup_figures(waves)
+        elif args.kind == "modechange":
             figures = modechange_figures(waves, vddd)
         else:
             figures = system_figures(waves, vddd, args.kind)
