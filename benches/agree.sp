@@ -39,8 +39,11 @@ vsettle settle_s 0 pwl(0 {vddd} {settle_fall} {vddd} {settle_fall+1n} 0)
 rsettle settle_s settle_l 1k
 vmode mode_s 0 0
 rmode mode_s mode_l 1k
+* rings running: HOLD low through a source impedance
+vhold hold_s 0 0
+rhold hold_s hold_l 1k
 
-xdut inp inn iref settle_l mode_l
+xdut inp inn iref settle_l mode_l hold_l
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19 tp20
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 tn20
 + vrp vrn vdda vddd 0 vcoadc_analog

@@ -26,7 +26,7 @@ Cpad gate 0 0.3p
 Vsup vdda vdda_f 0
 xcas vdda_f drain vcasc_lp bypass_lp cascode
 xfol drain gate vring 0 follower
-xring t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 vring 0 ring
+xring t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 vring 0 0 ring
 
 * shifter input and wire at each tap
 Ct0 t0 0 {cnode}

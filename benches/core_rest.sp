@@ -51,7 +51,7 @@ cpadn gn 0 0.3p
 xcore gp gn
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19 tp20
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 tn20
-+ vrp vrn vdda 0 drain_p drain_n vco_core
++ vrp vrn vdda 0 drain_p drain_n 0 vco_core
 xcas_p vdda drain_p vcasc bypass_b cascode
 xcas_n vdda drain_n vcasc bypass_b cascode
 

@@ -28,6 +28,9 @@ cpref pref vdda 1p
 * mode and settle through a source impedance
 vmode mode_s 0 {hr*vddd}
 rmode mode_s mode_l 1k
+* rings running: HOLD low through a source impedance
+vhold hold_s 0 0
+rhold hold_s hold_l 1k
 vsettle settle_s 0 pwl(0 {hr*vddd} 50n {hr*vddd} 55n 0)
 rsettle settle_s settle_l 1k
 
@@ -43,7 +46,7 @@ cpadn gn 0 0.3p
 
 * bias, gate holds, followers and rings, each tap loaded with its two shifter
 * inputs and wire
-xdut gp gn iref settle_l mode_l
+xdut gp gn iref settle_l mode_l hold_l
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19 tp20
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 tn20
 + vrp vrn vdda vddd 0 vcoadc_analog

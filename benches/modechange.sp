@@ -49,7 +49,7 @@ vclk_lp clk_lp 0 pulse(0 {vddd} 0.1u 0.5n 0.5n 0.3u {period_lp} 1)
 vclk_hr clk_s clk_lp pulse(0 {vddd} {clock_hr} 0.5n 0.5n {period/2-0.5n} {period})
 rclk clk_s clk 1k
 
-xdut inp inn iref clk clkb settle_l mode_l
+xdut inp inn iref clk clkb settle_l mode_l hold_l
 + ph_p sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12 sp13 sp14 sp15 sp16 sp17 sp18 sp19 sp20
 + ph_n sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15 sn16 sn17 sn18 sn19 sn20
 + vdda vddd 0 vcoadc
@@ -59,7 +59,7 @@ xdut inp inn iref clk clkb settle_l mode_l
 xlogic
 + ph_p sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12 sp13 sp14 sp15 sp16 sp17 sp18 sp19 sp20
 + ph_n sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15 sn16 sn17 sn18 sn19 sn20
-+ clkb rst_n mode settle_l mode_l valid code0 code1 code2 code3 code4 code5 code6 code7 code8 vddd vcoadc_digital
++ clkb rst_n mode settle_l mode_l hold_l valid code0 code1 code2 code3 code4 code5 code6 code7 code8 vddd vcoadc_digital
 
 .option method=gear reltol=1e-3
 .control

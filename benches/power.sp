@@ -45,19 +45,22 @@ vsettle settle_s 0 pwl(0 {(1 - settled)*vddd} 0.2u {(1 - settled)*vddd} 0.21u 0)
 rsettle settle_s settle_l 1k
 vmode mode_s 0 {hr*vddd}
 rmode mode_s mode_l 1k
+* rings running: HOLD low through a source impedance
+vhold hold_s 0 0
+rhold hold_s hold_l 1k
 vclk clk_s 0 0
 rclk clk_s clk 1k
 
 * The runs that measure VDDD hold the 42 shifters. The LP release run reads
 * VDDA only, so its taps carry the shifter inputs and wire instead.
 .if (shifters == 1)
-xdut inp inn iref clk clkb settle_l mode_l
+xdut inp inn iref clk clkb settle_l mode_l hold_l
 + ph_p sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12 sp13 sp14 sp15 sp16 sp17 sp18 sp19 sp20
 + ph_n sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15 sn16 sn17 sn18 sn19 sn20
 + vdda vddd 0 vcoadc
 .ic v(xdut.tp0)=0 v(xdut.tn0)=0
 .else
-xana inp inn iref settle_l mode_l
+xana inp inn iref settle_l mode_l hold_l
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19 tp20
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 tn20
 + vrp vrn vdda vddd 0 vcoadc_analog

@@ -5,13 +5,14 @@ powerup: edges in each ring after a power-up from the supply ramp, LP
 .include ../spice/vcoadc_analog.sp
 
 * The converter's analog transistors start from the supply ramp with no initial
-* condition, as a chip does, so each ring chooses its own start. The bench
-* drives SETTLE_L and MODE_L as the logic does: SETTLE follows VDDD through
-* reset, which is released at the end of the 1 us ramp, and falls 18 clocks
-* later (two of the reset synchroniser, 16 of the settle count), at 15.06 us.
-* The taps are written from 20 to 26 us.
+* condition, as a chip does. The bench drives SETTLE_L, HOLD_L and MODE_L as
+* the logic does: SETTLE and HOLD follow VDDD through reset, which is released
+* at the end of the 1 us ramp; HOLD falls 14 clocks later (two of the reset
+* synchroniser, 12 of the settle count), at 11.94 us, and SETTLE 4 clocks
+* after it, at 15.06 us. The taps are written from 17 to 21 us.
 .param period = {1/1.28meg}
 .param ramp = 1u
+.param thold = {ramp + 14*period}
 .param tsettle = {ramp + 18*period}
 
 * supplies from a 1 us ramp
@@ -24,9 +25,11 @@ xmout iref pref vdda vdda sg13_lv_pmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4
 iref pref 0 0.5u
 cpref pref vdda 1p
 
-* SETTLE and MODE as the logic drives them, through a source impedance
+* SETTLE, HOLD and MODE as the logic drives them, through a source impedance
 vsettle settle_s 0 pwl(0 0 {ramp} {vddd} {tsettle} {vddd} {tsettle+1n} 0)
 rsettle settle_s settle_l 1k
+vhold hold_s 0 pwl(0 0 {ramp} {vddd} {thold} {vddd} {thold+1n} 0)
+rhold hold_s hold_l 1k
 vmode mode_s 0 0
 rmode mode_s mode_l 1k
 
@@ -40,7 +43,7 @@ cpadn inn 0 0.3p
 
 * bias, gate holds, followers and rings, each tap loaded with its two shifter
 * inputs and wire
-xdut inp inn iref settle_l mode_l
+xdut inp inn iref settle_l mode_l hold_l
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19 tp20
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 tn20
 + vrp vrn vdda vddd 0 vcoadc_analog
@@ -51,7 +54,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15) v(tp16) v(tp17) v(tp18) v(tp19) v(tp20) v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14) v(tn15) v(tn16) v(tn17) v(tn18) v(tn19) v(tn20) v(vrp) v(vrn)
-tran 5n 26u 20u
+tran 5n 21u 17u
 wrdata powerup.dat v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15) v(tp16) v(tp17) v(tp18) v(tp19) v(tp20) v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14) v(tn15) v(tn16) v(tn17) v(tn18) v(tn19) v(tn20) v(vrp) v(vrn)
 rusage all
 .endc

@@ -26,7 +26,7 @@ rmode mode_s mode 1k
 xbias iref mode gate prbias vdda vddd_bias 0 vcasc bypass_b biasgen
 xcas vdda drain vcasc bypass_b cascode
 xfol drain gate vring 0 follower
-xring t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 vring 0 ring
+xring t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 vring 0 0 ring
 
 * tap wires
 cw0 t0 0 10f

@@ -75,5 +75,8 @@ L 4 0 -30 0 -10 {}
 B 5 -2.5 -32.5 2.5 -27.5 {name=VRING dir=inout}
 L 4 0 230 0 250 {}
 B 5 -2.5 247.5 2.5 252.5 {name=VSS dir=inout}
+L 4 -80 220 -60 220 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=HOLD dir=in}
+T {HOLD} -55 215 0 0 0.1 0.1 {}
 T {@name} -55 -25 0 0 0.2 0.2 {}
 T {@symname} -55 235 0 0 0.2 0.2 {}

@@ -2,7 +2,7 @@
 
 * vcoadc_front: bias, gate holds and the drawn core, with the buffers of the
 * logic outputs that reach them
-.subckt vcoadc_front INP INN IREF SETTLE_L MODE_L
+.subckt vcoadc_front INP INN IREF SETTLE_L MODE_L HOLD_L
 + TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16 TP17 TP18 TP19 TP20
 + TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16 TN17 TN18 TN19 TN20
 + VRP VRN VDDA VDDD VSS
@@ -10,6 +10,7 @@
 * logic outputs through kit buffers
 xbset SETTLE SETTLE_L VDDD VSS sg13g2_buf_1
 xbmode MODE_A MODE_L VDDD VSS sg13g2_buf_1
+xbhold HOLD HOLD_L VDDD VSS sg13g2_buf_1
 
 * bias and gate hold
 xbias IREF MODE_A BIAS PRBIAS VDDA VDDD VSS VCASC BYPASS_B biasgen
@@ -20,7 +21,7 @@ xprn BIAS INN PRBIAS SETTLE MODE_A VDDD VSS pseudores
 xcore INP INN
 + TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16 TP17 TP18 TP19 TP20
 + TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16 TN17 TN18 TN19 TN20
-+ VRP VRN VDDA VSS DP DN vco_core
++ VRP VRN VDDA VSS DP DN HOLD vco_core
 
 * drain cascodes beside the core, with estimated wires: about 30 um to each
 * drain pin and 100 um of cascode line
@@ -31,7 +32,7 @@ cdn DN VSS 5f
 cvcasc VCASC VSS 15f
 .ends vcoadc_front
 
-.subckt vcoadc INP INN IREF CLK CLKB SETTLE_L MODE_L
+.subckt vcoadc INP INN IREF CLK CLKB SETTLE_L MODE_L HOLD_L
 + PH_P SP1 SP2 SP3 SP4 SP5 SP6 SP7 SP8 SP9 SP10 SP11 SP12 SP13 SP14 SP15 SP16 SP17 SP18 SP19 SP20
 + PH_N SN1 SN2 SN3 SN4 SN5 SN6 SN7 SN8 SN9 SN10 SN11 SN12 SN13 SN14 SN15 SN16 SN17 SN18 SN19 SN20
 + VDDA VDDD VSS
@@ -40,7 +41,7 @@ cvcasc VCASC VSS 15f
 xbclk CLKB CLK VDDD VSS sg13g2_buf_8
 
 * bias, gate holds, followers and rings
-xfront INP INN IREF SETTLE_L MODE_L
+xfront INP INN IREF SETTLE_L MODE_L HOLD_L
 + TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16 TP17 TP18 TP19 TP20
 + TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16 TN17 TN18 TN19 TN20
 + VRP VRN VDDA VDDD VSS vcoadc_front

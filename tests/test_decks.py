@@ -35,7 +35,7 @@ def uncascoded_drains(text):
             elif cell == "follower":
                 drains += [(nodes[0], ports)]
             elif cell == "vco_core":
-                drains += [(nodes[-2], ports), (nodes[-1], ports)]
+                drains += [(nodes[-3], ports), (nodes[-2], ports)]
     return sorted(node for node, outer in drains if node not in fed and node not in outer)
 
 
@@ -50,6 +50,6 @@ def test_a_follower_on_the_supply_is_found():
 
 
 def test_core_drains_on_the_supply_are_found():
-    text = ("xcore gp gn\n+ vrp vrn vdda 0 vdda dn vco_core\n"
+    text = ("xcore gp gn\n+ vrp vrn vdda 0 vdda dn hold vco_core\n"
             "xc vdda dn vcasc bypass_b cascode\n")
     assert uncascoded_drains(text) == ["vdda"]

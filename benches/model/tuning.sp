@@ -10,6 +10,9 @@ iref pref 0 0.5u
 cpref pref vdda 1p
 vmode mode_s 0 {hr*vddd}
 rmode mode_s mode_l 1k
+* rings running: HOLD low through a source impedance
+vhold hold_s 0 0
+rhold hold_s hold_l 1k
 vsettle settle_s 0 0
 rsettle settle_s settle_l 1k
 
@@ -18,7 +21,7 @@ rsettle settle_s settle_l 1k
 * still. Two running rings pull each other wherever their frequencies meet, by
 * 0.2 % in LP, and the curve would then not be that of one ring.
 vgn gn 0 0
-xdut gp gn iref settle_l mode_l
+xdut gp gn iref settle_l mode_l hold_l
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19 tp20
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 tn20
 + vrp vrn vdda vddd 0 vcoadc_analog

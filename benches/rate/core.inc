@@ -1,4 +1,4 @@
-* vco_core from a supply ramp, gates through 1 kOhm, tap 0 of each ring held until the ramp ends
+* vco_core from a supply ramp, gates through 1 kOhm, each ring held until the ramp ends
 vdda vdda 0 pwl(0 0 50n {vdd})
 vgate gate_s 0 {vgate}
 rgp gate_s gp 1k
@@ -6,7 +6,7 @@ rgn gate_s gn 1k
 xcore gp gn
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19 tp20
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 tn20
-+ vrp vrn vdda 0 dp dn vco_core
++ vrp vrn vdda 0 dp dn hold vco_core
 
 * cascodes bypassed, as in HR
 vcasc vcasc 0 0
@@ -58,7 +58,5 @@ cwn18 tn18 0 10f
 cwn19 tn19 0 10f
 cwn20 tn20 0 10f
 
-* Each ring is held by one tap until the ramp is over, so it starts decided.
+* Each ring is held by its HOLD device until the ramp is over, so it starts decided.
 vhold hold 0 pwl(0 {vdd} 60n {vdd} 65n 0)
-xholdp tp0 hold 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xholdn tn0 hold 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

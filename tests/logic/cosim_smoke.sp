@@ -74,7 +74,7 @@ vsn20 sn20 0 pwl(0 0 36816.406n 0 36816.506n {vddd} 37207.031n {vddd} 37207.131n
 xlogic
 + sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12 sp13 sp14 sp15 sp16 sp17 sp18 sp19 sp20
 + sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15 sn16 sn17 sn18 sn19 sn20
-+ clk rst_n mode settle mode_a valid c0 c1 c2 c3 c4 c5 c6 c7 c8 vddd vcoadc_digital
++ clk rst_n mode settle mode_a hold valid c0 c1 c2 c3 c4 c5 c6 c7 c8 vddd vcoadc_digital
 
 .control
 set num_threads=1
