@@ -9,7 +9,7 @@ powerup: edges in each ring after a power-up from the supply ramp, LP
 * the logic does: SETTLE and HOLD follow VDDD through reset, which is released
 * at the end of the 1 us ramp; HOLD falls 14 clocks later (two of the reset
 * synchroniser, 12 of the settle count), at 11.94 us, and SETTLE 4 clocks
-* after it, at 15.06 us. The taps are written from 17 to 21 us.
+* after it, at 15.06 us. The taps are written from 16 to 19 us.
 .param period = {1/1.28meg}
 .param ramp = 1u
 .param thold = {ramp + 14*period}
@@ -54,7 +54,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15) v(tp16) v(tp17) v(tp18) v(tp19) v(tp20) v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14) v(tn15) v(tn16) v(tn17) v(tn18) v(tn19) v(tn20) v(vrp) v(vrn)
-tran 5n 21u 17u
+tran 5n 19u 16u
 wrdata powerup.dat v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15) v(tp16) v(tp17) v(tp18) v(tp19) v(tp20) v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14) v(tn15) v(tn16) v(tn17) v(tn18) v(tn19) v(tn20) v(vrp) v(vrn)
 rusage all
 .endc

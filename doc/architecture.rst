@@ -32,7 +32,8 @@ Block diagram
    INN --+-- pseudores --+-- follower(N) --rsil-- ring(N) --21 lvlshift --+    counters on PH, decode,
                                                                                mod-336 first difference,
    CLK (5.12 / 1.28 MHz) -> kit buffer -> vcoadc_f2d, vcoadc_ctrl             channel difference
-   vcoadc_ctrl -> MODE_A, SETTLE -> kit buffers -> biasgen, pseudores         -> CODE[8:0], VALID
+   vcoadc_ctrl -> MODE_A, SETTLE, HOLD -> kit buffers -> biasgen, pseudores,  -> CODE[8:0], VALID
+                                                         ring hold devices
 
 Blocks
 ------
@@ -44,7 +45,8 @@ Each file holds one block.
 block        kind        contents
 ============ =========== =========================================================================
 vco_stage    xschem      ring inverter, NMOS 6.5/0.5 um and PMOS 13/0.5 um (about 10 um2 of gate)
-ring         xschem      21 vco_stage, supply pin VRING, taps T0 to T20
+ring         xschem      21 vco_stage, supply pin VRING, taps T0 to T20, and a 2/0.5 um NMOS
+                         that holds tap 0 low while HOLD is high
 follower     xschem      NMOS 30/0.5 um, body tied to source, rsil of about 1 kOhm to VRING
 cascode      xschem      a copy of the follower's NMOS as its drain cascode in LP, gate on VCASC
                          and body on its source, and a 10/0.5 um PMOS bypass that BYPASS_B
@@ -68,7 +70,7 @@ vcoadc       SPICE       biasgen, two pseudores, two cascodes, vco_core, 42 shif
 vcoadc_f2d   SV          period counters on PH_P and PH_N, sampling register and second
                          register on every shifted tap and counter bit, decode, mod-336 first
                          difference, channel difference
-vcoadc_ctrl  SV          reset and mode synchronisers, settle and valid sequencing
+vcoadc_ctrl  SV          reset and mode synchronisers, settle, ring hold and valid sequencing
 ============ =========== =========================================================================
 
 The sampling flip-flops and period counters are kit cells placed by the flow
@@ -288,7 +290,21 @@ HR ladder is on only in HR, where its 3 to 10 uA are cheap, and its source
 resistance of 29 to 50 kOhm settles the gates within 1 mV in about 1.2 us at
 the slow corner.
 SETTLE releases both gates on the same edge, so its charge injection is common
-mode. A DC input is applied only after VALID rises, because the microphone's
+mode.
+
+A 21-stage ring can also run with three or five edges, and nothing in the ring
+itself makes it leave such a mode. With device mismatch a ring whose supply
+rises slowly with the bias can start in one and keep it (2 of 10 mismatch
+samples at typical, powerup bench without the hold), and the decoder, which
+counts one edge a period, then gives wrong codes with VALID high. So HOLD pulls
+tap 0 of each ring low during reset and for the first 12 clocks of every
+settle count. The other taps then settle into one static pattern while the
+ring supply rises, and exactly one edge leaves tap 0 when HOLD falls. HOLD
+falls 4 clocks before SETTLE (3.1 us in LP, 0.78 us in HR), so each ring
+supply moves from its held level to its running level while the gates are
+still shorted to the bias, and the source step does not reach a released gate.
+While HOLD is high, stage 0's PMOS conducts into the hold device, about as
+much current as the running ring draws. A DC input is applied only after VALID rises, because the microphone's
 capacitance blocks DC.
 
 Logic
@@ -302,7 +318,7 @@ into ports of at most 32 bits (high part first) because the Icarus link keeps
 each port in one 32-bit word, and one output vector. The bridges' delays are
 10 ps, well below a tap delay, since they default to 1 ns. The logic's time
 precision is 10 ps. Each logic output that reaches the transistors (SETTLE,
-MODE_A) passes through a kit buffer.
+MODE_A, HOLD) passes through a kit buffer.
 
 Model
 -----
