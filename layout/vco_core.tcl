@@ -12,6 +12,8 @@ set nmos_w 6.5
 set nmos_l 0.5
 set pmos_w 13.0
 set pmos_l 0.5
+set hold_w 2.0
+set hold_l 0.5
 set stage_fingers 2
 set stages 21
 
@@ -195,6 +197,7 @@ set rsil_x0 [expr {-$rsil_l / 2.0}]
 set rsil_x1 [expr {$rsil_l / 2.0}]
 set source_x [expr {$rsil_x0 - 1.5}]
 set vss_x [expr {$rsil_x0 - 2.7}]
+set hold_x [expr {$vss_x - 0.8}]
 rect metal2 $array_left [expr {$track_vdda - $track / 2}] [expr {$dn_x1 - 0.1}] [expr {$track_vdda + $track / 2}]
 rect metal2 $array_left [expr {$track_da - $track / 2}] [expr {$dn_x1 - 1.0}] [expr {$track_da + $track / 2}]
 rect metal2 $array_left [expr {$track_db - $track / 2}] [expr {$dn_x1 - 1.0}] [expr {$track_db + $track / 2}]
@@ -232,6 +235,7 @@ set u_ptap2 [expr {$u_ptap1 + 0.50}]
 set stage_w [row_width $pmos_l $stage_fingers]
 set ring_x0 [expr {-$stages * $stage_pitch / 2.0}]
 set ring_x1 [expr {-$ring_x0}]
+set hold_x0 [expr {$ring_x0 - ($stage_pitch - $stage_w) / 2.0 - [row_width $hold_l 1]}]
 set rsil_y [expr {$y0 + $dn_h + 0.5 + $rsil_gap + $rsil_w / 2.0}]
 set ring_y [expr {$rsil_y + $rsil_w / 2.0 + $ring_gap}]
 
@@ -266,9 +270,9 @@ foreach {ring sign vring source_track} [list P 1 VRP $track_sa N -1 VRN $track_s
     rect nsd [expr {$ring_x0 - 0.2}] [y $u_ntap1] [expr {$ring_x1 + 0.2}] [y $u_ntap2]
     rect metal1 [expr {$ring_x0 - 0.2}] [y $u_ntap1] [expr {$right_pad + 0.23}] [y $u_ntap2]
     rect nsc [expr {$ring_x0 - 0.05}] [y [expr {$u_ntap1 + 0.17}]] [expr {$ring_x1 + 0.05}] [y [expr {$u_ntap2 - 0.17}]]
-    rect psd [expr {$ring_x0 - 0.2}] [y $u_ptap1] [expr {$ring_x1 + 0.2}] [y $u_ptap2]
+    rect psd [expr {$hold_x0 - 0.2}] [y $u_ptap1] [expr {$ring_x1 + 0.2}] [y $u_ptap2]
     rect metal1 [expr {$vss_x - 0.2}] [y $u_ptap1] [expr {$ring_x1 + 0.2}] [y $u_ptap2]
-    rect psc [expr {$ring_x0 - 0.05}] [y [expr {$u_ptap1 + 0.17}]] [expr {$ring_x1 + 0.05}] [y [expr {$u_ptap2 - 0.17}]]
+    rect psc [expr {$hold_x0 - 0.05}] [y [expr {$u_ptap1 + 0.17}]] [expr {$ring_x1 + 0.05}] [y [expr {$u_ptap2 - 0.17}]]
     pin $vring metal1 [expr {$ring_x1 + 0.1}] [y [expr {($u_ntap1 + $u_ntap2) / 2.0}]]
     pin VSS metal1 [expr {$ring_x1 + 0.1}] [y [expr {($u_ptap1 + $u_ptap2) / 2.0}]]
     set rail [y [expr {($u_ptap1 + $u_ptap2) / 2.0}]]
@@ -312,6 +316,31 @@ foreach {ring sign vring source_track} [list P 1 VRP $track_sa N -1 VRN $track_s
         rect metal1 $from [y [expr {$u_pc - 0.13}]] [expr {$gc + 0.13}] [y [expr {$u_pc + 0.13}]]
     }
 
+    # hold device left of stage 0
+    set hold_y2 [expr {$u_n1 + $hold_w}]
+    mos_row ndiff ndc $hold_x0 [y $u_n1] [y $hold_y2] $hold_l 1
+    set gx [gate_x $hold_x0 $hold_l 0]
+    rect poly $gx [y $u_bar1] [expr {$gx + $hold_l}] [y [expr {$hold_y2 + $endcap}]]
+    set gc [expr {$gx + $hold_l / 2.0}]
+    rect pc [expr {$gc - 0.08}] [y [expr {$u_pc - 0.08}]] [expr {$gc + 0.08}] [y [expr {$u_pc + 0.08}]]
+
+    # gate out to HOLD
+    rect metal1 [expr {$hold_x + 0.6}] [y [expr {$u_pc - 0.13}]] [expr {$gc + 0.13}] [y [expr {$u_pc + 0.13}]]
+    via12 [expr {$hold_x + 0.6}] [y $u_pc]
+    rect metal2 $hold_x [y [expr {$u_pc - 0.2}]] [expr {$hold_x + 0.6}] [y [expr {$u_pc + 0.2}]]
+    via23 $hold_x [y $u_pc]
+
+    # source down to the rail
+    set xs [column_x $hold_x0 $hold_l 0]
+    rect metal1 [expr {$xs - $strap / 2}] [y [expr {$hold_y2 - 0.03}]] [expr {$xs + $strap / 2}] [y $u_ptap2]
+
+    # drain to tap 0 on Metal2
+    set xd [column_x $hold_x0 $hold_l 1]
+    set yd [y [expr {$u_n1 + $hold_w / 2.0}]]
+    via12_on_strap $xd $yd
+    via12_on_strap $drain(0) $yd
+    rect metal2 $xd [expr {$yd - $track / 2}] $drain(0) [expr {$yd + $track / 2}]
+
     # the last tap closes the ring on Metal2
     set first [expr {$ring_x0 + ($stage_pitch - $stage_w) / 2.0 - 0.6}]
     set last $drain([expr {$stages - 1}])
@@ -327,6 +356,10 @@ property MASKHINTS_EXTBLOCK $extblock
 
 # VSS of both rings joined on Metal3
 rect metal3 [expr {$vss_x - 0.2}] [y $u_ptap2] [expr {$vss_x + 0.2}] [expr {-[y $u_ptap2]}]
+
+# HOLD of both rings joined on Metal3
+rect metal3 [expr {$hold_x - 0.2}] [y $u_pc] [expr {$hold_x + 0.2}] [expr {-[y $u_pc]}]
+pin HOLD metal3 $hold_x 0
 
 select top cell
 drc on
