@@ -137,7 +137,7 @@ C {devices/ipin.sym} -300 310 0 0 {name=p23 lab=HOLD}
 T {HOLD high pulls tap 0 low, so the other taps settle to one pattern; when it falls, one edge leaves tap 0} -400 420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 500 0 0 {name=MH l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.74p ad=0.74p ps=4.74u pd=4.74u}
 T {2/0.5 um holds tap 0 under 0.1 V against stage 0's PMOS at the HR supply, and adds about 2 fF to tap 0} -160 540 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} -220 500 0 0 {name=lh1 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} -180 470 0 0 {name=lh2 sig_type=std_logic lab=T0}
