@@ -1424,3 +1424,30 @@ equals the current it carries. A smaller gate trades that for flicker and for
 VGS, which the slow corner's 0.93 V tap ceiling does not allow. The row stays
 unmet after these three attempts, with the landed design's 61.9, 57.4 and
 59.5 dB.
+
+Ring start-up mode
+------------------
+
+A 21-stage inverter ring can run with three edges as well as with one, and
+nothing in the ring itself moves it out of such a mode. After a power-up from
+the supply ramp with the kit's mismatch, 2 of 10 samples at typ started one
+ring with three edges and kept them (powerup bench, extracted core, without a
+hold). Sample 2's ring N ran at 3.77 MHz and sample 9's ring P at 3.50 MHz,
+against 1.8 to 2.0 MHz for the rings with one edge. The decoder counts one
+edge a period, so such a ring gives wrong codes while VALID is high. Its
+supply rises with the bias over several microseconds, and a ring that starts
+on so low a supply takes its mode from its mismatch. Which samples fail
+depends on the tap loads. With the schematic core, sample 1 failed instead.
+The system bench powers up without mismatch, and the other whole-circuit
+benches start with tap 0 set by an initial condition, so none of them met the
+case.
+
+Each ring now has a 2/0.5 um NMOS from tap 0 to VSS, driven by HOLD from the
+logic. HOLD is high during reset and for the first 12 clocks of every settle
+count. While it is high the other taps settle into one static pattern, and
+one edge leaves tap 0 when it falls. It falls 4 clocks before SETTLE, so each
+ring supply moves from its held level while the gates are still shorted to
+the bias. With the hold every sample at typ, slow and fast starts both rings
+with one edge (powerup bench, 10 samples at each corner, extracted core), at
+1.76 to 1.99, 2.12 to 2.49 and 1.94 to 2.17 MHz one to four microseconds after
+SETTLE falls.

@@ -954,3 +954,47 @@ channels through VCASC, the bypass's off-leakage, the order of the lines at
 power-up, the agree bench's droop with the longer LP hold, and the cascode
 line's power. It also noted that the LP row is met because the band starts at
 20 Hz, as the locked rows state.
+
+Review of the ring hold
+-----------------------
+
+The plan was changed for a hold device on tap 0 of each ring and the logic's
+HOLD, which is high during reset and for the first 12 clocks of every settle
+count. One fresh reader, given the specification and the changed plan only,
+worked cases through it by hand. L1 is the fault that the change answers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - L1
+     - With mismatch a ring powered up from the ramp kept three edges (2 of
+       10 samples at typ).
+     - major
+     - An NMOS holds tap 0 low while HOLD is high.
+     - powerup bench, every corner
+     - closed.
+   * - L2
+     - VDDA comes up 20 us after VDDD and RST_N are released, so HOLD falls
+       before the ring supply has risen and the rings start unheld.
+     - medium
+     - The datasheet asks that RST_N stay low until VDDA and VDDD are both
+       within their range. The benches release RST_N at the end of the ramp,
+       the earliest time allowed.
+     - powerup bench, system bench
+     - closed by the operating condition. A VDDA that rises later than RST_N
+       is outside it and was not run.
+   * - L3
+     - While tap 0 is held low, tap 20 is low too, so shifter 20 sees both
+       inputs low and its node is left floating.
+     - minor
+     - None. VALID is low while HOLD is high, and the first rising edge of
+       tap 0 after HOLD falls drives the node again, 8 clocks before VALID.
+     - system bench, function rows after the power-up
+     - SHIFTER20_STATUS
