@@ -10,10 +10,15 @@ LOGIC_COSIM_RTL := $(LOGIC_RTL) rtl/vcoadc_logic_cosim.sv
 LOGIC_BUILD := build/logic
 
 # A short settle count lets the smoke run reach VALID within a few microseconds.
-LOGIC_SHORT_SETTLE := -Pvcoadc_logic_cosim.SETTLE_HR_CLOCKS=8 -Pvcoadc_logic_cosim.SETTLE_LP_CLOCKS=4
+# The rings run one clock before SETTLE falls, so that HOLD stays high from
+# reset through the restart of the count in HR, as in the full build.
+LOGIC_SHORT_SETTLE := -Pvcoadc_logic_cosim.SETTLE_HR_CLOCKS=8 -Pvcoadc_logic_cosim.SETTLE_LP_CLOCKS=4 \
+                      -Pvcoadc_logic_cosim.RUN_CLOCKS=1
 
-# The settled-start HR bench releases SETTLE after two clocks.
-LOGIC_SETTLED := -Pvcoadc_logic_cosim.SETTLE_HR_CLOCKS=2 -Pvcoadc_logic_cosim.SETTLE_LP_CLOCKS=2
+# The settled-start benches release SETTLE after two clocks, and HOLD one
+# clock before it.
+LOGIC_SETTLED := -Pvcoadc_logic_cosim.SETTLE_HR_CLOCKS=2 -Pvcoadc_logic_cosim.SETTLE_LP_CLOCKS=2 \
+                 -Pvcoadc_logic_cosim.RUN_CLOCKS=1
 
 .PHONY: logic logic-bench logic-smoke logic-test
 

@@ -6,19 +6,21 @@
 module vcoadc_logic #(
     parameter int SETTLE_HR_CLOCKS = 16,
     parameter int SETTLE_LP_CLOCKS = 16,
-    parameter int VALID_DELAY_CLOCKS = 4
+    parameter int VALID_DELAY_CLOCKS = 4,
+    parameter int RUN_CLOCKS = 4
 ) (
     input  logic [44:0] din,
-    output logic [11:0] dout
+    output logic [12:0] dout
 );
 
-  logic rst_n, mode_a, settle, valid;
+  logic rst_n, mode_a, settle, hold, valid;
   logic [8:0] code;
 
   vcoadc_ctrl #(
       .SETTLE_HR_CLOCKS(SETTLE_HR_CLOCKS),
       .SETTLE_LP_CLOCKS(SETTLE_LP_CLOCKS),
-      .VALID_DELAY_CLOCKS(VALID_DELAY_CLOCKS)
+      .VALID_DELAY_CLOCKS(VALID_DELAY_CLOCKS),
+      .RUN_CLOCKS(RUN_CLOCKS)
   ) u_ctrl (
       .clk(din[42]),
       .rst_in_n(din[44]),
@@ -26,6 +28,7 @@ module vcoadc_logic #(
       .rst_n(rst_n),
       .mode_a(mode_a),
       .settle(settle),
+      .hold(hold),
       .valid(valid)
   );
 
@@ -37,6 +40,6 @@ module vcoadc_logic #(
       .code(code)
   );
 
-  assign dout = {mode_a, settle, valid, code};
+  assign dout = {hold, mode_a, settle, valid, code};
 
 endmodule

@@ -9,11 +9,12 @@
 module vcoadc_logic_cosim #(
     parameter int SETTLE_HR_CLOCKS = 16,
     parameter int SETTLE_LP_CLOCKS = 16,
-    parameter int VALID_DELAY_CLOCKS = 4
+    parameter int VALID_DELAY_CLOCKS = 4,
+    parameter int RUN_CLOCKS = 4
 ) (
     input  logic [44:32] din_high,
     input  logic [31:0]  din_low,
-    output logic [11:0]  dout
+    output logic [12:0]  dout
 );
 
   logic [44:0] din, din_bridged;
@@ -30,7 +31,8 @@ module vcoadc_logic_cosim #(
   vcoadc_logic #(
       .SETTLE_HR_CLOCKS(SETTLE_HR_CLOCKS),
       .SETTLE_LP_CLOCKS(SETTLE_LP_CLOCKS),
-      .VALID_DELAY_CLOCKS(VALID_DELAY_CLOCKS)
+      .VALID_DELAY_CLOCKS(VALID_DELAY_CLOCKS),
+      .RUN_CLOCKS(RUN_CLOCKS)
   ) u_logic (
       .din(din),
       .dout(dout)

@@ -29,6 +29,8 @@ def test_cosim_smoke():
     assert run.returncode == 0, run.stdout + run.stderr
     mode_clocks, settle_clocks, valid_clocks = figure(run.stdout, "smoke_clocks")
     assert abs(mode_clocks - 5) < 0.5 and abs(settle_clocks - 13) < 0.5 and abs(valid_clocks - 17) < 0.5
+    [hold_clocks] = figure(run.stdout, "smoke_hold_clocks")
+    assert abs(hold_clocks - 12) < 0.5
     assert figure(run.stdout, "smoke_taps_passed") == [42]
     assert figure(run.stdout, "smoke_walk_errors") == [0]
     assert figure(run.stdout, "smoke_control_errors") == [0]

@@ -1,5 +1,6 @@
 Converter logic through its glue and d_cosim, walking-one smoke run
-* Run from build/logic after 'make logic', on the short-settle build (8 HR and 4 LP clocks)
+* Run from build/logic after 'make logic', on the short-settle build (8 HR and 4 LP clocks,
+* HOLD falling one clock before SETTLE)
 
 .param vddd = 1.2
 .param period = 195.3125n
@@ -78,14 +79,15 @@ xlogic
 
 .control
 set num_threads=1
-save mode_a settle valid c0 c1 c2 c3 c4 c5 c6 c7 c8
+save mode_a settle hold valid c0 c1 c2 c3 c4 c5 c6 c7 c8
 tran 48.828125n 80.078125u
 
 * Outputs a quarter period after each clock edge. The edge times below
 * are read on the same grid, to a quarter period.
-linearize mode_a settle valid c0 c1 c2 c3 c4 c5 c6 c7 c8
+linearize mode_a settle hold valid c0 c1 c2 c3 c4 c5 c6 c7 c8
 meas tran mode_a_rise when v(mode_a)=0.6 rise=1
 meas tran settle_fall when v(settle)=0.6 fall=1
+meas tran hold_fall when v(hold)=0.6 fall=1
 meas tran valid_rise when v(valid)=0.6 rise=1
 let code = (c0 gt 0.6) + 2*(c1 gt 0.6) + 4*(c2 gt 0.6) + 8*(c3 gt 0.6) + 16*(c4 gt 0.6) + 32*(c5 gt 0.6) + 64*(c6 gt 0.6) + 128*(c7 gt 0.6) - 256*(c8 gt 0.6)
 
@@ -124,10 +126,12 @@ let n = 0
 while n < 409
   let want_mode = ((n ge 7) & (n le 370)) | ((n ge 377) & (n le 397))
   let want_settle = (n le 14) | ((n ge 371) & (n le 384)) | ((n ge 398) & (n le 401))
+  let want_hold = (n le 13) | ((n ge 371) & (n le 383)) | ((n ge 398) & (n le 400))
   let want_valid = ((n ge 19) & (n le 370)) | ((n ge 389) & (n le 397)) | (n ge 406)
   let want_code = -11 * (n eq 377) - 168 * (n eq 405)
   let i = 4*n + 1
   let fine = ((mode_a[i] gt 0.6) eq want_mode) & ((settle[i] gt 0.6) eq want_settle) & ((valid[i] gt 0.6) eq want_valid)
+  let fine = fine & ((hold[i] gt 0.6) eq want_hold)
   if (n lt 27) | (n gt 366)
     let fine = fine & (code[i] eq want_code)
   end
@@ -139,15 +143,18 @@ end
 
 * Clocks counted from the first edge after release: 2 of reset synchroniser
 * and 3 of mode synchroniser to MODE_A, 8 more to SETTLE falling, 4 to VALID.
+* HOLD falls one clock before SETTLE.
 * A failed measure leaves its vector undefined, so no pass line is printed.
 let period = 195.3125e-9
 let first_edge = 3*period
 let mode_clocks = (mode_a_rise - first_edge) / period + 1
 let settle_clocks = (settle_fall - first_edge) / period + 1
 let valid_clocks = (valid_rise - first_edge) / period + 1
+let hold_clocks = (hold_fall - first_edge) / period + 1
 let pass = (abs(mode_clocks - 5) lt 0.5) & (abs(settle_clocks - 13) lt 0.5) & (abs(valid_clocks - 17) lt 0.5)
-let pass = pass & (walk_errors eq 0) & (taps_passed eq 42) & (control_errors eq 0)
+let pass = pass & (abs(hold_clocks - 12) lt 0.5) & (walk_errors eq 0) & (taps_passed eq 42) & (control_errors eq 0)
 echo smoke_clocks = $&mode_clocks $&settle_clocks $&valid_clocks
+echo smoke_hold_clocks = $&hold_clocks
 echo smoke_taps_passed = $&taps_passed
 echo smoke_walk_errors = $&walk_errors
 echo smoke_control_errors = $&control_errors

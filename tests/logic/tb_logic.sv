@@ -15,6 +15,7 @@ module tb_logic;
   localparam int HR_SETTLE = 16;
   localparam int LP_SETTLE = 16;
   localparam int VALID_DELAY = 4;
+  localparam int RUN_CLOCKS = 4;
   localparam int PIPELINE = 2;
   localparam int FIRST_CODE = 5;
   localparam int SLOTS = 8;
@@ -27,7 +28,7 @@ module tb_logic;
   logic mode = 1'b0;
   logic rst_n = 1'b0;
   logic [20:0] sp = '0, sn = '0;
-  wire [11:0] dout;
+  wire [12:0] dout;
   real clock_period = LP_PERIOD;
 
   vcoadc_logic dut (
@@ -39,6 +40,7 @@ module tb_logic;
   wire valid = dout[9];
   wire settle = dout[10];
   wire mode_a = dout[11];
+  wire hold = dout[12];
 
   // The half period is read at each edge, so a mode change made just after a
   // falling edge takes effect from the next rising edge.
@@ -345,31 +347,42 @@ module tb_logic;
   // Sequencing checks
 
   task automatic expect_outputs(input int clock, input bit mode_expected, input bit settle_expected,
-                                input bit valid_expected);
-    if (mode_a !== mode_expected || settle !== settle_expected || valid !== valid_expected)
-      fail($sformatf("clock %0d: MODE_A %b SETTLE %b VALID %b, expected %b %b %b", clock,
-                     mode_a, settle, valid, mode_expected, settle_expected, valid_expected));
+                                input bit hold_expected, input bit valid_expected);
+    if (mode_a !== mode_expected || settle !== settle_expected || hold !== hold_expected
+        || valid !== valid_expected)
+      fail($sformatf("clock %0d: MODE_A %b SETTLE %b HOLD %b VALID %b, expected %b %b %b %b", clock,
+                     mode_a, settle, hold, valid, mode_expected, settle_expected, hold_expected,
+                     valid_expected));
   endtask
 
-  // Follow SETTLE and VALID to VALID, where the settle count restarts at
-  // clock 'restart', counted from the first clock after the trigger.
+  // Follow SETTLE, HOLD and VALID to VALID, where the settle count restarts
+  // at clock 'restart', counted from the first clock after the trigger.
   task automatic follow_settle(input int restart, input int settle_clocks, input bit old_mode,
-                               input bit new_mode, input bit settle_before, input bit valid_before);
+                               input bit new_mode, input bit settle_before, input bit hold_before,
+                               input bit valid_before);
     int last;
     last = restart + settle_clocks + VALID_DELAY + 2;
     for (int clock = 1; clock <= last; clock++) begin
       @(posedge clk);
       #3;
       if (clock < restart)
-        expect_outputs(clock, old_mode, settle_before, valid_before);
+        expect_outputs(clock, old_mode, settle_before, hold_before, valid_before);
+      else if (clock < restart + settle_clocks - RUN_CLOCKS)
+        expect_outputs(clock, new_mode, 1'b1, 1'b1, 1'b0);
       else if (clock < restart + settle_clocks)
-        expect_outputs(clock, new_mode, 1'b1, 1'b0);
+        expect_outputs(clock, new_mode, 1'b1, 1'b0, 1'b0);
       else if (clock < restart + settle_clocks + VALID_DELAY)
-        expect_outputs(clock, new_mode, 1'b0, 1'b0);
+        expect_outputs(clock, new_mode, 1'b0, 1'b0, 1'b0);
       else
-        expect_outputs(clock, new_mode, 1'b0, 1'b1);
+        expect_outputs(clock, new_mode, 1'b0, 1'b0, 1'b1);
     end
   endtask
+
+  // HOLD rises with SETTLE and falls before it, so it is never high alone
+  always @(posedge clk) begin
+    #3;
+    if (hold !== 1'b0 && settle !== 1'b1) fail($sformatf("HOLD %b with SETTLE %b", hold, settle));
+  end
 
   task automatic set_mode(input bit hr);
     @(negedge clk);
@@ -388,9 +401,9 @@ module tb_logic;
     rst_n = 1'b1;
     check_from = edges + 1 + FIRST_CODE;
     if (mode)
-      follow_settle(5, HR_SETTLE, 1'b0, 1'b1, 1'b1, 1'b0);
+      follow_settle(5, HR_SETTLE, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0);
     else
-      follow_settle(2, LP_SETTLE, 1'b0, 1'b0, 1'b1, 1'b0);
+      follow_settle(2, LP_SETTLE, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0);
   endtask
 
   task automatic reset_pulse(input int clocks);
@@ -399,13 +412,13 @@ module tb_logic;
     rst_n = 1'b0;
     check_from = 1 << 30;
     #0.1;
-    if (settle !== 1'b1 || valid !== 1'b0 || mode_a !== 1'b0 || code !== 8'sd0)
-      fail($sformatf("reset not applied at once: MODE_A %b SETTLE %b VALID %b CODE %0d",
-                     mode_a, settle, valid, code));
+    if (settle !== 1'b1 || hold !== 1'b1 || valid !== 1'b0 || mode_a !== 1'b0 || code !== 8'sd0)
+      fail($sformatf("reset not applied at once: MODE_A %b SETTLE %b HOLD %b VALID %b CODE %0d",
+                     mode_a, settle, hold, valid, code));
     repeat (clocks) begin
       @(posedge clk);
       #3;
-      expect_outputs(0, 1'b0, 1'b1, 1'b0);
+      expect_outputs(0, 1'b0, 1'b1, 1'b1, 1'b0);
     end
     release_reset();
   endtask
@@ -414,7 +427,7 @@ module tb_logic;
     bit old_mode;
     old_mode = mode;
     set_mode(hr);
-    follow_settle(3, hr ? HR_SETTLE : LP_SETTLE, old_mode, hr, 1'b0, 1'b1);
+    follow_settle(3, hr ? HR_SETTLE : LP_SETTLE, old_mode, hr, 1'b0, 1'b0, 1'b1);
   endtask
 
   task automatic run(input int clocks);

@@ -5,7 +5,7 @@
 module tb_reset;
 
   logic [44:0] din;
-  wire [11:0] dout;
+  wire [12:0] dout;
   int unknown = 0;
   int seed = 90210;
 
@@ -23,7 +23,7 @@ module tb_reset;
   endfunction
 
   task automatic count_unknown();
-    for (int bit_index = 0; bit_index < 12; bit_index++)
+    for (int bit_index = 0; bit_index < 13; bit_index++)
       if (dout[bit_index] !== 1'b0 && dout[bit_index] !== 1'b1) unknown++;
   endtask
 
