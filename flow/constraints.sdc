@@ -38,7 +38,7 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.005 [all_outputs]
 
 # Outputs pass kit buffers in the analog top to a reader on the next CLK edge
-set outputs [get_ports {code[*] valid settle mode_a}]
+set outputs [get_ports {code[*] valid settle mode_a hold}]
 set_output_delay -clock clk -max 20.0 $outputs
 set_output_delay -clock clk -min 0.0 $outputs
 

@@ -16,7 +16,8 @@ module vcoadc_logic_block (
     output logic [8:0]  code,
     output logic        valid,
     output logic        settle,
-    output logic        mode_a
+    output logic        mode_a,
+    output logic        hold
 );
 
   logic rst_sync_n;
@@ -28,6 +29,7 @@ module vcoadc_logic_block (
       .rst_n(rst_sync_n),
       .mode_a(mode_a),
       .settle(settle),
+      .hold(hold),
       .valid(valid)
   );
 
