@@ -65,3 +65,11 @@ crossings: all
 	  --corner fast_wcs --out build/crossings/fast_wcs
 	-signoff sim benches/crossings/vco_core.toml core_rest --corner slow_bcs --out build/crossings/core_slow_bcs
 	-signoff sim benches/crossings/vco_core.toml core_rest --corner fast_wcs --out build/crossings/core_fast_wcs
+	-signoff sim $(CONFIG) powerup -j 3 --samples 10 --corner slow \
+	  --at vdd=1.32 --at vddd=1.32 --out build/crossings/powerup_slow_high_supply
+	-signoff sim $(CONFIG) powerup -j 3 --samples 10 --corner fast \
+	  --at vdd=1.08 --at vddd=1.08 --out build/crossings/powerup_fast_low_supply
+	-signoff sim benches/crossings/vcoadc.toml powerup -j 3 --samples 10 --corner slow_bcs \
+	  --out build/crossings/powerup_slow_bcs
+	-signoff sim benches/crossings/vcoadc.toml powerup -j 3 --samples 10 --corner fast_wcs \
+	  --out build/crossings/powerup_fast_wcs

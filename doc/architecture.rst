@@ -100,7 +100,7 @@ INP, INN       analog    backplates, DC set by the converter
 IREF           analog    0.5 uA reference current sourced from VDDA (a PMOS mirror output)
 MODE           digital   1 selects HR, asynchronous
 CLK            digital   5.12 MHz in HR, 1.28 MHz in LP
-RST_N          digital   asynchronous reset
+RST_N          digital   asynchronous reset, low until VDDA and VDDD are within range
 CODE[8:0]      digital   signed code, -168 to 167 LSB, meaningful while VALID is high
 VALID          digital   low during reset and settling
 PH_P, PH_N     digital   ring tap 0 at VDDD levels, for the feature extractor
@@ -290,22 +290,23 @@ HR ladder is on only in HR, where its 3 to 10 uA are cheap, and its source
 resistance of 29 to 50 kOhm settles the gates within 1 mV in about 1.2 us at
 the slow corner.
 SETTLE releases both gates on the same edge, so its charge injection is common
-mode.
+mode. A DC input is applied only after VALID rises, because the microphone's
+capacitance blocks DC.
 
 A 21-stage ring can also run with three or five edges, and nothing in the ring
-itself makes it leave such a mode. With device mismatch a ring whose supply
-rises slowly with the bias can start in one and keep it (2 of 10 mismatch
-samples at typical, powerup bench without the hold), and the decoder, which
-counts one edge a period, then gives wrong codes with VALID high. So HOLD pulls
-tap 0 of each ring low during reset and for the first 12 clocks of every
-settle count. The other taps then settle into one static pattern while the
-ring supply rises, and exactly one edge leaves tap 0 when HOLD falls. HOLD
+itself makes it leave such a mode. With mismatch, a ring that starts on a
+supply rising slowly with the bias can take one, while the decoder counts one
+edge a period. So HOLD pulls tap 0 of each ring low during reset and for the
+first 12 clocks of every settle count. The other taps then settle into one
+static pattern while the ring supply rises, and exactly one edge leaves tap 0
+when HOLD falls. RST_N must therefore stay low until VDDA and VDDD are both
+within range. HOLD
 falls 4 clocks before SETTLE (3.1 us in LP, 0.78 us in HR), so each ring
 supply moves from its held level to its running level while the gates are
 still shorted to the bias, and the source step does not reach a released gate.
-While HOLD is high, stage 0's PMOS conducts into the hold device, about as
-much current as the running ring draws. A DC input is applied only after VALID rises, because the microphone's
-capacitance blocks DC.
+While HOLD is high, stage 0's PMOS conducts into the hold device. In LP at
+typical the ring supply then sits within 2 mV of its running level (system
+bench at typical, rerun with the ring supply saved, extracted core).
 
 Logic
 -----
@@ -375,9 +376,12 @@ about double the time points in LP, because ngspice tightens trtol to 1 in any
 deck with an XSPICE device. The control variable xtrtol sets it back to 3 in
 every LP-only whole-circuit run (system and the whole-circuit agree deck),
 where that moves the ring frequency by less than 0.1%. In HR it moves the
-ring by 0.5%, so system_hr and modechange keep trtol 1. Every whole-circuit bench starts from the supply
-ramp or from an operating point with tap 0 of each ring held low, so rings and
-shifters start decided, and every bench uses gear integration at reltol 1e-3.
+ring by 0.5%, so system_hr and modechange keep trtol 1. Every bench but one
+starts from the supply ramp with the logic's HOLD, or from an operating point
+with tap 0 of each ring held low, so the rings start with one edge. The
+powerup bench starts the analog transistors from the ramp with no initial
+condition and 10 mismatch samples at each corner, about a minute a sample.
+Every bench uses gear integration at reltol 1e-3.
 Where the gates settle through the pseudo-resistors, the rest bench takes
 their level from a shadow channel and holds them there through the operating
 point.
@@ -417,6 +421,8 @@ system       whole circuit from the supply ramp, LP       startup_us, lp_step_ls
 system_hr    whole circuit, HR, settled start             hr_step_lsb, hr_glitches       typical
 modechange   whole circuit, LP to HR                      settle_us, settle_glitches     all
 mismatch     bias and core, 30 seeded samples             offsets, gain mismatch         typical
+powerup      analog transistors from the supply ramp, LP, lp_edges                       all
+             10 seeded samples
 shifter      one ring with a shifter on every tap         hr_skew_ns, lp_toggles         all
 settle       LP to HR change, both gates                  settle_error_mv                all
 model        command: tuning curves of ring P on the      hr_peak_sndr_db, lp_sndr_db,   all

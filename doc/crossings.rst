@@ -14,7 +14,9 @@ the extracted layout of the core with schematic bias cells; every other
 figure comes from the schematic. All runs are those of `make crossings` on
 the cells with the LP drain cascode, the set-current gate hold (0.3/240 um HR
 hold, 0.15/100 um LP hold) and the LP replica on MOS stacks, before the
-sign-off run of the same revision.
+sign-off run of the same revision. The powerup rows were run on the cells
+with the ring hold, with the extracted core and 10 mismatch samples at each
+crossing, and the other rows before the hold was added.
 
 ============================= =========== =========== =========== =========== ==========
 figure (bench)                ss -40 C    ss -40 C    ff 85 C     ff 85 C     row
@@ -41,6 +43,9 @@ HR to LP (settle)
 shifter skew, HR (shifter)    +0.44 ns    +0.43 ns    -0.25 ns    -0.31 ns    met
 shifter follows LP tap        1           1           1           1           met
 (shifter)
+edges in each ring after      1           1           1           1           met
+power-up, 10 samples
+(powerup)
 ============================= =========== =========== =========== =========== ==========
 
 The HR tap's ceiling of 0.93 V holds at 1.08 V, where it is VDDA less the IREF

@@ -46,6 +46,7 @@ IREF                       0.5 uA, from a PMOS mirror on VDDA
 microphone                 1.5 pF source capacitance a backplate, 0.3 pF of
                            pad capacitance at each input
 CLK                        5.12 MHz (HR) or 1.28 MHz (LP), 0.5 ns edges
+RST_N at power-up          low until VDDA and VDDD are both within range
 ========================== ==================================================
 
 The corners simulated are typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C,
@@ -85,7 +86,12 @@ Timing
 
 SETTLE is internal. It is high during reset, then for 16 clocks after reset
 release, and again for 16 clocks of the new mode after every change of MODE.
-VALID rises 4 clocks after SETTLE falls. A change of MODE takes effect three
+VALID rises 4 clocks after SETTLE falls. HOLD, also internal, rises with
+SETTLE and falls 4 clocks before it. While HOLD is high, tap 0 of each ring is
+held low and the rings stand still, so PH_P and PH_N stay low. When HOLD
+falls each ring starts with exactly one edge. RST_N must stay low until both
+supplies are within range, because a ring that starts on a supply still
+rising can run with three edges. A change of MODE takes effect three
 clocks after MODE changes, when VALID falls. The clock must keep its old rate
 until VALID has fallen, because the two codes before that are still marked
 valid and would otherwise straddle the change of rate. The code registered on

@@ -997,4 +997,7 @@ worked cases through it by hand. L1 is the fault that the change answers.
      - None. VALID is low while HOLD is high, and the first rising edge of
        tap 0 after HOLD falls drives the node again, 8 clocks before VALID.
      - system bench, function rows after the power-up
-     - SHIFTER20_STATUS
+     - closed at typ. In a rerun of the system bench at typ with the
+       shifter's nodes saved, the node drifts from 0.71 to 1.04 V during the
+       hold, the output stays low, and VDDD draws 2.9 uA against 11 uA
+       running. Slow and fast were not run.

@@ -23,7 +23,7 @@ extractor. The supply range is 1.08 to 1.32 V and the temperature range -40 to
        |               |                                                |    period counters, decode,
  INN --+-- pseudores --+-- follower(N) --rsil-- ring(N) --21 lvlshift --+    mod-336 difference
                                                                              -> CODE[8:0], VALID
- CLK --> kit buffer --> logic          ctrl --> MODE_A, SETTLE --> kit buffers
+ CLK --> kit buffer --> logic          ctrl --> MODE_A, SETTLE, HOLD --> kit buffers
 ```
 
 The design is described in the Architecture document, its review in Design
