@@ -48,9 +48,9 @@ TERMS = {
 GAIN = 0.5
 
 
-def raw_text(vectors, points=1):
+def raw_text(vectors, points=1, devices=DEVICES):
     names = ["frequency", "gain", "inoise_spectrum"] + list(vectors) + ["onoise_spectrum"]
-    total = math.sqrt(sum(value ** 2 for name, value in vectors.items() if name in DEVICES))
+    total = math.sqrt(sum(value ** 2 for name, value in vectors.items() if name in devices))
     values = [1e3, GAIN, total / GAIN] + list(vectors.values()) + [total]
     lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
@@ -89,6 +89,16 @@ def test_known_answer(tmp_path):
     assert result["hr_noise_gain"] == pytest.approx(GAIN)
     # a factor of 2 in the gain or a ring counted in would show
     assert referred(every - ring) == pytest.approx(537.78, rel=1e-3)
+
+
+def test_hold_device_counts_with_the_ring(tmp_path):
+    core = CORE.replace("Cw0 GN GP", "X6 TN0 HOLD VSS VSS sg13_lv_nmos w=2u l=0.5u\nCw0 GN GP")
+    hold = {"onoise_n.xcore.x6.nsg13_lv_nmos": 6e-7}
+    raw = raw_text({**DEVICES, **hold, **TERMS}, devices={**DEVICES, **hold})
+    with_hold = run(tmp_path, core=core, raw=raw)
+    without = run(tmp_path)
+    assert with_hold["hr_noise_1k_nv"] == pytest.approx(without["hr_noise_1k_nv"], rel=1e-9)
+    assert with_hold["hr_noise_ring_held_nv"] == pytest.approx(referred(4e-7 ** 2 + 3e-7 ** 2 + 6e-7 ** 2), rel=1e-6)
 
 
 def test_sides_in_either_order(tmp_path):
@@ -140,6 +150,7 @@ def test_missing_files_fail(tmp_path):
     (CORE.replace("X5 xfn_s VRN VSS rsil", "X5 xfn_s VRX VSS rsil"), "rsil between"),
     (CORE.replace("X5 xfn_s VRN VSS rsil", "X5 xfn_s VRN VSS rppd"), "unexpected rppd"),
     (CORE.replace("X1 VRN TN0 TN1 VRN sg13_lv_pmos", "X1 VRN GP TN1 VRN sg13_lv_pmos"), "neither follower nor ring"),
+    (CORE.replace("Cw0 GN GP", "X6 net_b HOLD VSS VSS sg13_lv_nmos w=2u l=0.5u\nCw0 GN GP"), "neither follower nor ring"),
 ])
 def test_core_that_cannot_be_read_fails(tmp_path, core, message):
     with pytest.raises(noise.NoiseError, match=message):

@@ -124,6 +124,8 @@ def classify(elements):
                 groups[element] = "follower_p" if gate == "GP" else "follower_n"
             elif TAP.match(gate):
                 groups[element] = "ring"
+            elif gate == "HOLD" and "nmos" in model and TAP.match(nodes[0]):
+                groups[element] = "ring"
             else:
                 raise NoiseError(f"{element}: a {model} with its gate on {gate} is neither follower nor ring")
         elif model == "rsil" and len(nodes) == 3:
