@@ -11,21 +11,20 @@ through signoff sim with the corner's models and `--at vdd=... --at
 vddd=...`, the second pair through the corners slow_bcs and fast_wcs that
 benches/crossings/ adds to each configuration. The core_rest figure comes from
 the extracted layout of the core with schematic bias cells; every other
-figure comes from the schematic. All runs are those of `make crossings` on
-the cells with the LP drain cascode, the set-current gate hold (0.3/240 um HR
-hold, 0.15/100 um LP hold) and the LP replica on MOS stacks, before the
-sign-off run of the same revision. The powerup rows were run on the cells
-with the ring hold, with the extracted core and 10 mismatch samples at each
-crossing, and the other rows before the hold was added.
+figure comes from the schematic, and the powerup row from the extracted core
+with 10 mismatch samples at each crossing. All runs are those of `make
+crossings` on the cells with the ring hold on tap 0, the LP drain cascode,
+the set-current gate hold (0.3/240 um HR hold, 0.15/100 um LP hold) and the
+LP replica on MOS stacks, before the sign-off run of the same revision.
 
 ============================= =========== =========== =========== =========== ==========
 figure (bench)                ss -40 C    ss -40 C    ff 85 C     ff 85 C     row
                               1.32 V      1.32 V      1.08 V      1.08 V
                               wcs         bcs         bcs         wcs
 ============================= =========== =========== =========== =========== ==========
-LP rest, each ring (rest)     2.39 MHz    2.46 MHz    2.63 MHz    2.56 MHz    met
-LP rest after SETTLE (rest)   2.41 MHz    2.48 MHz    2.10 MHz    2.04 MHz    met
-LP rest, core (core_rest)     2.41 MHz    2.48 MHz    2.10 MHz    2.04 MHz    met
+LP rest, each ring (rest)     2.38 MHz    2.45 MHz    2.62 MHz    2.55 MHz    met
+LP rest after SETTLE (rest)   2.40 MHz    2.47 MHz    2.09 MHz    2.03 MHz    met
+LP rest, core (core_rest)     2.40 MHz    2.47 MHz    2.09 MHz    2.03 MHz    met
 LP rest, one channel (bias)   2.04 MHz    2.05 MHz    2.11 MHz    2.10 MHz    no row
 HR noise at 1 kHz (noise)     330 nV/rtHz 330 nV/rtHz 427 nV/rtHz 426 nV/rtHz missed
 HR bias tap (bias)            1.065 V     1.069 V     0.682 V     0.672 V     see below

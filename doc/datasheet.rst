@@ -133,7 +133,7 @@ and 16.0 Hz with the extracted core (model bench), against 20 Hz.
 Just after SETTLE falls the LP rings run at 1.91, 2.33 and 2.12 MHz at typ,
 slow and fast (rest bench). The gate holds then move the gates by their
 drops, over some tens of milliseconds, to 1.98, 2.30 and 2.87 MHz. At the
-crossings of the ranges the released rings run at 2.04 to 2.48 MHz (Crossing
+crossings of the ranges the released rings run at 2.03 to 2.47 MHz (Crossing
 runs document). After power-up the LP bias reaches its level before SETTLE first
 falls, so the gates are released at the bias level at every corner (Design
 notes, LP start-up at the slow corner).
