@@ -32,7 +32,8 @@ Block diagram
    INN --+-- pseudores --+-- follower(N) --rsil-- ring(N) --21 lvlshift --+    counters on PH, decode,
                                                                                mod-336 first difference,
    CLK (5.12 / 1.28 MHz) -> kit buffer -> vcoadc_f2d, vcoadc_ctrl             channel difference
-   vcoadc_ctrl -> MODE_A, SETTLE -> kit buffers -> biasgen, pseudores         -> CODE[8:0], VALID
+   vcoadc_ctrl -> MODE_A, SETTLE, HOLD -> kit buffers -> biasgen, pseudores,  -> CODE[8:0], VALID
+                                                         ring hold devices
 
 Blocks
 ------
@@ -44,7 +45,8 @@ Each file holds one block.
 block        kind        contents
 ============ =========== =========================================================================
 vco_stage    xschem      ring inverter, NMOS 6.5/0.5 um and PMOS 13/0.5 um (about 10 um2 of gate)
-ring         xschem      21 vco_stage, supply pin VRING, taps T0 to T20
+ring         xschem      21 vco_stage, supply pin VRING, taps T0 to T20, and a 2/0.5 um NMOS
+                         that holds tap 0 low while HOLD is high
 follower     xschem      NMOS 30/0.5 um, body tied to source, rsil of about 1 kOhm to VRING
 cascode      xschem      a copy of the follower's NMOS as its drain cascode in LP, gate on VCASC
                          and body on its source, and a 10/0.5 um PMOS bypass that BYPASS_B
@@ -68,7 +70,7 @@ vcoadc       SPICE       biasgen, two pseudores, two cascodes, vco_core, 42 shif
 vcoadc_f2d   SV          period counters on PH_P and PH_N, sampling register and second
                          register on every shifted tap and counter bit, decode, mod-336 first
                          difference, channel difference
-vcoadc_ctrl  SV          reset and mode synchronisers, settle and valid sequencing
+vcoadc_ctrl  SV          reset and mode synchronisers, settle, ring hold and valid sequencing
 ============ =========== =========================================================================
 
 The sampling flip-flops and period counters are kit cells placed by the flow
@@ -98,7 +100,7 @@ INP, INN       analog    backplates, DC set by the converter
 IREF           analog    0.5 uA reference current sourced from VDDA (a PMOS mirror output)
 MODE           digital   1 selects HR, asynchronous
 CLK            digital   5.12 MHz in HR, 1.28 MHz in LP
-RST_N          digital   asynchronous reset
+RST_N          digital   asynchronous reset, low until VDDA and VDDD are within range
 CODE[8:0]      digital   signed code, -168 to 167 LSB, meaningful while VALID is high
 VALID          digital   low during reset and settling
 PH_P, PH_N     digital   ring tap 0 at VDDD levels, for the feature extractor
@@ -291,6 +293,21 @@ SETTLE releases both gates on the same edge, so its charge injection is common
 mode. A DC input is applied only after VALID rises, because the microphone's
 capacitance blocks DC.
 
+A 21-stage ring can also run with three or five edges, and nothing in the ring
+itself makes it leave such a mode. With mismatch, a ring that starts on a
+supply rising slowly with the bias can take one, while the decoder counts one
+edge a period. So HOLD pulls tap 0 of each ring low during reset and for the
+first 12 clocks of every settle count. The other taps then settle into one
+static pattern while the ring supply rises, and exactly one edge leaves tap 0
+when HOLD falls. RST_N must therefore stay low until VDDA and VDDD are both
+within range. HOLD
+falls 4 clocks before SETTLE (3.1 us in LP, 0.78 us in HR), so each ring
+supply moves from its held level to its running level while the gates are
+still shorted to the bias, and the source step does not reach a released gate.
+While HOLD is high, stage 0's PMOS conducts into the hold device. In LP at
+typical the ring supply then sits within 2 mV of its running level (system
+bench at typical, rerun with the ring supply saved, extracted core).
+
 Logic
 -----
 
@@ -302,7 +319,7 @@ into ports of at most 32 bits (high part first) because the Icarus link keeps
 each port in one 32-bit word, and one output vector. The bridges' delays are
 10 ps, well below a tap delay, since they default to 1 ns. The logic's time
 precision is 10 ps. Each logic output that reaches the transistors (SETTLE,
-MODE_A) passes through a kit buffer.
+MODE_A, HOLD) passes through a kit buffer.
 
 Model
 -----
@@ -359,9 +376,12 @@ about double the time points in LP, because ngspice tightens trtol to 1 in any
 deck with an XSPICE device. The control variable xtrtol sets it back to 3 in
 every LP-only whole-circuit run (system and the whole-circuit agree deck),
 where that moves the ring frequency by less than 0.1%. In HR it moves the
-ring by 0.5%, so system_hr and modechange keep trtol 1. Every whole-circuit bench starts from the supply
-ramp or from an operating point with tap 0 of each ring held low, so rings and
-shifters start decided, and every bench uses gear integration at reltol 1e-3.
+ring by 0.5%, so system_hr and modechange keep trtol 1. Every bench but one
+starts from the supply ramp with the logic's HOLD, or from an operating point
+with tap 0 of each ring held low, so the rings start with one edge. The
+powerup bench starts the analog transistors from the ramp with no initial
+condition and 10 mismatch samples at each corner, about a minute a sample.
+Every bench uses gear integration at reltol 1e-3.
 Where the gates settle through the pseudo-resistors, the rest bench takes
 their level from a shadow channel and holds them there through the operating
 point.
@@ -401,6 +421,8 @@ system       whole circuit from the supply ramp, LP       startup_us, lp_step_ls
 system_hr    whole circuit, HR, settled start             hr_step_lsb, hr_glitches       typical
 modechange   whole circuit, LP to HR                      settle_us, settle_glitches     all
 mismatch     bias and core, 30 seeded samples             offsets, gain mismatch         typical
+powerup      analog transistors from the supply ramp, LP, lp_edges                       all
+             10 seeded samples
 shifter      one ring with a shifter on every tap         hr_skew_ns, lp_toggles         all
 settle       LP to HR change, both gates                  settle_error_mv                all
 model        command: tuning curves of ring P on the      hr_peak_sndr_db, lp_sndr_db,   all
