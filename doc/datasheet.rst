@@ -120,23 +120,25 @@ times are in the README.
 
 Every row of the specification is met except the HR noise at 1 kHz (288
 nV/rtHz at typ against 60) and the HR peak SNDR from 20 Hz to 20 kHz (61.9,
-57.4 and 59.5 dB at typ, slow and fast against 66), which are out of reach in
+57.3 and 59.5 dB at typ, slow and fast against 66), which are out of reach in
 this architecture because the follower's gate tunnelling current and the gate
 holds' shot noise both flow into the microphone's 1.5 pF. The LP SNDR from
 20 Hz to 10 kHz is met (48.1, 47.8 and 46.0 dB against 44). The level
-shifters draw 7.27 uA from VDDD in LP at typ (power bench of the same CI run),
-so VDDA and the shifters together take 13.10 uW in LP, above the 10 uW that
+shifters draw 7.24 uA from VDDD in LP at typ (power bench of the same CI run),
+so VDDA and the shifters together take 13.06 uW in LP, above the 10 uW that
 the design aims at for the two together. The HR gate's high-pass corner at the
 fast corner is 21.4 Hz with the schematic follower (7.4 ms, follower bench)
 and 16.0 Hz with the extracted core (model bench), against 20 Hz.
 
-Just after SETTLE falls the LP rings run at 1.91, 2.33 and 2.12 MHz at typ,
+Just after SETTLE falls the LP rings run at 1.91, 2.32 and 2.11 MHz at typ,
 slow and fast (rest bench). The gate holds then move the gates by their
-drops, over some tens of milliseconds, to 1.98, 2.30 and 2.87 MHz. At the
+drops, over some tens of milliseconds, to 1.97, 2.30 and 2.86 MHz. At the
 crossings of the ranges the released rings run at 2.03 to 2.47 MHz (Crossing
 runs document). After power-up the LP bias reaches its level before SETTLE first
 falls, so the gates are released at the bias level at every corner (Design
-notes, LP start-up at the slow corner).
+notes, LP start-up at the slow corner). With the rings held until HOLD falls,
+each of 10 mismatch samples at each corner starts both rings with one edge
+after a power-up from the supply ramp (powerup bench).
 
 Model figures
 ~~~~~~~~~~~~~
@@ -146,7 +148,7 @@ estimated from one stage's .noise. The phase is sampled, quantised to 42
 states a period and differenced exactly as the logic does. Channel N carries
 the 3-sigma bounds that the mismatch rows hold (3% tuning gain, 6 LSB of rest
 offset in HR and 8 LSB in LP), so the model never assumes better matching than
-CI checks. The measured 3-sigma gain mismatch is -0.56 to +0.45% (mismatch
+CI checks. The measured 3-sigma gain mismatch is -0.49 to +0.47% (mismatch
 bench, typ, taps loaded by the shifter inputs). The tone is 1 kHz, and the HR
 sweep stops at the signal's half of the code window less the offset bound
 (-6.7 dBFS). The microphone reaches each gate through the first-order
@@ -160,7 +162,7 @@ run of this revision (README, Run times).
 ============================================== ======= ======= =======
 figure (model)                                 typ     slow    fast
 ============================================== ======= ======= =======
-HR peak SNDR, 20 Hz to 20 kHz, dB              61.9    57.4    59.5
+HR peak SNDR, 20 Hz to 20 kHz, dB              61.9    57.3    59.5
 amplitude at the peak, mV differential         111     86      123
 HR peak SNDR with the front end silent, dB     68.4    65.0    69.7
 HR front-end noise, 20 Hz to 20 kHz, uVrms     52.2    61.7    87.4
@@ -223,14 +225,15 @@ Layout
 
 The drawn core, vco_core, holds both followers as one common-centroid array,
 their rsil resistors, and both rings mirrored about the array's axis. It is
-drawn by a Magic Tcl script, passes DRC and LVS, and measures 4,217 um2, with
-208.7 fF of wiring after extraction.
+drawn by a Magic Tcl script, passes DRC and LVS, and measures 4,262 um2, with
+217.6 fF of wiring after extraction. A 2/0.5 um hold NMOS sits left of stage 0
+in each ring, and the HOLD line joins both on Metal3 at the core's left edge.
 
 The logic (sampling registers, period counters, decode, mode and settle
 control) goes through the stock OpenROAD flow on sg13g2_stdcell. The flow
-bench of the clean-clone CI run (README, Run times) gives 1,828 cells, 26,200
-um2 of cells, no routing violation, and setup and hold slacks of 0.42 and
-0.37 ns at the slow library corner and 0.76 and 0.13 ns at the fast one, with
+bench of the clean-clone CI run (README, Run times) gives 1,968 cells, 27,691
+um2 of cells, no routing violation, and setup and hold slacks of 0.43 and
+0.37 ns at the slow library corner and 0.77 and 0.12 ns at the fast one, with
 a 5% derate. PH_P and PH_N are timed as 60 MHz
 clocks of their own. The taps are asynchronous to CLK and PH, so they are
 taken by the sampling register and resolved by its second stage, with a

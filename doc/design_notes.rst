@@ -1409,9 +1409,9 @@ drain out on its own pin, so the core's devices did not move.
 This design was kept. In the clean-clone CI run of this revision (README,
 Run times) the model (extracted core) gives 48.1, 47.8 and 46.0 dB in LP,
 with 67.8, 71.0 and 87.0 uV of in-band front-end noise and the LP corner at
-12.7, 19.7 and 29.8 Hz. HR is all but unchanged at 61.9, 57.4 and 59.5 dB,
-since the bypass keeps its drain where it was. The rest bench gives 1.98,
-2.30 and 2.87 MHz settled and 1.91, 2.33 and 2.12 MHz released at typ, slow
+12.7, 19.7 and 29.8 Hz. HR is all but unchanged at 61.9, 57.3 and 59.5 dB,
+since the bypass keeps its drain where it was. The rest bench gives 1.97,
+2.30 and 2.86 MHz settled and 1.91, 2.32 and 2.11 MHz released at typ, slow
 and fast, lower than before because the follower's drain-source voltage is
 now only about 0.2 to 0.35 V in LP.
 
@@ -1422,7 +1422,7 @@ follower (about +1.5 pA at typ) flows whatever the drain, the hold must carry
 the fast corner's current within 50 mV, and the hold's own shot noise at least
 equals the current it carries. A smaller gate trades that for flicker and for
 VGS, which the slow corner's 0.93 V tap ceiling does not allow. The row stays
-unmet after these three attempts, with the landed design's 61.9, 57.4 and
+unmet after these three attempts, with the landed design's 61.9, 57.3 and
 59.5 dB.
 
 Ring start-up mode
@@ -1448,6 +1448,7 @@ count. While it is high the other taps settle into one static pattern, and
 one edge leaves tap 0 when it falls. It falls 4 clocks before SETTLE, so each
 ring supply moves from its held level while the gates are still shorted to
 the bias. With the hold every sample at typ, slow and fast starts both rings
-with one edge (powerup bench, 10 samples at each corner, extracted core), at
-1.76 to 1.99, 2.12 to 2.49 and 1.94 to 2.17 MHz one to four microseconds after
-SETTLE falls.
+with one edge, at 1.76 to 1.99, 2.12 to 2.49 and 1.94 to 2.17 MHz one to four
+microseconds after SETTLE falls (powerup bench, 10 samples at each corner,
+extracted core, clean-clone CI run of this revision). So do the samples at
+the four crossings (Crossing runs).

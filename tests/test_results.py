@@ -32,6 +32,18 @@ def test_spread_keeps_both_ends(tmp_path, first, second):
     assert text.splitlines()[3].split()[-1] == "pending"
 
 
+@pytest.mark.parametrize("odd", ["1", "3"])
+def test_samples_gather_at_their_corner(tmp_path, odd):
+    values = "".join(f"core_lp_rest,typ sample {index},1.0,,schematic\n" for index in range(1, 10))
+    values += f"core_lp_rest,typ sample 10,{odd},,schematic\n"
+    values += "core_lp_rest,slow sample 1,2.0,,schematic\ncore_lp_rest,slow sample 2,2.0,,schematic\n"
+    write_run(tmp_path, values, [{"name": "core_lp_rest", "status": "pass"}])
+    line = [text for text in results.table(["signoff/vco_core.toml"], tmp_path).splitlines()
+            if text.startswith("core_lp_rest")][0]
+    typ_and_slow = ["1", "2"] if odd == "1" else ["1", "to", "3", "2"]
+    assert line.split()[5:5 + len(typ_and_slow)] == typ_and_slow
+
+
 def test_missing_table_fails(tmp_path):
     with pytest.raises(results.ResultsError):
         results.table(["signoff/vco_core.toml"], tmp_path)

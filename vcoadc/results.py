@@ -56,7 +56,7 @@ def bench_source(name, bench):
 
 
 def load_values(path):
-    """Values by row and corner; a mismatch row keeps both ends of its spread."""
+    """Values by row and corner; a mismatch row keeps both ends of its spread, or every sample."""
     if not path.is_file():
         raise ResultsError(f"missing sign-off table: {path}")
     values = {}
@@ -65,7 +65,7 @@ def load_values(path):
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise ResultsError(f"unreadable sign-off table: {path}")
         for record in reader:
-            corner = record["where"].split(",")[0].strip()
+            corner = (record["where"].split(",")[0].split() or [""])[0]
             try:
                 value = float(record["value"])
             except ValueError:
@@ -97,7 +97,7 @@ def limit_text(row):
 def value_text(values):
     if not values:
         return ""
-    if len(values) > 1:
+    if len(values) > 1 and min(values) < max(values):
         return f"{min(values):.4g} to {max(values):.4g}"
     return f"{values[0]:.4g}"
 

@@ -33,7 +33,7 @@ modes in the Datasheet, all in doc/.
 ## Results
 
 Benches that instantiate the drawn core (rest, power, system, system_hr,
-modechange, mismatch, noise, core_rest, agree and the model's block runs) simulate its extracted layout
+modechange, mismatch, powerup, noise, core_rest, agree and the model's block runs) simulate its extracted layout
 (capacitance only) with every other block as its schematic (xschem leaf cells
 with junction areas, hand-SPICE levels with estimated wire loads outside the
 core), so signoff reports them as schematic figures. The bias, follower,
@@ -44,45 +44,46 @@ sign-off run listed under Run times.
 
 | row | limit | typ | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| LP function: mean-code step, -10 to +10 mV | at least 2 LSB | 23.3 | 33.7 | 21.7 | system | met |
+| LP function: mean-code step, -10 to +10 mV | at least 2 LSB | 23.3 | 33.3 | 20.7 | system | met |
 | LP function: codes more than 3 LSB off | 0 | 0 | 0 | 0 | system | met |
 | LP start-up, supply ramp to first valid code | at most 250 us | 20.2 | 20.2 | 20.2 | system | met |
-| HR function: mean-code step, -20 to +20 mV | at least 4 LSB | 47.5 | | | system_hr | met |
+| HR function: mean-code step, -20 to +20 mV | at least 4 LSB | 48.0 | | | system_hr | met |
 | HR function: codes more than 3 LSB off | 0 | 0 | | | system_hr | met |
 | LP to HR change, to valid codes | at most 100 us | 4.64 | 4.64 | 4.64 | modechange | met |
 | HR codes after the settle window, more than 3 LSB off | 0 | 0 | 0 | 0 | modechange | met |
-| LP rest frequency, ring P and N | at least 1.6 MHz | 1.98, 1.98 | 2.30, 2.30 | 2.87, 2.87 | rest | met |
+| LP rest frequency, ring P and N | at least 1.6 MHz | 1.97, 1.97 | 2.30, 2.30 | 2.86, 2.86 | rest | met |
 | HR noise at 1 kHz, differential at the microphone | at most 60 nV/rtHz | 288 | 325 | 463 | noise | unmet after three attempts, pending |
 | HR analog supply power | at most 350 uW | 104.3 | | | power | met |
 | LP analog supply power, settled gates | at most 10 uW (stretch 6) | 4.38 | | | power | met; stretch met |
-| HR rest offset between rings, 3 sigma of 30 samples | within 6 LSB | -4.25, +3.93 | | | mismatch | met |
-| LP rest offset between rings, 3 sigma of 30 samples | within 8 LSB | -3.94, +3.80 | | | mismatch | met |
-| HR tuning-gain mismatch, 3 sigma of 30 samples | within 3 % | -0.56, +0.45 | | | mismatch | met |
+| HR rest offset between rings, 3 sigma of 30 samples | within 6 LSB | -3.64, +3.41 | | | mismatch | met |
+| LP rest offset between rings, 3 sigma of 30 samples | within 8 LSB | -3.73, +3.51 | | | mismatch | met |
+| HR tuning-gain mismatch, 3 sigma of 30 samples | within 3 % | -0.49, +0.47 | | | mismatch | met |
 | logic self-checking bench, failed checks | 0 | 0 | | | logic | met |
 | logic reset test, unknown output bits | 0 | 0 | | | logic | met |
-| LP rest of the slower ring, extracted core (1) | at least 1.6 MHz | 1.91 | 2.33 | 2.12 | core_rest | met |
-| HR peak SNDR from 20 Hz to 20 kHz with the front end's noise, 3-sigma mismatch bounds (model) (2) | at least 66 dB (stretch 72) | 61.9 | 57.4 | 59.5 | model | unmet after three attempts, pending |
+| LP rest of the slower ring, extracted core (1) | at least 1.6 MHz | 1.91 | 2.32 | 2.11 | core_rest | met |
+| HR peak SNDR from 20 Hz to 20 kHz with the front end's noise, 3-sigma mismatch bounds (model) (2) | at least 66 dB (stretch 72) | 61.9 | 57.3 | 59.5 | model | unmet after three attempts, pending |
 | LP SNDR from 20 Hz to 10 kHz with the front end's noise, 25 mVp at 1 kHz (model) (2) | at least 44 dB | 48.1 | 47.8 | 46.0 | model | met |
-| model agreement, LP mean code at five DC inputs (3) | within 2 % of span | 0.84 | | | agree | met |
+| model agreement, LP mean code at five DC inputs (3) | within 2 % of span | 0.83 | | | agree | met |
 | logic flow: routing violations | 0 | 0 | | | flow | met |
-| logic flow: setup and hold slack, slow library corner | at least 0 ns | 0.42, 0.37 | | | flow | met |
-| logic flow: setup and hold slack, fast library corner | at least 0 ns | 0.76, 0.13 | | | flow | met |
+| logic flow: setup and hold slack, slow library corner | at least 0 ns | 0.43, 0.37 | | | flow | met |
+| logic flow: setup and hold slack, fast library corner | at least 0 ns | 0.77, 0.12 | | | flow | met |
 
 Rows of this design beside the specification's:
 
 | row | limit | typ | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| LP rest just after SETTLE falls | at least 1.6 MHz | 1.91 | 2.33 | 2.12 | rest | met |
+| LP rest just after SETTLE falls | at least 1.6 MHz | 1.91 | 2.32 | 2.11 | rest | met |
 | HR bias tap | at most 0.93 V at slow | | 0.899 | | bias | met |
 | IREF mirror drain-source voltage, HR | at least 0.1 V | 0.711 | 0.428 | 0.992 | bias | met |
 | pseudo-resistor drop, LP | within 50 mV | -3.2 | +0.8 | -32.3 | follower | met |
 | pseudo-resistor drop, HR | within 50 mV | +31.6 | +7.0 | -31.6 | follower | met |
 | gate error when SETTLE falls, LP to HR | at most 1 mV | 0.246 | 0.341 | 0.254 | settle | met |
-| shifter rise minus fall delay, HR | within 1 ns | 0.21 | 0.68 | 0.06 | shifter | met |
+| shifter rise minus fall delay, HR | within 1 ns | 0.21 | 0.68 | 0.04 | shifter | met |
 | shifter follows an LP-swing tap | 1 | 1 | 1 | 1 | shifter | met |
+| edges in each ring after a power-up from the supply ramp, every one of 10 mismatch samples (4) | exactly 1 | 1 | 1 | 1 | powerup | met |
 
 (1) The core alone, extracted from its drawn layout (drc and lvs pass,
-208.7 fF of wiring, 4,217 um2), judged in its own configuration, which lists
+217.6 fF of wiring, 4,262 um2), judged in its own configuration, which lists
 only vco_core. The bench holds its gates at the LP bias level from the bias
 generator's and pseudo-resistors' schematics, which its deck includes, as just
 after SETTLE falls.
@@ -101,19 +102,28 @@ did not bring it within reach (Design notes, SNDR with the front end's noise).
 The LP row is met because each follower's drain sits on a cascode in LP,
 which removes the LP gate current and moves the LP high-pass to 12.7, 19.7
 and 29.8 Hz. The datasheet gives the model's other figures. The flow rows
-come from the same CI run (1,828 cells, 26,200 um2 of cells).
+come from the same CI run (1,968 cells, 27,691 um2 of cells).
 
 (3) The agree bench at typ in the clean-clone CI run under Run times: five LP
 runs of 128 clocks on the analog transistors (bias, gate holds, drain
 cascodes, extracted core, each tap loaded by its shifter's input devices and
 wire), with each ring's phase counted at every clock edge as the logic
 decodes it, against the model at the same inputs. At -60, -30, 0, +30 and
-+60 mV the transistors give -33.05, -16.49, 0.00, +16.48 and +33.05 LSB over
-128 clocks and the model -33.60, -16.77, 0.00, +16.77 and +33.60 LSB. The
++60 mV the transistors give -33.01, -16.48, 0.00, +16.47 and +33.01 LSB over
+128 clocks and the model -33.55, -16.74, 0.00, +16.74 and +33.55 LSB. The
 model carries the gate's high-pass (12.7 Hz at typ in LP). The whole circuit
 with its logic, run once outside CI at +60 mV with an earlier gate hold
 (`make agree-full`), is compared in Design notes, Agree bench on the analog
 transistors.
+
+(4) The powerup bench in the clean-clone CI run under Run times: the analog
+transistors (bias, gate holds, drain cascodes, extracted core with the hold
+device of each ring, each tap loaded by its shifter's input devices and wire)
+start from a 1 us supply ramp with no initial condition, with SETTLE and HOLD
+driven as the logic drives them after a reset released at the end of the
+ramp, in LP. Each of 10 fixed-seed mismatch samples at each corner has one
+edge in each ring from 1 to 4 us after SETTLE falls, with tap 0 at 1.76 to
+1.99, 2.12 to 2.49 and 1.94 to 2.17 MHz at typ, slow and fast.
 
 Further figures from the same CI run, at typ, slow and fast. Follower gate
 current (follower bench) in LP +0.04, +0.07 and -0.53 pA and in HR +1.19,
@@ -122,10 +132,10 @@ and 3.90, 4.62 and 19.9 pA in LP, and time constant of the gate node 57.3,
 16.1 and 7.4 ms in HR and 12.4, 8.1 and 5.2 ms in LP. HR noise terms at typ
 (noise bench, extracted core) of 122 nV/rtHz from gate-current shot noise,
 179 from the follower's channel, 190 from the gate holds and 7.3 from rsil;
-the rings, held still, add 0.13. VDDD current at typ (power bench) of 7.27 uA
-in LP and 77.0 uA in HR, most of it the shifters' mirror current (155 nA a
+the rings, held still, add 0.13. VDDD current at typ (power bench) of 7.24 uA
+in LP and 76.9 uA in HR, most of it the shifters' mirror current (155 nA a
 shifter with OUT low, shifter bench), so VDDA and the shifters together take
-13.10 uW in LP. LP analog supply power with the gates at the bias level, as
+13.06 uW in LP. LP analog supply power with the gates at the bias level, as
 just after SETTLE falls (power bench), 4.23 uW. Settled LP ring current of
 one channel (bias bench) 1.19, 1.80 and 1.82 uA. HR ladder current (bias
 bench) 6.3, 3.6 and 10.4 uA. Gate error 16 LP clocks after an HR to LP change
@@ -201,29 +211,35 @@ CI run under Run times.
 Each ngspice run uses one thread. The figures above come from one clean-clone
 `.ci/run` of this revision on this machine (8 cores), which ran `signoff run
 signoff/vcoadc.toml` on seven cores with `signoff run signoff/vco_core.toml`
-beside it on one, and took 23.7 minutes of wall time (1,424 s, exit 0,
+beside it on one, and took 47.6 minutes of wall time (2,853 s, exit 0,
 SIGNOFF OPEN for the converter with hr_sndr and hr_noise pending, SIGNOFF PASS
 for the drawn core, planted faults 3 of 3 and 1 of 1). Nothing else ran on the
-machine. The run order follows the locked rows, so the 30 mismatch samples
-come before the whole-circuit benches.
+machine. That is above the 30 minutes that CI aims at, and below its limit of
+60. The machine ran every bench about 1.5 to 2.5 times slower than in the CI
+run of the revision before the ring hold. The rest bench at typ, run alone
+on each of the two revisions, took 122.6 s before the hold and 122.3 s with
+it, where that earlier CI run had taken 1.4 minutes. The run order follows
+the locked rows, so the 30 mismatch samples come before the whole-circuit
+benches, and the 30 powerup samples ran last, beside the flow bench.
 
 Run time of each run in that CI, from its run folders' file times:
 
 | bench | simulated time | typ | slow | fast |
 |---|---|---|---|---|
-| agree (five LP runs of 128 clocks and the model's block runs, one slot) | 5 x 109 us | 7.0 min | | |
-| system (LP from the supply ramp, xtrtol 3) | 25.6 us | 5.4 min | 5.1 min | 5.3 min |
-| system_hr (HR from a settled start) | 3.35 us | 7.8 min | | |
-| modechange (LP start, HR settle window) | 5.7 us | 10.5 min | 7.3 min | 10.5 min |
-| mismatch, one of 30 samples | 2 x 0.32 us HR, 2 x 2.4 us LP | 1.4 min mean, 1.8 at most | | |
-| power (three runs) | 11 us | 2.7 min | | |
-| model (block runs and numpy) | | 2.4 min | 2.6 min | 2.0 min |
-| rest (two runs of 5 us) | 10 us | 1.4 min | 1.6 min | 1.2 min |
-| core_rest (drawn core's configuration) | 6 us | 2.0 min | 0.8 min | 0.6 min |
-| shifter | 5 us | 0.8 min | 0.8 min | 0.7 min |
+| agree (five LP runs of 128 clocks and the model's block runs, one slot) | 5 x 109 us | 17.2 min | | |
+| system (LP from the supply ramp, xtrtol 3) | 25.6 us | 8.8 min | 9.5 min | 7.5 min |
+| system_hr (HR from a settled start) | 3.35 us | 14.8 min | | |
+| modechange (LP start, HR settle window) | 5.7 us | 13.8 min | 9.1 min | 12.3 min |
+| mismatch, one of 30 samples | 2 x 0.32 us HR, 2 x 2.4 us LP | 3.5 min mean, 4.6 at most | | |
+| powerup, one of 10 samples at each corner | 19 us | 0.8 min mean | 1.1 min mean | 0.6 min mean |
+| power (three runs) | 11 us | 6.4 min | | |
+| model (block runs and numpy) | | 5.9 min | 5.9 min | 4.8 min |
+| rest (two runs of 5 us) | 10 us | 3.6 min | 3.8 min | 3.4 min |
+| core_rest (drawn core's configuration) | 6 us | 1.7 min | 3.9 min | 3.9 min |
+| shifter | 5 us | 1.7 min | 1.8 min | 1.5 min |
 | bias, follower, noise, settle | | under 1 min each | | |
-| logic (Icarus benches) | | 0.5 min | | |
-| flow (two threads) | | 3.7 min | | |
+| logic (Icarus benches) | | 1.1 min | | |
+| flow (two threads) | | 9.6 min | | |
 
 The whole-circuit agree deck (`make agree-full`) took 105 minutes for one
 input with the machine shared.
