@@ -168,7 +168,8 @@ def ring_edges(time, taps, vring, instants):
     with one edge has exactly one tap that still equals the tap before it; a
     ring with three edges has three such taps.
     """
-    levels = np.array([sample(time, tap, instants) > sample(time, vring, instants) / 2 for tap in taps])
+    threshold = sample(time, vring, instants) / 2
+    levels = np.array([sample(time, tap, instants) > threshold for tap in taps])
     return np.sum(levels == np.roll(levels, 1, axis=0), axis=0)
 
 
