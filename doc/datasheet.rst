@@ -226,10 +226,11 @@ Layout
 The drawn core, vco_core, holds both followers as one common-centroid array,
 their rsil resistors, and both rings mirrored about the array's axis. It is
 drawn by a Magic Tcl script, passes DRC and LVS, and measures 4,262 um2, with
-217.6 fF of wiring after extraction. A 2/0.5 um hold NMOS sits left of stage 0
+217.6 fF of wiring after extraction (the drawn core's sign-off in the
+clean-clone CI run, README, Run times). A 2/0.5 um hold NMOS sits left of stage 0
 in each ring, and the HOLD line joins both on Metal3 at the core's left edge.
 
-The logic (sampling registers, period counters, decode, mode and settle
+The logic (sampling registers, period counters, decode, mode, settle and hold
 control) goes through the stock OpenROAD flow on sg13g2_stdcell. The flow
 bench of the clean-clone CI run (README, Run times) gives 1,968 cells, 27,691
 um2 of cells, no routing violation, and setup and hold slacks of 0.43 and

@@ -211,11 +211,11 @@ CI run under Run times.
 Each ngspice run uses one thread. The figures above come from one clean-clone
 `.ci/run` of this revision on this machine (8 cores), which ran `signoff run
 signoff/vcoadc.toml` on seven cores with `signoff run signoff/vco_core.toml`
-beside it on one, and took 47.6 minutes of wall time (2,853 s, exit 0,
+beside it on one, and took 43.3 minutes of wall time (2,597 s, exit 0,
 SIGNOFF OPEN for the converter with hr_sndr and hr_noise pending, SIGNOFF PASS
 for the drawn core, planted faults 3 of 3 and 1 of 1). Nothing else ran on the
 machine. That is above the 30 minutes that CI aims at, and below its limit of
-60. The machine ran every bench about 1.5 to 2.5 times slower than in the CI
+60. The machine ran every bench about 1.4 to 2.5 times slower than in the CI
 run of the revision before the ring hold. The rest bench at typ, run alone
 on each of the two revisions, took 122.6 s before the hold and 122.3 s with
 it, where that earlier CI run had taken 1.4 minutes. The run order follows
@@ -226,20 +226,20 @@ Run time of each run in that CI, from its run folders' file times:
 
 | bench | simulated time | typ | slow | fast |
 |---|---|---|---|---|
-| agree (five LP runs of 128 clocks and the model's block runs, one slot) | 5 x 109 us | 17.2 min | | |
-| system (LP from the supply ramp, xtrtol 3) | 25.6 us | 8.8 min | 9.5 min | 7.5 min |
-| system_hr (HR from a settled start) | 3.35 us | 14.8 min | | |
-| modechange (LP start, HR settle window) | 5.7 us | 13.8 min | 9.1 min | 12.3 min |
-| mismatch, one of 30 samples | 2 x 0.32 us HR, 2 x 2.4 us LP | 3.5 min mean, 4.6 at most | | |
-| powerup, one of 10 samples at each corner | 19 us | 0.8 min mean | 1.1 min mean | 0.6 min mean |
-| power (three runs) | 11 us | 6.4 min | | |
-| model (block runs and numpy) | | 5.9 min | 5.9 min | 4.8 min |
-| rest (two runs of 5 us) | 10 us | 3.6 min | 3.8 min | 3.4 min |
-| core_rest (drawn core's configuration) | 6 us | 1.7 min | 3.9 min | 3.9 min |
-| shifter | 5 us | 1.7 min | 1.8 min | 1.5 min |
+| agree (five LP runs of 128 clocks and the model's block runs, one slot) | 5 x 109 us | 15.6 min | | |
+| system (LP from the supply ramp, xtrtol 3) | 25.6 us | 7.5 min | 7.7 min | 6.1 min |
+| system_hr (HR from a settled start) | 3.35 us | 12.8 min | | |
+| modechange (LP start, HR settle window) | 5.7 us | 10.3 min | 8.5 min | 10.7 min |
+| mismatch, one of 30 samples | 2 x 0.32 us HR, 2 x 2.4 us LP | 3.1 min mean, 4.2 at most | | |
+| powerup, one of 10 samples at each corner | 19 us | 0.6 min mean | 1.0 min mean | 0.5 min mean |
+| power (three runs) | 11 us | 6.5 min | | |
+| model (block runs and numpy) | | 5.3 min | 5.5 min | 4.6 min |
+| rest (two runs of 5 us) | 10 us | 2.9 min | 3.3 min | 3.2 min |
+| core_rest (drawn core's configuration) | 6 us | 3.0 min | 1.5 min | 2.8 min |
+| shifter | 5 us | 1.1 min | 1.3 min | 1.1 min |
 | bias, follower, noise, settle | | under 1 min each | | |
-| logic (Icarus benches) | | 1.1 min | | |
-| flow (two threads) | | 9.6 min | | |
+| logic (Icarus benches) | | 1.0 min | | |
+| flow (two threads) | | 8.8 min | | |
 
 The whole-circuit agree deck (`make agree-full`) took 105 minutes for one
 input with the machine shared.
